@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------
+# Makefile   lerbio build, simulation and sign-off targets
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/lerbio.toml
+CORNERS := tt ss_0v45_0c ff_0v55_70c
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup tables typ corners mc layout model datasheet test clean
+
+setup:
+	sh tools/setup.sh
+
+tables: setup
+	$(PYTHON) tables/tables.py
+
+typ: setup
+	signoff sim $(CONFIG) typ --corner tt
+	signoff sim $(CONFIG) step --corner tt
+
+corners: setup
+	for bench in step startup hpf noise; do \
+	    for corner in $(CORNERS); do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
+
+mc: setup
+	signoff sim $(CONFIG) mismatch --samples 24
+
+# Parts listed as not built in signoff/pending
+layout model datasheet:
+	@echo "$@: not built yet (see signoff/pending)" >&2
+	@exit 1
+
+test: setup tables
+	sh tools/signoff_all.sh
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

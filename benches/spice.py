@@ -1,0 +1,108 @@
+# ---------------------------------------------------------------------------
+# spice.py   ngspice runs for the command benches
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+
+ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
+                           r"singular matrix|no such vector|doAnalyses", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left no usable data."""
+
+
+def kit_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not root.is_dir():
+        raise SimulationError(f"kit not found at {root}")
+    return root
+
+
+def write_spiceinit(folder):
+    osdi = sorted((kit_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError("no compiled device models in the kit")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# Options added, one at a time and by count, when a run stops with
+# 'timestep too small'. Each has let a run through that had stopped.
+RETRY_OPTIONS = (".options chgtol=1e-16", ".options reltol=1e-5")
+
+
+def run(folder, name, deck):
+    """Run one deck in folder; return its log text. Any error raises.
+
+    A run stopped by 'timestep too small' runs again with each line of
+    RETRY_OPTIONS in turn, and says so on stderr.
+    """
+    for attempt in range(len(RETRY_OPTIONS) + 1):
+        text = deck
+        if attempt:
+            text = deck.replace("\n.control\n", f"\n{RETRY_OPTIONS[attempt - 1]}\n.control\n", 1)
+        try:
+            return run_once(folder, name, text)
+        except SimulationError as error:
+            if not getattr(error, "stalled", False) or attempt == len(RETRY_OPTIONS):
+                raise
+            print(f"{name}: timestep too small, run again with '{RETRY_OPTIONS[attempt]}'",
+                  file=sys.stderr)
+
+
+def run_once(folder, name, deck):
+    """One ngspice run; return its log text. Any error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").exists():
+        write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name], cwd=folder,
+                            env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    log += result.stdout
+    stalled = "timestep too small" in log.lower()
+    match = ERROR_PATTERN.search(log)
+    if result.returncode != 0 or match:
+        reason = f"exited with {result.returncode}" if result.returncode else \
+            f"reported '{match.group(0).strip()}'"
+        error = SimulationError(f"{name}: ngspice {reason}"
+                                + (" (timestep too small)" if stalled else "") + f"\n{log[-2000:]}")
+        error.stalled = stalled
+        raise error
+    return log
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    with path.open() as stream:
+        names = stream.readline().split()
+    if len(names) != len(columns):
+        raise SimulationError(f"{path.name}: expected {len(columns)} columns, found {names}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path.name}: unparsed line ({error})") from error
+    if data.shape[0] < 3 or data.shape[1] != len(columns):
+        raise SimulationError(f"{path.name}: holds no data or a ragged table")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name}: a value is not finite")
+    table = {column: data[:, index] for index, column in enumerate(columns)}
+    return table

@@ -1,0 +1,137 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst   findings against the plan and their cover
+   ---------------------------------------------------------------------------
+
+=======================
+lerbio design review
+=======================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit existed, by reviewers who had only the
+requirements and the plan and who worked concrete cases through it. The table
+lists each finding that held, with its severity, the fix and the test or run
+that covers it. Rows marked open are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - With INV1A driven from o2p, a rise on sump moved out down while Cf-
+       returned out to sumn, so the loop closed as positive feedback and out
+       latched at a rail.
+     - serious
+     - INV1A is driven from o2n and the INV1B/INV2B buffer inverts o2p, so sump
+       is the non-inverting input.
+     - step bench: the run is voided when out moves against a positive
+       differential step.
+   * - R2
+     - A DC search with one condition (out = sumn) kept sump at VDD/2, so a
+       vmid error vanished from the offset.
+     - serious
+     - A first pass reads the sample's own vmid and starts sump there, then
+       sumn = out is searched.
+     - mismatch bench; ``benches/amp.py`` starts every search pass from the
+       vmid of the first pass.
+   * - R3
+     - After a supply ramp the summing nodes sit near vss, where the
+       C-elements barely switch, and Rf needs tens of seconds to lift them.
+     - serious
+     - A power-up path in fbnet brings both summing nodes to vmid.
+     - startup bench from 0 V with no initial conditions (osc_start_us,
+       settle_us) and the fbnet powerup bench.
+   * - R4
+     - Swapping the NOR and NAND outputs cannot fail start-up, because both
+       gates agree whenever the extractor acts.
+     - serious
+     - The planted fault leaves out the inverters after NOR and NAND.
+     - fault cmx_no_inverters, not built yet (open).
+   * - R5
+     - One shortened Rf device raised the high-pass corner by 1.29 times only,
+       too little to be caught once margin is added.
+     - serious
+     - Rf is budgeted at 250 Gohm or more at ff_0v55_70c, and the fault returns
+       every Rf gate to vss.
+     - hpf bench; fault rf_gates_to_vss, not built yet (open).
+   * - R6
+     - Bench spans set by the typical oscillation frequency cost up to 40 CPU
+       minutes at ff_0v55_70c.
+     - serious
+     - Spans and search passes are counted in oscillation periods and
+       closed-loop time constants of the corner.
+     - ``benches/amp.py``; CPU time of every run recorded in the README.
+   * - R7
+     - Thin-oxide input devices leak gate current into the teraohm summing
+       nodes, which a bench on fbnet alone cannot see.
+     - serious
+     - Gate current budgets per summing node, and hpf carries cpair on the
+       summing nodes.
+     - hpf bench (leak_offset_mv, fhp_hz) and noise bench.
+   * - R8
+     - A 2 mV step moves sump minus sumn by about 40 uV, near the resolution of
+       reltol 1e-4.
+     - minor
+     - ol_gain_db uses the period-averaged difference of both summing nodes.
+     - step bench; the run at reltol 1e-6 is open.
+   * - R9
+     - A 300 mV electrode step takes about 75 s to recover through Rf.
+     - minor
+     - The recovery time is to be recorded in the datasheet.
+     - open, with the datasheet.
+   * - R10
+     - The noise budget held only at tt.
+     - minor
+     - Noise is budgeted at ff_0v55_70c as well.
+     - noise bench at every corner.
+   * - R11
+     - The real load at ss_0v45_0c is about 12.2 pF, so 22 kHz of GBW gave
+       only 0.9 kHz of closed-loop bandwidth.
+     - minor
+     - GBW is budgeted at 24 kHz or more into 12.2 pF.
+     - step bench at ss_0v45_0c (tau_us).
+   * - R12
+     - The CMRR budget counted Cin mismatch only, while the single Cf unit
+       dominates the ratio mismatch.
+     - minor
+     - The budget counts the Cin/Cf ratio.
+     - mismatch bench with cap_cmim mismatch.
+
+2 Second review
+===============
+
+A second reading of the plan against the specification raised three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - No.
+     - Failing case
+     - Fix
+     - State
+   * - S1
+     - Gate current moves the real operating point of the summing nodes by up to
+       60 mV, while every amplifier bench starts at vmid.
+     - Start the DC search from vmid plus the simulated drop of that corner,
+       and bound Rf from above.
+     - open
+   * - S2
+     - A power-up path turned off by a timer leaves the summing nodes near vss
+       after a slow (10 ms) supply ramp.
+     - The turn-off is set by supply level or by vmid having settled, and the
+       powerup bench runs a 10 us and a 10 ms ramp.
+     - see the powerup bench
+   * - S3
+     - The output offset leaves out the difference of the leakage drops across
+       mismatched Rf+ and Rf-, and hpf without samples cannot see it.
+     - Solve the drops across each sample's own Rf+ and Rf- and add their
+       difference to offset_mv.
+     - open

@@ -1,0 +1,24 @@
+Power-up path on the inverting summing node
+===========================================
+
+1 Symptom
+---------
+
+With the power-up path returning both summing nodes to vmid, out sat near a
+rail after the path released, and stayed there for the whole run.
+
+2 Cause
+-------
+
+While sumn is held at vmid the amplifier runs open loop, so out goes to
+vmid plus the open-loop gain times its input offset, which is a rail for an
+offset of a few mV. At release Cf- keeps that charge. Only the
+pseudo-resistor can then bring out back, which takes seconds.
+
+3 Fix
+-----
+
+The path on the inverting side returns sumn to out, across Cf- and Rf-,
+so that the amplifier settles as a unity-gain buffer while the path is on.
+At release out equals sumn, which is the DC state that Rf- holds. The path
+on the non-inverting side still returns sump to vmid.

@@ -1,0 +1,133 @@
+* ---------------------------------------------------------------------------
+* fbnet.sp   input, feedback and mid-supply network
+* ---------------------------------------------------------------------------
+
+.subckt fbnet inp inn sump sumn out vdd vss
+
+* ---------------------------------------------------------------------------
+* Input capacitors, 20 units a side
+* ---------------------------------------------------------------------------
+
+xcinp1  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp2  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp3  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp4  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp5  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp6  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp7  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp8  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp9  sump inp  cap_cmim w=25.82u l=25.82u
+xcinp10 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp11 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp12 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp13 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp14 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp15 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp16 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp17 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp18 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp19 sump inp  cap_cmim w=25.82u l=25.82u
+xcinp20 sump inp  cap_cmim w=25.82u l=25.82u
+
+xcinn1  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn2  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn3  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn4  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn5  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn6  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn7  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn8  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn9  sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn10 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn11 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn12 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn13 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn14 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn15 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn16 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn17 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn18 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn19 sumn inn  cap_cmim w=25.82u l=25.82u
+xcinn20 sumn inn  cap_cmim w=25.82u l=25.82u
+
+* ---------------------------------------------------------------------------
+* Feedback capacitors
+* ---------------------------------------------------------------------------
+
+xcfp     sump vmid cap_cmim w=25.82u l=25.82u   $ one unit, Cin/Cf = 20
+xcfn     sumn out  cap_cmim w=25.82u l=25.82u   $ one unit, Cin/Cf = 20
+
+* ---------------------------------------------------------------------------
+* Pseudo-resistors
+* ---------------------------------------------------------------------------
+* Ten PMOS in back-to-back pairs, each gate tied to its drain and each well
+* to its source. The stack is sized for 250 Gohm at ff and 70 C, where the
+* channel leaks about 90 times more than at tt.
+
+xrfp1  rp1  rp1  sump sump sg13_lv_pmos w=0.15u l=40u   $ 37 Gohm each at ff and 70 C
+xrfp2  rp1  rp1  rp2  rp2  sg13_lv_pmos w=0.15u l=40u
+xrfp3  rp3  rp3  rp2  rp2  sg13_lv_pmos w=0.15u l=40u
+xrfp4  rp3  rp3  rp4  rp4  sg13_lv_pmos w=0.15u l=40u
+xrfp5  rp5  rp5  rp4  rp4  sg13_lv_pmos w=0.15u l=40u
+xrfp6  rp5  rp5  rp6  rp6  sg13_lv_pmos w=0.15u l=40u
+xrfp7  rp7  rp7  rp6  rp6  sg13_lv_pmos w=0.15u l=40u
+xrfp8  rp7  rp7  rp8  rp8  sg13_lv_pmos w=0.15u l=40u
+xrfp9  rp9  rp9  rp8  rp8  sg13_lv_pmos w=0.15u l=40u
+xrfp10 rp9  rp9  vmid vmid sg13_lv_pmos w=0.15u l=40u
+
+xrfn1  rn1  rn1  sumn sumn sg13_lv_pmos w=0.15u l=40u   $ 37 Gohm each at ff and 70 C
+xrfn2  rn1  rn1  rn2  rn2  sg13_lv_pmos w=0.15u l=40u
+xrfn3  rn3  rn3  rn2  rn2  sg13_lv_pmos w=0.15u l=40u
+xrfn4  rn3  rn3  rn4  rn4  sg13_lv_pmos w=0.15u l=40u
+xrfn5  rn5  rn5  rn4  rn4  sg13_lv_pmos w=0.15u l=40u
+xrfn6  rn5  rn5  rn6  rn6  sg13_lv_pmos w=0.15u l=40u
+xrfn7  rn7  rn7  rn6  rn6  sg13_lv_pmos w=0.15u l=40u
+xrfn8  rn7  rn7  rn8  rn8  sg13_lv_pmos w=0.15u l=40u
+xrfn9  rn9  rn9  rn8  rn8  sg13_lv_pmos w=0.15u l=40u
+xrfn10 rn9  rn9  out  out  sg13_lv_pmos w=0.15u l=40u
+
+* ---------------------------------------------------------------------------
+* Mid-supply inverter
+* ---------------------------------------------------------------------------
+* The PMOS is about 200 times stronger in W/L than the NMOS because the
+* sg13_lv_pmos carries about 50 times less current at equal size.
+
+xmidp1   vmid vmid vdd  vdd  sg13_lv_pmos w=8u    l=2u      $ centres vmid at tt
+xmidp2   vmid vmid vdd  vdd  sg13_lv_pmos w=8u    l=2u
+xmidn    vmid vmid vss  vss  sg13_lv_nmos w=0.15u l=4u     $ sets 40 nA at tt
+
+* ---------------------------------------------------------------------------
+* Power-up path
+* ---------------------------------------------------------------------------
+* hold is charged from vdd by one off PMOS, so it lags a rising supply and
+* catches up only after the supply has stopped. The lag device leaks like the
+* pseudo-resistors, so the release time tracks their corner. reset stays at
+* vdd until hold passes the trip point of the detector.
+*
+* The detector uses thick-oxide devices. A thin-oxide gate on hold leaks more
+* than the lag device supplies, and hold would never rise.
+
+xlag     hold vdd  vdd  vdd  sg13_lv_pmos w=0.15u l=4u     $ 0.08 pA at tt, 8 pA at ff
+xchold   hold vss  cap_cmim w=25.82u l=25.82u      $ slew 8 V/s at ff, under a 10 ms ramp
+xdetp    reset hold vdd  vdd  sg13_hv_pmos w=0.3u  l=0.5u    $ trips near 0.28 V
+xdetn    reset hold vss  vss  sg13_hv_nmos w=0.3u  l=0.5u
+
+* sumn is returned to out, not to vmid, so the amplifier settles as a
+* unity-gain buffer while reset is high and releases with out equal to sumn.
+
+xswp     sump reset vmid vss  sg13_lv_nmos w=0.15u l=1u     $ narrow to keep the off leakage low
+xswn     sumn reset out  vss  sg13_lv_nmos w=0.15u l=1u
+
+* ---------------------------------------------------------------------------
+* Wire estimates
+* ---------------------------------------------------------------------------
+* Estimated wire loads, replaced by extraction once the core is drawn.
+
+cwhold   hold  vss 2f
+cwvmid   vmid  vss 5f
+cwreset  reset vss 2f
+cwsump   sump  vss 20f
+cwsumn   sumn  vss 20f
+cwout    out   vss 10f
+
+.ends

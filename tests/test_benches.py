@@ -1,0 +1,139 @@
+# ---------------------------------------------------------------------------
+# test_benches.py   known answers for the bench helpers
+# ---------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import amp  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+NETLIST = """* cells
+.subckt other a b
+xc1 a b cap_cmim w=1u l=1u
+.ends other
+.subckt fbnet inp inn sump sumn out vdd vss
+xcin1 sump inp cap_cmim w=25.82u l=25.82u
+xcf   sumn out cap_cmim w=25.82u l=25.82u
+xm1   a b c d sg13_lv_pmos w=1u l=1u
+.ends fbnet
+"""
+
+
+# ---------------------------------------------------------------------------
+# Deck helpers
+# ---------------------------------------------------------------------------
+
+def test_cap_plates_of_one_subcircuit():
+    assert amp.cap_plates(NETLIST, "fbnet") == [("xcin1", "sump"), ("xcf", "sumn")]
+    assert amp.cap_plates(NETLIST, "other") == [("xc1", "a")]
+
+
+def test_cap_plates_missing_subcircuit_fails():
+    with pytest.raises(spice.SimulationError):
+        amp.cap_plates(NETLIST, "absent")
+    with pytest.raises(spice.SimulationError):
+        amp.cap_plates("", "fbnet")
+
+
+def test_smooth_edge_rises_and_falls():
+    rising = amp.smooth_edge(1e-3, 0.0, 2e-3)
+    times = [t for t, _ in rising]
+    levels = [v for _, v in rising]
+    assert times[0] == 1e-3 and times[-1] == pytest.approx(1e-3 + amp.EDGE)
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(2e-3)
+    assert all(b > a for a, b in zip(levels, levels[1:]))
+    assert levels[4] == pytest.approx(1e-3)
+    falling = [v for _, v in amp.smooth_edge(0.0, 1e-3, -1e-3)]
+    assert all(b < a for a, b in zip(falling, falling[1:]))
+
+
+# ---------------------------------------------------------------------------
+# Start-up figures
+# ---------------------------------------------------------------------------
+
+def ramped_oscillation(start, span=400e-6, frequency=100e3, vdd=0.5):
+    time = np.linspace(0.0, span, int(span * frequency * 100) + 1)
+    supply = np.clip(time / 10e-6, 0.0, 1.0) * vdd
+    square = 0.5 + 0.5 * np.sign(np.sin(2 * math.pi * frequency * (time - start)))
+    vcm = np.where(time >= start, square * supply, 0.02 * supply)
+    return time, supply, vcm
+
+
+def test_oscillation_start_found():
+    time, supply, vcm = ramped_oscillation(start=123e-6)
+    found, edges = measure.oscillation_start(time, supply, vcm)
+    assert found == pytest.approx(123e-6, abs=2e-6)
+    assert np.allclose(np.diff(edges), 10e-6, rtol=1e-2)
+
+
+def test_oscillation_that_never_starts_fails():
+    time, supply, _ = ramped_oscillation(start=1.0)
+    small = 0.5 * supply + 0.01 * np.sin(2 * math.pi * 100e3 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation_start(time, supply, small)
+
+
+def test_settle_time():
+    centres = np.arange(10) * 1e-5
+    offsets = np.array([0.2, 0.1, 0.05, 0.02, 0.011, 0.009, 0.004, 0.002, 0.001, 0.0])
+    assert measure.settle_time(centres, offsets) == pytest.approx(5e-5)
+    assert measure.settle_time(centres, -offsets) == pytest.approx(5e-5)
+    late = offsets.copy()
+    late[-1] = 0.02
+    assert measure.settle_time(centres, late) is None
+    assert measure.settle_time(centres, np.zeros(10)) == 0.0
+
+
+# ---------------------------------------------------------------------------
+# Retries of a stalled run
+# ---------------------------------------------------------------------------
+
+def stalled_error():
+    error = spice.SimulationError("run: ngspice exited with 1 (timestep too small)")
+    error.stalled = True
+    return error
+
+
+def test_stalled_run_is_retried_with_each_option(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(folder, name, deck):
+        decks.append(deck)
+        if len(decks) < 2:
+            raise stalled_error()
+        return "log"
+
+    monkeypatch.setattr(spice, "run_once", fake)
+    assert spice.run(tmp_path, "run", "* t\n.control\nrun\n.endc\n") == "log"
+    assert spice.RETRY_OPTIONS[0] not in decks[0]
+    assert spice.RETRY_OPTIONS[0] in decks[1]
+
+
+def test_other_errors_and_last_stall_are_not_retried(monkeypatch, tmp_path):
+    calls = []
+
+    def broken(folder, name, deck):
+        calls.append(deck)
+        raise spice.SimulationError("run: ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "run_once", broken)
+    with pytest.raises(spice.SimulationError):
+        spice.run(tmp_path, "run", "* t\n.control\n.endc\n")
+    assert len(calls) == 1
+
+    def always_stalled(folder, name, deck):
+        calls.append(deck)
+        raise stalled_error()
+
+    calls.clear()
+    monkeypatch.setattr(spice, "run_once", always_stalled)
+    with pytest.raises(spice.SimulationError):
+        spice.run(tmp_path, "run", "* t\n.control\n.endc\n")
+    assert len(calls) == len(spice.RETRY_OPTIONS) + 1
