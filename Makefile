@@ -7,7 +7,7 @@ CONFIG  := signoff/lerbio.toml
 CORNERS := tt ss_0v45_0c ff_0v55_70c
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables typ corners mc layout model datasheet test clean
+.PHONY: setup tables typ corners mc reltol layout model datasheet test clean
 
 setup:
 	sh tools/setup.sh
@@ -28,6 +28,10 @@ corners: setup
 
 mc: setup
 	signoff sim $(CONFIG) mismatch --samples 24
+
+# ol_gain_db must agree with this run within 1 dB
+reltol: setup
+	signoff sim $(CONFIG) step --corner tt -D reltol=1e-6 --out build/reltol
 
 # Parts listed as not built in signoff/pending
 layout model datasheet:
