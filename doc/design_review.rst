@@ -47,7 +47,8 @@ that covers it. Rows marked open are listed in ``signoff/pending``.
      - serious
      - A power-up path in fbnet brings both summing nodes to vmid.
      - startup bench from 0 V with no initial conditions (osc_start_us,
-       settle_us) and the fbnet powerup bench.
+       settle_us) and the fbnet powerup bench. The path on sumn returns it
+       to out rather than vmid (``doc/notes/powerup-release.rst``).
    * - R4
      - Swapping the NOR and NAND outputs cannot fail start-up, because both
        gates agree whenever the extractor acts.
@@ -80,7 +81,9 @@ that covers it. Rows marked open are listed in ``signoff/pending``.
        reltol 1e-4.
      - minor
      - ol_gain_db uses the period-averaged difference of both summing nodes.
-     - step bench; the run at reltol 1e-6 is open.
+     - step bench and ``make reltol``. The run at reltol 1e-6 gave 58.0 dB
+       against 64.4 dB at 1e-4 (tt, schematic), so the figure is at its
+       resolution and the case stays open.
    * - R9
      - A 300 mV electrode step takes about 75 s to recover through Rf.
      - minor
@@ -126,9 +129,10 @@ A second reading of the plan against the specification raised three cases.
    * - S2
      - A power-up path turned off by a timer leaves the summing nodes near vss
        after a slow (10 ms) supply ramp.
-     - The turn-off is set by supply level or by vmid having settled, and the
-       powerup bench runs a 10 us and a 10 ms ramp.
-     - see the powerup bench
+     - The turn-off is set by the supply having stopped rising (hold lags
+       the ramp through one off PMOS), and the powerup bench runs a 10 us
+       and a 10 ms ramp.
+     - powerup bench; the release takes seconds at tt, which is open
    * - S3
      - The output offset leaves out the difference of the leakage drops across
        mismatched Rf+ and Rf-, and hpf without samples cannot see it.

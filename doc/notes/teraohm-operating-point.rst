@@ -25,11 +25,9 @@ every device with 1 Tohm, which hides the quantity that the bench measures.
 3 Workaround
 ------------
 
-The DC point is reached with a transient from an explicit initial state,
-with Gear integration and abstol = 1e-16. A run meant to cover 1.1e6 s of
-simulated time with the full network had reached only 1.35 s after about
-30 CPU seconds at tt, because the time step stays near 5 ms, and it was
-stopped. The hpf testbench therefore prints no figures
-yet. Options still to try are an abstol of 1e-15 for the settling span only,
-a larger initial time step, and a shorter settling span started from the
-summing-node voltages that a first pass has found.
+``benches/hpf.py`` never asks for the operating point of the floating
+network. Every summing-side node is driven by a source, ``.ic`` clamps the
+stack nodes and ``hold`` during the operating point, and the pseudo-resistance
+is read from the source current on plateaus of +/-10 mV, each held for a
+number of stack time constants and checked for convergence
+(``doc/notes/summing-node-leakage.rst``).
