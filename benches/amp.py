@@ -6,7 +6,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -79,12 +78,7 @@ def cap_plates(netlist, subckt):
 
 class Amplifier:
     def __init__(self, folder, reltol):
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        except (KeyError, OSError, ValueError) as error:
-            raise spice.SimulationError(f"corner environment missing: {error}") from error
+        self.vdd, self.header, self.netlist = spice.corner()
         self.folder = Path(folder)
         self.reltol = reltol
         self.plates = cap_plates(self.netlist, "fbnet")
@@ -400,11 +394,7 @@ def main():
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures["runs"] = amp.runs
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.print_figures(arguments.bench, figures, amp.runs)
 
 
 if __name__ == "__main__":

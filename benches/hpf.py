@@ -5,7 +5,6 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -206,12 +205,7 @@ def settle_time(time, signal, step_time, stop, windows=PROBE_WINDOWS, band=SETTL
 
 class Network:
     def __init__(self, folder):
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        except (KeyError, OSError, ValueError) as error:
-            raise spice.SimulationError(f"corner environment missing: {error}") from error
+        self.vdd, self.header, self.netlist = spice.corner()
         self.folder = Path(folder)
         devices = subcircuit_devices(self.netlist, "fbnet")
         self.stacks = {"sump": ("vmid", stack_nodes(devices, "sump", "vmid")),
@@ -463,15 +457,7 @@ def main():
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"hpf: {error}", file=sys.stderr)
         return 1
-    results["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    results["runs"] = network.runs
-    for name, value in results.items():
-        if not np.isfinite(value):
-            print(f"hpf: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.print_figures("hpf", results, network.runs)
 
 
 if __name__ == "__main__":

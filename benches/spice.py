@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,33 @@ ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left no usable data."""
+
+
+def corner():
+    """Supply, header and cells text of the corner that signoff set up."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except (KeyError, OSError, ValueError) as error:
+        raise SimulationError(f"corner environment missing: {error}") from error
+    return vdd, header, netlist
+
+
+def print_figures(bench, figures, runs):
+    """Print figures as signoff reads them, with the CPU time of the runs.
+
+    A figure that is not finite prints nothing and returns 1.
+    """
+    figures = dict(figures, cpu_s=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+                   runs=runs)
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def kit_root():

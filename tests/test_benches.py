@@ -137,3 +137,12 @@ def test_other_errors_and_last_stall_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(tmp_path, "run", "* t\n.control\n.endc\n")
     assert len(calls) == len(spice.RETRY_OPTIONS) + 1
+
+
+def test_print_figures(capsys):
+    assert spice.print_figures("step", {"gain_db": 25.8}, 3) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "gain_db = 25.8" and printed[-1] == "runs = 3"
+    assert any(line.startswith("cpu_s = ") for line in printed)
+    assert spice.print_figures("step", {"gain_db": float("nan")}, 3) == 1
+    assert capsys.readouterr().out == ""
