@@ -61,30 +61,31 @@ xcfn     sumn out  cap_cmim w=25.82u l=25.82u   $ one unit, Cin/Cf = 20
 * Pseudo-resistors
 * ---------------------------------------------------------------------------
 * Ten PMOS in back-to-back pairs, each gate tied to its drain and each well
-* to its source. The stack is sized for 250 Gohm at ff and 70 C, where the
-* channel leaks about 90 times more than at tt.
+* to its source. At ff and 70 C the channel leaks about 90 times more than
+* at tt, and the off power-up switch in parallel lowers Rf further, so the
+* length is set for a corner of 0.93 Hz there (189 Gohm, hpf bench).
 
-xrfp1  rp1  rp1  sump sump sg13_lv_pmos w=0.15u l=40u   $ 37 Gohm each at ff and 70 C
-xrfp2  rp1  rp1  rp2  rp2  sg13_lv_pmos w=0.15u l=40u
-xrfp3  rp3  rp3  rp2  rp2  sg13_lv_pmos w=0.15u l=40u
-xrfp4  rp3  rp3  rp4  rp4  sg13_lv_pmos w=0.15u l=40u
-xrfp5  rp5  rp5  rp4  rp4  sg13_lv_pmos w=0.15u l=40u
-xrfp6  rp5  rp5  rp6  rp6  sg13_lv_pmos w=0.15u l=40u
-xrfp7  rp7  rp7  rp6  rp6  sg13_lv_pmos w=0.15u l=40u
-xrfp8  rp7  rp7  rp8  rp8  sg13_lv_pmos w=0.15u l=40u
-xrfp9  rp9  rp9  rp8  rp8  sg13_lv_pmos w=0.15u l=40u
-xrfp10 rp9  rp9  vmid vmid sg13_lv_pmos w=0.15u l=40u
+xrfp1  rp1  rp1  sump sump sg13_lv_pmos w=0.15u l=48u   $ 48 um long, from the ff corner
+xrfp2  rp1  rp1  rp2  rp2  sg13_lv_pmos w=0.15u l=48u
+xrfp3  rp3  rp3  rp2  rp2  sg13_lv_pmos w=0.15u l=48u
+xrfp4  rp3  rp3  rp4  rp4  sg13_lv_pmos w=0.15u l=48u
+xrfp5  rp5  rp5  rp4  rp4  sg13_lv_pmos w=0.15u l=48u
+xrfp6  rp5  rp5  rp6  rp6  sg13_lv_pmos w=0.15u l=48u
+xrfp7  rp7  rp7  rp6  rp6  sg13_lv_pmos w=0.15u l=48u
+xrfp8  rp7  rp7  rp8  rp8  sg13_lv_pmos w=0.15u l=48u
+xrfp9  rp9  rp9  rp8  rp8  sg13_lv_pmos w=0.15u l=48u
+xrfp10 rp9  rp9  vmid vmid sg13_lv_pmos w=0.15u l=48u
 
-xrfn1  rn1  rn1  sumn sumn sg13_lv_pmos w=0.15u l=40u   $ 37 Gohm each at ff and 70 C
-xrfn2  rn1  rn1  rn2  rn2  sg13_lv_pmos w=0.15u l=40u
-xrfn3  rn3  rn3  rn2  rn2  sg13_lv_pmos w=0.15u l=40u
-xrfn4  rn3  rn3  rn4  rn4  sg13_lv_pmos w=0.15u l=40u
-xrfn5  rn5  rn5  rn4  rn4  sg13_lv_pmos w=0.15u l=40u
-xrfn6  rn5  rn5  rn6  rn6  sg13_lv_pmos w=0.15u l=40u
-xrfn7  rn7  rn7  rn6  rn6  sg13_lv_pmos w=0.15u l=40u
-xrfn8  rn7  rn7  rn8  rn8  sg13_lv_pmos w=0.15u l=40u
-xrfn9  rn9  rn9  rn8  rn8  sg13_lv_pmos w=0.15u l=40u
-xrfn10 rn9  rn9  out  out  sg13_lv_pmos w=0.15u l=40u
+xrfn1  rn1  rn1  sumn sumn sg13_lv_pmos w=0.15u l=48u   $ 48 um long, from the ff corner
+xrfn2  rn1  rn1  rn2  rn2  sg13_lv_pmos w=0.15u l=48u
+xrfn3  rn3  rn3  rn2  rn2  sg13_lv_pmos w=0.15u l=48u
+xrfn4  rn3  rn3  rn4  rn4  sg13_lv_pmos w=0.15u l=48u
+xrfn5  rn5  rn5  rn4  rn4  sg13_lv_pmos w=0.15u l=48u
+xrfn6  rn5  rn5  rn6  rn6  sg13_lv_pmos w=0.15u l=48u
+xrfn7  rn7  rn7  rn6  rn6  sg13_lv_pmos w=0.15u l=48u
+xrfn8  rn7  rn7  rn8  rn8  sg13_lv_pmos w=0.15u l=48u
+xrfn9  rn9  rn9  rn8  rn8  sg13_lv_pmos w=0.15u l=48u
+xrfn10 rn9  rn9  out  out  sg13_lv_pmos w=0.15u l=48u
 
 * ---------------------------------------------------------------------------
 * Mid-supply inverter

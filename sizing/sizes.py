@@ -127,7 +127,7 @@ CHOSEN = [
     ("cmx", "xmpcm", 0.3, 2, "long, so the vcm edge spreads little over corners"),
     ("cmx", "xmncm", 0.15, 8, "long, so the vcm edge spreads little over corners"),
 ] + [
-    ("fbnet", f"xrf{side}{index}", 0.15, 40, "pseudo-resistor stack, 250 Gohm or more at ff")
+    ("fbnet", f"xrf{side}{index}", 0.15, 48, "pseudo-resistor stack, corner under 1 Hz at ff")
     for side in "pn" for index in range(1, 11)
 ] + [
     ("fbnet", "xmidp1", 8, 2, "vmid inverter, PMOS 200 times the NMOS in W/L"),

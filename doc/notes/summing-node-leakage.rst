@@ -37,6 +37,11 @@ At ff_0v55_70c the offset is small, but Rf+ and Rf- are 173 Gohm, under the
 3 Fix
 -----
 
-Not yet made. The offset needs a smaller net gate current into each
+The stack devices were lengthened from 40 um to 48 um, which gave 189 Gohm
+and 0.93 Hz at ff_0v55_70c (hpf bench, schematic). Rf grew by 9 % only,
+because the off power-up switch leaks in parallel. 60 um gave 0.84 Hz at
+ff but made the hpf run at ss_0v45_0c too slow for CI.
+
+The offset is not mended yet. It needs a smaller net gate current into each
 summing node at tt and ss, for example MP1 and MN1 sized so that their gate
-currents cancel more closely. The corner at ff needs about 2 % more Rf or Cf.
+currents cancel more closely.
