@@ -41,62 +41,60 @@ The blocks are hand-written SPICE subcircuits, one a file.
 
 ## 2 Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless a
-row says otherwise it comes from one whole `signoff run signoff/lerbio.toml`
-of commit 6589b31, with hpf as it stood then replaced by the figures of
-`signoff sim signoff/lerbio.toml hpf` on the present bench. A row that is
-missed, or has no figure, is listed with its reason in `signoff/pending`.
+Every figure below is from the schematic, because no layout is drawn yet. It
+comes from one whole CI run (`bash .ci/run` in a clean clone) of commit
+55ce2ed, which the README and pending reasons of the next commit describe. A
+row that is missed, or has no figure, is listed with its reason in
+`signoff/pending`.
 
 | Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | State |
 |---|---|---|---|---|
 | typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 25.77 dB | | | met |
-| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.81 dB | 27.12 dB | no figure | pending |
-| overshoot_pct (at most 20 %) | 10.3 % | 53.7 % | no figure | pending |
-| ol_gain_db (at least 50 dB) | 64.4 dB | 43.6 dB | no figure | pending |
-| power_nw (at most 400 nW, tt) | 37.0 nW | | | met |
+| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.79 dB | 27.13 dB | 21.74 dB | pending |
+| overshoot_pct (at most 20 %) | 10.4 % | 54.1 % | 11.9 % | pending |
+| ol_gain_db (at least 50 dB) | 62.9 dB | 44.2 dB | 30.4 dB | pending |
+| power_nw (at most 400 nW, tt) | 37.0 nW | 1.6 nW | 580 nW | met |
 | power_schematic_nw, idle (at most 400 nW, tt) | 36.9 nW | | | met |
 | osc_start_us (at most 1000 us) | 455 us | 9.4 us | 112 us | met |
-| fhp_hz (at most 1 Hz) | 0.050 Hz | 0.0084 Hz | 1.016 Hz | pending |
-| offset_mv, 23 of 24 samples (within 80 mV) | -32.5 to +19.5 mV | | | one sample stopped, see below |
-| cmrr_db, 23 of 24 samples (at least 60 dB) | 9.8 to 65 dB | | | pending |
+| fhp_hz (at most 1 Hz) | 0.050 Hz | 0.0082 Hz | 0.93 Hz | met |
+| offset_mv, 24 samples (within 80 mV) | -32.5 to +19.5 mV | | | met |
+| cmrr_db, 24 samples (at least 60 dB) | 9.8 to 94 dB | | | pending |
 | model_gain_error_db (at most 0.3 dB) | not built | | | pending |
 | noise_uvrms, stretch (at most 8 uVrms) | no figure | | | pending |
 | thd_pct, stretch (at most 0.5 %) | not built | | | pending |
 
-The 24th mismatch sample was stopped by hand after 16 CPU minutes, because a
-noisy settling estimate had stretched each of its steps to 2,000 periods.
-The step span is now capped at 400 periods. The bench figures that no row
-judges come from the same run.
+The benches print further figures that no row judges. The table gives them
+from the same run.
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| oscillation frequency (step bench) | 71.7 kHz | 0.73 kHz | 1.6 MHz (startup bench) |
-| vmid (step bench; ff from hpf) | 251.1 mV | 222.3 mV | 321.1 mV |
-| Rf, worse side (hpf) | 3160 Gohm | 18074 Gohm | 173 Gohm |
-| Cf (hpf) | 1.004 pF | 1.054 pF | 0.904 pF |
+| oscillation frequency (step bench) | 71.7 kHz | 0.73 kHz | 1.9 MHz |
+| vmid (step bench) | 251.1 mV | 222.3 mV | 321.1 mV |
+| Rf, worse side (hpf) | 3177 Gohm | 18367 Gohm | 189 Gohm |
+| Cf (hpf) | 1.006 pF | 1.054 pF | 0.904 pF |
 | net leakage into a summing node (hpf) | 33.6 fA | 6.4 fA | 114 fA |
-| leak_offset_mv (hpf) | 98.1 mV | 119.2 mV | 18.4 mV |
+| leak_offset_mv (hpf) | 99.5 mV | 118.1 mV | 19.9 mV |
 | summing nodes within 10 mV of vmid (startup) | 610 us | 60 ms | 308 us |
-| differential gain in the mismatch samples | 20.7 to 26.2 dB | | |
+| differential gain in the mismatch samples | 20.8 to 26.1 dB | | |
 
-`make reltol` ran the step bench at tt with reltol 1e-6 on the design of
-commit 6589b31. It gave ol_gain_db = 58.0 dB, gain_db = 25.79 dB and
-overshoot_pct = 10.2 %, where the run at 1e-4 gave 64.4 dB, 25.81 dB and
-10.3 %. The open-loop figure therefore sits at the resolution of its
-measurement.
+`make reltol` ran the step bench at tt with reltol 1e-6, on the design as it
+was before the pseudo-resistor devices were lengthened from 40 um to 48 um.
+It gave ol_gain_db = 58.0 dB, gain_db = 25.79 dB and overshoot_pct = 10.2 %,
+where the run at 1e-4 of that design gave 64.4 dB, 25.81 dB and 10.3 %. The
+open-loop figure therefore sits at the resolution of its measurement.
 
-The CPU time of each run of that signoff run, from the `cpu_s` figure that
-every command bench prints (`tools/cpu_table.py`), is given below. Mismatch
-samples took 262 to 957 s each. The whole run took 40 minutes on 8 cores.
+The CPU time of each run, from the `cpu_s` figure that every command bench
+prints (`tools/cpu_table.py`), is given below. The spec check of the run took
+1756 s on 8 cores.
 
 | Bench | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| step | 159 s | 318 s | stopped in the DC search |
-| typ | 492 s | | |
-| startup | 14 s | 40 s | 469 s |
-| idle | 12 s | | |
-| hpf (present bench, separate runs) | 11 s | 182 s | 7 s |
-| mismatch, each of 24 samples | 262 to 957 s | | |
+| step | 138 s | 210 s | 491 s |
+| typ | 431 s | | |
+| startup | 14 s | 28 s | 423 s |
+| idle | 11 s | | |
+| hpf | 11 s | 497 s | 9 s |
+| mismatch, each of 24 samples | 226 to 792 s | | |
 
 ## 3 Use
 
