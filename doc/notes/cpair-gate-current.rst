@@ -24,7 +24,8 @@ other way, so the PMOS part sets the net current.
 -----
 
 MP1 is narrowed to 0.22 um, and MN1 to 0.3 um to keep the two currents
-equal. The table gives the gate currents with the fixed sizes, inputs and
+equal. The table gives the gate currents from raw ngspice runs of the schematic,
+with the fixed sizes, inputs and
 vcm at vdd/2. The net figure is printed by the frontend bench (ig_inp_pa).
 
 =============  ==============  ==============  ============  ========

@@ -22,5 +22,6 @@ so hold settles where the two currents balance.
 
 The detector uses sg13_hv_pmos and sg13_hv_nmos (W = 0.3 um, L = 0.5 um).
 Their gate current is negligible, and the thick-oxide inverter still trips at
-about 0.28 V from a 0.5 V supply. With this change hold reaches 0.42 V in 5 s
-and reset falls to 0 V within 20 s at tt.
+about 0.28 V from a 0.5 V supply. With this change, in a raw ngspice run of
+the schematic detector alone, hold reaches 0.42 V in 5 s and reset falls to
+0 V within 20 s at tt.

@@ -7,8 +7,9 @@ Leakage offset and corner of the summing nodes
 The hpf bench (benches/hpf.py) finds the DC point of each summing node with
 the C-element gate current flowing. The shift of that point from its return
 node is over the 60 mV budget at tt and at ss_0v45_0c, and the high-pass
-corner misses its 1.0 Hz limit at ff_0v55_70c. The table gives the bench
-figures of the worse side.
+corner missed its 1.0 Hz limit at ff_0v55_70c. The table gives the figures
+of the worse side, from the hpf bench on the schematic with 40 um stack
+devices.
 
 =============  ==========  ==========  =============  ==========
 Corner         ileak_fa    rf_gohm     leak_offset    fhp_hz
