@@ -88,30 +88,99 @@ xrfn9  rn9  rn9  rn8  rn8  sg13_lv_pmos w=0.15u l=48u
 xrfn10 rn9  rn9  out  out  sg13_lv_pmos w=0.15u l=48u
 
 * ---------------------------------------------------------------------------
-* Mid-supply inverter
+* Mid-supply copy of the C-element stack
 * ---------------------------------------------------------------------------
-* The PMOS is about 200 times stronger in W/L than the NMOS because the
-* sg13_lv_pmos carries about 50 times less current at equal size.
+* Ten copies of the cpair stack with the vcm devices held on, each diode
+* connected, so vmid sits on the trip point of the C-element at every
+* corner. The sizes must follow cpair exactly.
 
-xmidp1   vmid vmid vdd  vdd  sg13_lv_pmos w=8u    l=2u      $ centres vmid at tt
-xmidp2   vmid vmid vdd  vdd  sg13_lv_pmos w=8u    l=2u
-xmidn    vmid vmid vss  vss  sg13_lv_nmos w=0.15u l=4u     $ sets 40 nA at tt
+xmidp1_1   midp1  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u   $ MP1 of cpair
+xmidp2_1   vmid   vss   midp1  vdd  sg13_lv_pmos w=0.22u l=0.13u   $ MP2, on
+xmidn2_1   vmid   vdd   midn1  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ MN2, on
+xmidn1_1   midn1  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u   $ MN1 of cpair
+
+xmidp1_2   midp2  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_2   vmid   vss   midp2  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_2   vmid   vdd   midn2  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_2   midn2  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_3   midp3  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_3   vmid   vss   midp3  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_3   vmid   vdd   midn3  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_3   midn3  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_4   midp4  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_4   vmid   vss   midp4  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_4   vmid   vdd   midn4  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_4   midn4  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_5   midp5  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_5   vmid   vss   midp5  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_5   vmid   vdd   midn5  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_5   midn5  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_6   midp6  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_6   vmid   vss   midp6  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_6   vmid   vdd   midn6  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_6   midn6  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_7   midp7  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_7   vmid   vss   midp7  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_7   vmid   vdd   midn7  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_7   midn7  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_8   midp8  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_8   vmid   vss   midp8  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_8   vmid   vdd   midn8  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_8   midn8  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_9   midp9  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_9   vmid   vss   midp9  vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_9   vmid   vdd   midn9  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_9   midn9  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmidp1_10  midp10 vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidp2_10  vmid   vss   midp10 vdd  sg13_lv_pmos w=0.22u l=0.13u
+xmidn2_10  vmid   vdd   midn10 vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidn1_10  midn10 vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
 
 * ---------------------------------------------------------------------------
 * Power-up path
 * ---------------------------------------------------------------------------
-* hold is charged from vdd by one off PMOS, so it lags a rising supply and
-* catches up only after the supply has stopped. The lag device leaks like the
-* pseudo-resistors, so the release time tracks their corner. reset stays at
-* vdd until hold passes the trip point of the detector.
+* While vdd rises, Cslope draws its charging current through the diode xdiff,
+* and xmir copies it about 285 times into rise against the pull-down chain
+* xdn. rise stays high as long as vdd climbs faster than about 18 V/s at ff,
+* a third of the slope of a 10 ms ramp. Once vdd stops, the diode current
+* decays as Cslope nVt / t, rise falls and hold goes high, which takes about
+* 2 ms at ff and 25 ms at ss_0v45_0c.
 *
-* The detector uses thick-oxide devices. A thin-oxide gate on hold leaks more
-* than the lag device supplies, and hold would never rise.
+* hold is now driven by an inverter, so the thin-oxide gate current that once
+* held it low is negligible. hold high means released, as the hpf bench
+* assumes.
 
-xlag     hold vdd  vdd  vdd  sg13_lv_pmos w=0.15u l=4u     $ 0.08 pA at tt, 8 pA at ff
-xchold   hold vss  cap_cmim w=25.82u l=25.82u      $ slew 8 V/s at ff, under a 10 ms ramp
-xdetp    reset hold vdd  vdd  sg13_hv_pmos w=0.3u  l=0.5u    $ trips near 0.28 V
-xdetn    reset hold vss  vss  sg13_hv_nmos w=0.3u  l=0.5u
+xcslope1 slope vss  cap_cmim w=25.82u l=25.82u   $ sets the slope threshold with xmir
+xcslope2 slope vss  cap_cmim w=25.82u l=25.82u
+xcslope3 slope vss  cap_cmim w=25.82u l=25.82u
+xcslope4 slope vss  cap_cmim w=25.82u l=25.82u
+
+xdiff    slope slope vdd vdd  sg13_lv_pmos w=0.15u l=60u     $ long, gives xmir a gain of 285
+xmir     rise  slope vdd vdd  sg13_lv_pmos w=2.85u l=4u      $ gain set for 18 V/s at ff
+
+xdn1     rise  vdd  dn1  vss  sg13_lv_nmos w=0.15u l=48u     $ on, spreads 5 times over corners
+xdn2     dn1   vdd  dn2  vss  sg13_lv_nmos w=0.15u l=48u
+xdn3     dn2   vdd  dn3  vss  sg13_lv_nmos w=0.15u l=48u
+xdn4     dn3   vdd  dn4  vss  sg13_lv_nmos w=0.15u l=48u
+xdn5     dn4   vdd  dn5  vss  sg13_lv_nmos w=0.15u l=48u
+xdn6     dn5   vdd  dn6  vss  sg13_lv_nmos w=0.15u l=48u
+xdn7     dn6   vdd  dn7  vss  sg13_lv_nmos w=0.15u l=48u
+xdn8     dn7   vdd  dn8  vss  sg13_lv_nmos w=0.15u l=48u
+xdn9     dn8   vdd  dn9  vss  sg13_lv_nmos w=0.15u l=48u
+xdn10    dn9   vdd  vss  vss  sg13_lv_nmos w=0.15u l=48u
+
+xholdp   hold  rise vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u    $ small logic inverter
+xholdn   hold  rise vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xdetp    reset hold vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u    $ small logic inverter
+xdetn    reset hold vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 
 * sumn is returned to out, not to vmid, so the amplifier settles as a
 * unity-gain buffer while reset is high and releases with out equal to sumn.

@@ -130,12 +130,23 @@ CHOSEN = [
     ("fbnet", f"xrf{side}{index}", 0.15, 48, "pseudo-resistor stack, corner under 1 Hz at ff")
     for side in "pn" for index in range(1, 11)
 ] + [
-    ("fbnet", "xmidp1", 8, 2, "vmid inverter, PMOS 200 times the NMOS in W/L"),
-    ("fbnet", "xmidp2", 8, 2, "vmid inverter, second PMOS"),
-    ("fbnet", "xmidn", 0.15, 4, "vmid inverter, about 40 nA at tt"),
-    ("fbnet", "xlag", 0.15, 4, "lag leakage of the power-up detector"),
-    ("fbnet", "xdetp", 0.3, 0.5, "thick oxide, negligible gate current on hold"),
-    ("fbnet", "xdetn", 0.3, 0.5, "thick oxide"),
+    row for index in range(1, 11) for row in (
+        ("fbnet", f"xmidp1_{index}", 0.22, 0.13, "vmid copy of MP1, so vmid sits on the C-element trip"),
+        ("fbnet", f"xmidp2_{index}", 0.22, 0.13, "vmid copy of MP2, held on"),
+        ("fbnet", f"xmidn2_{index}", 0.3, 0.13, "vmid copy of MN2, held on"),
+        ("fbnet", f"xmidn1_{index}", 0.3, 0.13, "vmid copy of MN1"),
+    )
+] + [
+    ("fbnet", "xdiff", 0.15, 60, "long diode, gives xmir a gain of about 285"),
+    ("fbnet", "xmir", 2.85, 4, "slope threshold 18 V/s at ff, a third of a 10 ms ramp"),
+] + [
+    ("fbnet", f"xdn{index}", 0.15, 48, "on pull-down of rise, 5 times spread over corners")
+    for index in range(1, 11)
+] + [
+    ("fbnet", "xholdp", 0.3, 0.13, "inverter from rise to hold"),
+    ("fbnet", "xholdn", 0.3, 0.13, "inverter from rise to hold"),
+    ("fbnet", "xdetp", 0.3, 0.13, "inverter from hold to reset"),
+    ("fbnet", "xdetn", 0.3, 0.13, "inverter from hold to reset"),
     ("fbnet", "xswp", 0.15, 1, "narrow to keep the off leakage low"),
     ("fbnet", "xswn", 0.15, 1, "narrow to keep the off leakage low"),
 ]
