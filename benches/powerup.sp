@@ -13,16 +13,13 @@ xfb   inp inn sump sumn out vdd 0 fbnet
 xcp   sump sumn vcm o1p o1n vdd 0 cpair
 
 * ---------------------------------------------------------------------------
-* OTA stand-in and load
+* Output load
 * ---------------------------------------------------------------------------
-* A gain of 100 with a 10 us pole stands in for the DigOTA, so out follows
-* sump while reset is high and holds after release, as the closed loop does.
-* It drives 25 times the current of the d2s output stage, so the settling
-* figures are those of the network. The slew of the real output stage is in
-* the startup bench of the whole amplifier.
+* No OTA is in this bench, so out is held at the divider level through a
+* kit resistor, as a real source impedance. The settling of the closed loop
+* is in the startup bench of the whole amplifier.
 
-bota  drive 0 v = max(0, min(v(vdd), v(xfb.vmid) + 100 * (v(sump) - v(sumn))))
-rota  drive out 1meg
+xrout vcm out 0   rhigh w=0.5u l=50u
 xcl1  out 0 cap_cmim w=81.6u l=81.6u
 
 * ---------------------------------------------------------------------------
