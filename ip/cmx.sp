@@ -32,13 +32,13 @@ xmdownn  down   nand  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u
 * ---------------------------------------------------------------------------
 * vcm drivers
 * ---------------------------------------------------------------------------
-* MPCM and MNCM are long devices driven rail to rail, and they slew C_CM.
-* That part of the period spreads far less over the corners than the
-* subthreshold C-element current, which keeps ff_0v55_70c under 5 MHz.
+* Short devices and no added capacitance on vcm keep the extractor delay a
+* small share of the period at every corner. Its rail-to-rail gates speed
+* up less from tt to ff_0v55_70c than the weak-inversion stages do, and a
+* slow vcm edge there let o1 and o2 swing rail to rail.
 
-xmpcm  vcm  up    vdd  vdd  sg13_lv_pmos  w=0.3u   l=2u     $ MPCM, 200 nA at tt
-xmncm  vcm  down  vss  vss  sg13_lv_nmos  w=0.15u  l=8u     $ MNCM, 300 nA at tt
-xccm   vcm  vss   cap_cmim  w=5u  l=5u                      $ C_CM, 38 fF, sets tau_cm
+xmpcm  vcm  up    vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  $ MPCM, short for a fast edge
+xmncm  vcm  down  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ MNCM, short for a fast edge
 
 * ---------------------------------------------------------------------------
 * Wire estimates

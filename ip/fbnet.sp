@@ -147,40 +147,18 @@ xmidn1_10  midn10 vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
 * ---------------------------------------------------------------------------
 * Power-up path
 * ---------------------------------------------------------------------------
-* While vdd rises, Cslope draws its charging current through the diode xdiff,
-* and xmir copies it about 285 times into rise against the pull-down chain
-* xdn. rise stays high as long as vdd climbs faster than about 18 V/s at ff,
-* a third of the slope of a 10 ms ramp. Once vdd stops, the diode current
-* decays as Cslope nVt / t, rise falls and hold goes high, which takes about
-* 2 ms at ff and 25 ms at ss_0v45_0c.
+* hold is charged from vdd by one off PMOS, so it lags a rising supply and
+* catches up only after the supply has stopped. The lag device leaks like the
+* pseudo-resistors, so the release time tracks their corner. reset stays at
+* vdd until hold passes the trip point of the detector.
 *
-* hold is now driven by an inverter, so the thin-oxide gate current that once
-* held it low is negligible. hold high means released, as the hpf bench
-* assumes.
+* The detector uses thick-oxide devices. A thin-oxide gate on hold leaks more
+* than the lag device supplies, and hold would never rise.
 
-xcslope1 slope vss  cap_cmim w=25.82u l=25.82u   $ sets the slope threshold with xmir
-xcslope2 slope vss  cap_cmim w=25.82u l=25.82u
-xcslope3 slope vss  cap_cmim w=25.82u l=25.82u
-xcslope4 slope vss  cap_cmim w=25.82u l=25.82u
-
-xdiff    slope slope vdd vdd  sg13_lv_pmos w=0.15u l=60u     $ long, gives xmir a gain of 285
-xmir     rise  slope vdd vdd  sg13_lv_pmos w=2.85u l=4u      $ gain set for 18 V/s at ff
-
-xdn1     rise  vdd  dn1  vss  sg13_lv_nmos w=0.15u l=48u     $ on, spreads 5 times over corners
-xdn2     dn1   vdd  dn2  vss  sg13_lv_nmos w=0.15u l=48u
-xdn3     dn2   vdd  dn3  vss  sg13_lv_nmos w=0.15u l=48u
-xdn4     dn3   vdd  dn4  vss  sg13_lv_nmos w=0.15u l=48u
-xdn5     dn4   vdd  dn5  vss  sg13_lv_nmos w=0.15u l=48u
-xdn6     dn5   vdd  dn6  vss  sg13_lv_nmos w=0.15u l=48u
-xdn7     dn6   vdd  dn7  vss  sg13_lv_nmos w=0.15u l=48u
-xdn8     dn7   vdd  dn8  vss  sg13_lv_nmos w=0.15u l=48u
-xdn9     dn8   vdd  dn9  vss  sg13_lv_nmos w=0.15u l=48u
-xdn10    dn9   vdd  vss  vss  sg13_lv_nmos w=0.15u l=48u
-
-xholdp   hold  rise vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u    $ small logic inverter
-xholdn   hold  rise vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xdetp    reset hold vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u    $ small logic inverter
-xdetn    reset hold vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xlag     hold vdd  vdd  vdd  sg13_lv_pmos w=0.15u l=4u     $ 0.08 pA at tt, 8 pA at ff
+xchold   hold vss  cap_cmim w=25.82u l=25.82u      $ slew 8 V/s at ff, under a 10 ms ramp
+xdetp    reset hold vdd  vdd  sg13_hv_pmos w=0.3u  l=0.5u    $ trips near 0.28 V
+xdetn    reset hold vss  vss  sg13_hv_nmos w=0.3u  l=0.5u
 
 * sumn is returned to out, not to vmid, so the amplifier settles as a
 * unity-gain buffer while reset is high and releases with out equal to sumn.

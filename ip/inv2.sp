@@ -7,20 +7,21 @@
 * ---------------------------------------------------------------------------
 * Inverters
 * ---------------------------------------------------------------------------
-* Same devices as the input pair, so the trip point tracks the mean of o1
-* over the corners.
+* Ten times the C-element devices in W at the same L, so the second stage
+* carries about ten times the first-stage current and o1 turns within a
+* small share of its swing. Short devices keep it in step over the corners.
 
-xmpp  o2p  o1p  vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ equal to MP1
-xmnp  o2p  o1p  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ equal to MN1, trip near vdd/2
-xmpn  o2n  o1n  vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ equal to MP1
-xmnn  o2n  o1n  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ equal to MN1, trip near vdd/2
+xmpp  o2p  o1p  vdd  vdd  sg13_lv_pmos  w=2.2u  l=0.13u  $ ten times MP1
+xmnp  o2p  o1p  vss  vss  sg13_lv_nmos  w=3u    l=0.13u  $ ten times MN1, trip follows the C-element
+xmpn  o2n  o1n  vdd  vdd  sg13_lv_pmos  w=2.2u  l=0.13u  $ ten times MP1
+xmnn  o2n  o1n  vss  vss  sg13_lv_nmos  w=3u    l=0.13u  $ ten times MN1
 
 * ---------------------------------------------------------------------------
 * C_MUL and wire estimates
 * ---------------------------------------------------------------------------
 
-xcmulp  o2p  vss  cap_cmim  w=3u     l=3u      $ C_MUL, 14 fF, sets tau_inv
-xcmuln  o2n  vss  cap_cmim  w=3u     l=3u      $ C_MUL, 14 fF, sets tau_inv
+xcmulp  o2p  vss  cap_cmim  w=12u    l=12u     $ C_MUL, 216 fF, about six times C_M
+xcmuln  o2n  vss  cap_cmim  w=12u    l=12u     $ C_MUL, 216 fF, about six times C_M
 xcwo2p  o2p  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
 xcwo2n  o2n  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
 

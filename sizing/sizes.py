@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 NARROW = ROOT / "build" / "tables" / "narrow.csv"
 
-FULL_DRIVE = 0.5        # |Vgs| of a rail-to-rail input at the typical supply
+TRIP_VGS = 0.25         # |Vgs| at the trip point of the typical supply
 NARROW_W = 0.15         # um, the width of the narrow table
 
 
@@ -50,23 +50,6 @@ def current(table, kind, length, vgs):
     return float(np.exp(np.interp(math.log(length), np.log(lengths), np.log(currents))))
 
 
-def length_for(table, kind, target, vgs):
-    """Length of a 0.15 um wide device that passes target at vgs."""
-    lengths = sorted({key[1] for key in table if key[0] == kind and key[2] == round(vgs, 3)})
-    currents = [table[(kind, value, round(vgs, 3))] for value in lengths]
-    if not min(currents) <= target <= max(currents):
-        raise SizingError(f"no {kind} length in the table passes {target:.3g} A at {vgs} V")
-    # current falls with length, so interpolate on the reversed lists
-    return float(np.exp(np.interp(math.log(target), np.log(currents[::-1]),
-                                  np.log(lengths[::-1]))))
-
-
-def two_digits(value):
-    """Round a length in um to two significant digits, as drawn."""
-    digits = 1 - int(math.floor(math.log10(abs(value))))
-    return round(value, digits)
-
-
 def um(value):
     return f"{value:g}u"
 
@@ -75,25 +58,40 @@ def um(value):
 # Blocks
 # ---------------------------------------------------------------------------
 
+D2S_STACK = 4           # series devices in each d2s pull-up and pull-down
+D2S_NMOS_W = 1.3
+D2S_PMOS_W = 0.45
+LOAD_STACK = 7          # series devices in each first-stage load
+
+
 def d2s_sizes(table):
-    buffer_n = 160.0
-    output_n = 2 * buffer_n
-    buffer_on = current(table, "nmos", buffer_n, FULL_DRIVE)
-    output_on = current(table, "nmos", output_n, FULL_DRIVE)
-    buffer_p = two_digits(length_for(table, "pmos", buffer_on, FULL_DRIVE))
-    output_p = two_digits(length_for(table, "pmos", output_on, FULL_DRIVE))
-    on_buffer = f"on current {buffer_on * 1e9:.0f} nA, equal to the NMOS at full drive"
-    on_output = f"on current {output_on * 1e9:.1f} nA, equal to the NMOS at full drive"
-    return [
-        ("d2s", "xp1b", NARROW_W, buffer_p, on_buffer),
-        ("d2s", "xn1b", NARROW_W, buffer_n, "narrowest, long to keep x cheap"),
-        ("d2s", "xp2b", NARROW_W, buffer_p, "equal to INV1B, buffer gain -1"),
-        ("d2s", "xn2b", NARROW_W, buffer_n, "equal to INV1B"),
-        ("d2s", "xp3b", NARROW_W, output_p, on_output),
-        ("d2s", "xn3b", NARROW_W, output_n, "half the buffer current sets the loop crossover"),
-        ("d2s", "xp1a", NARROW_W, output_p, "equal to INV3B"),
-        ("d2s", "xn1a", NARROW_W, output_n, "equal to INV3B"),
-    ]
+    """Four equal inverters, each a stack of short devices at its trip point."""
+    unit = current(table, "nmos", 0.13, TRIP_VGS)
+    estimate = unit * D2S_NMOS_W / NARROW_W / D2S_STACK
+    reasons = {
+        "n": f"stack of {D2S_STACK}, about {estimate * 1e9:.1f} nA at vdd/2 (narrow table), sets Gm3",
+        "p": "trip at the o2 level, found in the whole-amplifier step runs",
+    }
+    rows = []
+    for inverter in ("1b", "2b", "3b", "1a"):
+        for kind, width in (("p", D2S_PMOS_W), ("n", D2S_NMOS_W)):
+            for index in range(1, D2S_STACK + 1):
+                reason = reasons[kind] if inverter == "1b" and index == 1 else \
+                    f"equal to INV1B, stack device {index}"
+                rows.append(("d2s", f"x{kind}{inverter}{index}", width, 0.13, reason))
+    return rows
+
+
+def load_sizes():
+    """Diode-connected stacks on o1p and o1n that set R_O1."""
+    rows = []
+    for side in "pn":
+        for kind, width in (("p", 0.27), ("n", 0.15)):
+            for index in range(1, LOAD_STACK + 1):
+                reason = (f"first-stage load, {LOAD_STACK} in series, sets R_O1 and its pole"
+                          if index == 1 else f"first-stage load, stack device {index}")
+                rows.append(("cpair", f"xl{kind}{side}{index}", width, 0.13, reason))
+    return rows
 
 
 # Sizes set by block benches rather than by the tables: gate current, the
@@ -108,10 +106,10 @@ CHOSEN = [
     ("cpair", "xmp2n", 0.22, 0.13, "as xmp2p"),
     ("cpair", "xmn2n", 0.3, 0.13, "as xmn2p"),
     ("cpair", "xmn1n", 0.3, 0.13, "as xmn1p"),
-    ("inv2", "xmpp", 0.22, 0.13, "equal to MP1, trip follows the mean of o1"),
-    ("inv2", "xmnp", 0.3, 0.13, "equal to MN1"),
-    ("inv2", "xmpn", 0.22, 0.13, "as xmpp"),
-    ("inv2", "xmnn", 0.3, 0.13, "as xmnp"),
+    ("inv2", "xmpp", 2.2, 0.13, "ten times MP1, so o1 turns early in its swing"),
+    ("inv2", "xmnp", 3, 0.13, "ten times MN1, trip follows the C-element"),
+    ("inv2", "xmpn", 2.2, 0.13, "as xmpp"),
+    ("inv2", "xmnn", 3, 0.13, "as xmnp"),
     ("cmx", "xmnor1", 0.8, 0.13, "series pair, trips near vdd/2 for a common input"),
     ("cmx", "xmnor2", 0.8, 0.13, "series pair"),
     ("cmx", "xmnor3", 0.3, 0.13, "parallel pair, least current"),
@@ -124,8 +122,8 @@ CHOSEN = [
     ("cmx", "xmupn", 0.6, 0.13, "inverter after NOR"),
     ("cmx", "xmdownp", 0.4, 0.13, "inverter after NAND"),
     ("cmx", "xmdownn", 0.6, 0.13, "inverter after NAND"),
-    ("cmx", "xmpcm", 0.3, 2, "long, so the vcm edge spreads little over corners"),
-    ("cmx", "xmncm", 0.15, 8, "long, so the vcm edge spreads little over corners"),
+    ("cmx", "xmpcm", 0.3, 0.13, "short, vcm edge fast against the period at ff"),
+    ("cmx", "xmncm", 0.15, 0.13, "short, vcm edge fast against the period at ff"),
 ] + [
     ("fbnet", f"xrf{side}{index}", 0.15, 48, "pseudo-resistor stack, corner under 1 Hz at ff")
     for side in "pn" for index in range(1, 11)
@@ -137,23 +135,16 @@ CHOSEN = [
         ("fbnet", f"xmidn1_{index}", 0.3, 0.13, "vmid copy of MN1"),
     )
 ] + [
-    ("fbnet", "xdiff", 0.15, 60, "long diode, gives xmir a gain of about 285"),
-    ("fbnet", "xmir", 2.85, 4, "slope threshold 18 V/s at ff, a third of a 10 ms ramp"),
-] + [
-    ("fbnet", f"xdn{index}", 0.15, 48, "on pull-down of rise, 5 times spread over corners")
-    for index in range(1, 11)
-] + [
-    ("fbnet", "xholdp", 0.3, 0.13, "inverter from rise to hold"),
-    ("fbnet", "xholdn", 0.3, 0.13, "inverter from rise to hold"),
-    ("fbnet", "xdetp", 0.3, 0.13, "inverter from hold to reset"),
-    ("fbnet", "xdetn", 0.3, 0.13, "inverter from hold to reset"),
+    ("fbnet", "xlag", 0.15, 4, "lag leakage of the power-up detector"),
+    ("fbnet", "xdetp", 0.3, 0.5, "thick oxide, negligible gate current on hold"),
+    ("fbnet", "xdetn", 0.3, 0.5, "thick oxide"),
     ("fbnet", "xswp", 0.15, 1, "narrow to keep the off leakage low"),
     ("fbnet", "xswn", 0.15, 1, "narrow to keep the off leakage low"),
 ]
 
 
 def all_sizes(table):
-    return CHOSEN + d2s_sizes(table)
+    return CHOSEN + load_sizes() + d2s_sizes(table)
 
 
 def main():

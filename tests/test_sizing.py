@@ -36,18 +36,17 @@ def test_every_ip_device_has_its_sizing_row():
         assert size == pytest.approx(expected[key]), key
 
 
-def test_length_for_inverts_current(tmp_path):
+def test_current_interpolates_in_length(tmp_path):
     table = tmp_path / "narrow.csv"
     table.write_text("kind,l_um,vgs,id\n"
                      "pmos,1,0.500,1e-6\npmos,10,0.500,1e-7\npmos,100,0.500,1e-8\n")
     loaded = sizes.load_narrow(table)
-    assert sizes.length_for(loaded, "pmos", 1e-7, 0.5) == pytest.approx(10.0)
-    assert sizes.length_for(loaded, "pmos", 2e-7, 0.5) == pytest.approx(5.0, rel=1e-6)
+    assert sizes.current(loaded, "pmos", 10.0, 0.5) == pytest.approx(1e-7)
     assert sizes.current(loaded, "pmos", 20.0, 0.5) == pytest.approx(5e-8, rel=1e-6)
     with pytest.raises(sizes.SizingError):
-        sizes.length_for(loaded, "pmos", 1e-5, 0.5)
-    with pytest.raises(sizes.SizingError):
         sizes.current(loaded, "nmos", 10.0, 0.5)
+    with pytest.raises(sizes.SizingError):
+        sizes.current(loaded, "pmos", 200.0, 0.5)
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
@@ -57,10 +56,3 @@ def test_missing_or_garbled_table_fails(tmp_path):
     garbled.write_text("kind,l_um,vgs,id\npmos,ten,0.5,1e-6\n")
     with pytest.raises(sizes.SizingError):
         sizes.load_narrow(garbled)
-
-
-def test_two_digits():
-    assert sizes.two_digits(11.93) == 12
-    assert sizes.two_digits(23.24) == 23
-    assert sizes.two_digits(0.1234) == 0.12
-    assert sizes.two_digits(160.4) == 160
