@@ -1,11 +1,11 @@
 * lerbio input-referred noise estimate
 * ---------------------------------------------------------------------------
-* noise.sp   .noise with the common-mode node held
+* noise.sp   .noise with the teraohm nodes held at DC
 * ---------------------------------------------------------------------------
 
 .options reltol=1e-4 abstol=1e-14
-.param vcmbias=0.25
-.param half={vdd/2}
+.param vcmbias={vdd/2}
+.param level={vdd/2}
 
 * supply, held common mode and leads
 vdd vdd 0 {vdd}
@@ -34,29 +34,91 @@ xload7 out 0 cap_cmim w=25.82u l=25.82u
 xload8 out 0 cap_cmim w=25.82u l=25.82u
 xload9 out 0 cap_cmim w=25.82u l=25.82u
 
-* The pseudo-resistor stacks leave teraohm nodes that defeat gmin stepping,
-* so every node near mid-supply gets a nodeset.
-.nodeset v(sump)=half v(sumn)=half v(out)=half v(xfb.vmid)=half
-.nodeset v(xfb.rp1)=half v(xfb.rn1)=half v(xfb.rp2)=half v(xfb.rn2)=half v(xfb.rp3)=half v(xfb.rn3)=half v(xfb.rp4)=half v(xfb.rn4)=half v(xfb.rp5)=half v(xfb.rn5)=half v(xfb.rp6)=half v(xfb.rn6)=half v(xfb.rp7)=half v(xfb.rn7)=half v(xfb.rp8)=half v(xfb.rn8)=half v(xfb.rp9)=half v(xfb.rn9)=half
-.nodeset v(xfb.hold)={vdd} v(xfb.reset)=0
+* DC holds of the teraohm nodes
+* Newton does not converge on the pseudo-resistor stacks even from exact
+* nodesets, and shunts of 1e14 ohm to ground do not help, so every teraohm
+* node is held at vmid through a 1e20 H inductor. The inductor is a short at
+* DC and over 6e20 ohm at 1 Hz, which loads a stack node by under 1e-8 of its
+* own conductance. The summing nodes therefore sit at vmid, without the
+* gate-current offset that hpf prints as leak_offset_mv. A node added to
+* fbnet and missing here floats and fails the operating point.
+vlevel level 0 {level}
+lsump sump level 1e20
+lsumn sumn level 1e20
+lout  out  level 1e20
+lrp1 xfb.rp1 level 1e20
+lrp2 xfb.rp2 level 1e20
+lrp3 xfb.rp3 level 1e20
+lrp4 xfb.rp4 level 1e20
+lrp5 xfb.rp5 level 1e20
+lrp6 xfb.rp6 level 1e20
+lrp7 xfb.rp7 level 1e20
+lrp8 xfb.rp8 level 1e20
+lrp9 xfb.rp9 level 1e20
+lrn1 xfb.rn1 level 1e20
+lrn2 xfb.rn2 level 1e20
+lrn3 xfb.rn3 level 1e20
+lrn4 xfb.rn4 level 1e20
+lrn5 xfb.rn5 level 1e20
+lrn6 xfb.rn6 level 1e20
+lrn7 xfb.rn7 level 1e20
+lrn8 xfb.rn8 level 1e20
+lrn9 xfb.rn9 level 1e20
+lhold xfb.hold vdd 1e20
 
-* The common-mode node is held where the first-stage outputs sit at
-* mid-supply, which stands in for its mean while it oscillates.
+* Held levels and noise
+* An E source that copies vmid onto the holds leaves Newton without a
+* solution, so the level is read from a first operating point. vcm is then
+* held where the mean of the first-stage outputs sits at mid-supply, which
+* stands in for its mean while it oscillates. A DC sweep of vcm from 0 V
+* fails at ss_0v45_0c, so a secant search of at most eight steps finds it
+* and stops within 0.5 mV. Every operating point starts afresh after reset.
+* One that starts from the last solution, or sits within 0.1 mV of
+* mid-supply, has failed at tt.
 .control
+set numdgt=10
 op
+let vmid_op = v(xfb.vmid)
+alterparam level = $&vmid_op
+reset
 let middle = v(vdd) / 2
-dc vvcm 0 0.6 0.5m
-meas dc vcm_mid when v(o1p)=$&middle
-alterparam vcmbias = $&vcm_mid
+set middle = $&middle
+set vcm_old = $&middle
+op
+let error = (v(o1p) + v(o1n)) / 2 - $middle
+set error_old = $&error
+let next = $middle - 10m
+set vcm_new = $&next
+repeat 8
+  alterparam vcmbias = $vcm_new
+  reset
+  op
+  let error = (v(o1p) + v(o1n)) / 2 - $middle
+  if abs(error) > 0.5m
+    let slope = (error - $error_old) / ($vcm_new - $vcm_old)
+    let move = -error / slope
+    if abs(move) > 50m
+      let move = 50m * move / abs(move)
+    end
+    set vcm_old = $vcm_new
+    set error_old = $&error
+    let next = $vcm_new + move
+    set vcm_new = $&next
+  end
+end
+alterparam vcmbias = $vcm_new
 reset
 op
-let dc_out = v(out)
+let o1_mv = ((v(o1p) + v(o1n)) / 2 - $middle) * 1e3
+let vmid_mv = v(xfb.vmid) * 1e3
+let vcm_mv = v(vcm) * 1e3
+echo "o1_error_mv = $&o1_mv"
+echo "vmid_mv = $&vmid_mv"
+echo "vcm_mv = $&vcm_mv"
 noise v(out) vsp dec 20 1 150 1
-setplot noise2
 let vn = inoise_total * 1e6
-let on = onoise_total * 1e6
-print vcm_mid
+let von = onoise_total * 1e6
 echo "vn_in_uvrms = $&vn"
-echo "vn_out_uvrms = $&on"
+echo "vn_out_uvrms = $&von"
 .endc
 .end
