@@ -104,7 +104,7 @@ def stack_nodes(devices, start, end, model="sg13_lv_pmos"):
 # Waveform arithmetic
 # ---------------------------------------------------------------------------
 
-def window_mean(time, signal, start, stop):
+def time_mean(time, signal, start, stop):
     """Time-weighted mean of signal over [start, stop]."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -131,7 +131,7 @@ def plateau_current(time, current, start, stop, step_current):
     means, errors = [], []
     for window_start in (stop - 2 * width, stop - width):
         part = width / SUBWINDOWS
-        parts = [window_mean(time, current, window_start + k * part,
+        parts = [time_mean(time, current, window_start + k * part,
                              window_start + (k + 1) * part) for k in range(SUBWINDOWS)]
         means.append(float(np.mean(parts)))
         errors.append(float(np.std(parts, ddof=1)) / math.sqrt(SUBWINDOWS))
@@ -184,9 +184,9 @@ def settle_time(time, signal, step_time, stop, windows=PROBE_WINDOWS, band=SETTL
     Returns None when the response has not settled by stop.
     """
     width = (stop - step_time) / windows
-    means = [window_mean(time, signal, step_time + k * width, step_time + (k + 1) * width)
+    means = [time_mean(time, signal, step_time + k * width, step_time + (k + 1) * width)
              for k in range(windows)]
-    before = window_mean(time, signal, step_time - width, step_time)
+    before = time_mean(time, signal, step_time - width, step_time)
     final = float(np.mean(means[-4:]))
     step = abs(final - before)
     if step == 0:
@@ -345,7 +345,7 @@ wrdata {name}.dat {saved}
         for extension in range(EXTENSIONS + 1):
             table = self.plateaus(f"{name}{extension}", driven, levels, span)
             time, current = table["time"], table["current"]
-            ends = [window_mean(time, current, (k + 1 - WINDOW) * span, (k + 1) * span)
+            ends = [time_mean(time, current, (k + 1 - WINDOW) * span, (k + 1) * span)
                     for k in (1, 2)]
             step_current = abs(ends[1] - ends[0]) / 2
             results = [plateau_current(time, current, k * span, (k + 1) * span, step_current)
@@ -389,9 +389,9 @@ wrdata {name}.dat {saved}
         charge_n = ramp_charge(time, table["isumn"], start_n, RAMP_TIME)
         charge_p = ramp_charge(time, table["icfp"], start_p, RAMP_TIME)
         across = (table["sump"] - table["vmid"])
-        swing = (window_mean(time, across, start_p + RAMP_TIME + 0.5 * RAMP_SETTLE,
+        swing = (time_mean(time, across, start_p + RAMP_TIME + 0.5 * RAMP_SETTLE,
                              start_p + 1.5 * RAMP_SETTLE)
-                 - window_mean(time, across, start_p - 0.5 * RAMP_SETTLE, start_p))
+                 - time_mean(time, across, start_p - 0.5 * RAMP_SETTLE, start_p))
         if charge_n <= 0 or charge_p <= 0 or swing <= 0:
             raise measure.MeasureError("a feedback capacitor took no charge")
         return {"sumn": charge_n / RAMP, "sump": charge_p / swing}
@@ -406,7 +406,7 @@ wrdata {name}.dat {saved}
 def ramp_charge(time, current, start, duration):
     """Charge moved by a ramp, baseline current removed."""
     settle = RAMP_SETTLE / 2
-    baseline = window_mean(time, current, start - settle, start)
+    baseline = time_mean(time, current, start - settle, start)
     stop = start + duration + settle
     chosen = (time >= start) & (time <= stop)
     if np.count_nonzero(chosen) < 3:

@@ -103,7 +103,7 @@ def test_zero_step_current_fails():
 
 def test_window_with_too_few_points_fails():
     with pytest.raises(measure.MeasureError):
-        hpf.window_mean([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.5, 1.5)
+        hpf.time_mean([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.5, 1.5)
 
 
 def test_settle_time_of_exponential():
