@@ -125,17 +125,126 @@ A second reading of the plan against the specification raised three cases.
        60 mV, while every amplifier bench starts at vmid.
      - Start the DC search from vmid plus the simulated drop of that corner,
        and bound Rf from above.
-     - open
+     - open (D3 below)
    * - S2
      - A power-up path turned off by a timer leaves the summing nodes near vss
        after a slow (10 ms) supply ramp.
      - The turn-off is set by the supply having stopped rising (hold lags
        the ramp through one off PMOS), and the powerup bench runs a 10 us
        and a 10 ms ramp.
-     - powerup bench; the release takes seconds at tt, which is open
+     - powerup bench; the release takes seconds at tt, which is open (D7
+       below)
    * - S3
      - The output offset leaves out the difference of the leakage drops across
        mismatched Rf+ and Rf-, and hpf without samples cannot see it.
      - Solve the drops across each sample's own Rf+ and Rf- and add their
        difference to offset_mv.
+     - open (D3 below)
+
+3 Third review, after the first cut
+===================================
+
+The first cut was measured in one whole CI run and its waveforms were read.
+A reviewer who had only the requirements, the plan and those results then
+raised the cases below. The table gives the state of each after the stages
+were rebuilt to track (``doc/notes/stage-tracking.rst``). Rows marked open
+are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - D1
+     - The stages did not track. The oscillation fell 98 times from tt to
+       ss_0v45_0c while the loop kept its crossover, so the step rang with
+       54 % overshoot and the open-loop gain read 44 dB with a negative sign.
+     - serious
+     - Every DigOTA device is a 0.13 um sg13_lv device, the D2S inverters are
+       stacks biased at their trip point, and a load on o1 sets the first
+       pole.
+     - step bench at three corners (fosc_khz, fcl_hz, overshoot_pct,
+       o2p_ripple_mv). README compares the corners.
+   * - D2
+     - The input common-mode window was narrower than what it must hold, and
+       a 50 mV common-mode step saturated the vcm duty.
+     - serious
+     - vmid is a copy of the C-element stack. cmrr_db is taken from a 20 mV
+       step, and the 50 mV step is printed as the common-mode range.
+     - mismatch bench (duty_pct after each step), step bench (duty_cm_pct).
+   * - D3
+     - Gate current shifted the summing nodes by 99, 118 and 20 mV while
+       every bench started at vmid.
+     - serious
+     - Balance the gate currents near the operating point and start the DC
+       search from the shifted point.
+     - open. The running gate current is not yet measured reliably, and the
+       search still starts at vmid.
+   * - D4
+     - The step was read after 1.25 time constants at ff_0v55_70c and before
+       the search had settled at ss_0v45_0c, and a negative open-loop gain
+       passed on its magnitude.
+     - serious
+     - Final values after seven time constants with no cap on periods, a
+       quiet window before the step, and a negative open-loop gain voids
+       the run.
+     - step bench; measurement tests of a short span and of a negative
+       gain.
+   * - D5
+     - A mismatch sample took up to 1,190 CPU s and CI about 35 minutes.
+     - serious
+     - Spans counted in time constants and periods, one load capacitor,
+       fewer saved vectors.
+     - README CPU table from one whole CI run.
+   * - D8
+     - o2p and o2n carried unequal gate loads, so a common-mode input turned
+       into a differential output.
+     - serious
+     - The four D2S inverters are equal, so o2p and o2n each carry one
+       inverter's gates.
+     - step bench (o2p and o2n means and ripple, x_mean_mv).
+   * - D6
+     - The output carried 4 mV peak to peak at tt at the oscillation
+       frequency.
+     - minor
+     - Tracking stages with small o2 ripple.
+     - step bench (ripple_mv) at three corners.
+   * - D7
+     - The power-up path released only seconds after power-up at tt.
+     - minor
+     - A slope detector was built and taken out again
+       (``doc/notes/powerup-slope-detector.rst``).
      - open
+   * - V1
+     - A 48 mV step at the summing nodes saturates the duty even from a
+       centred idle.
+     - serious
+     - cmrr_db from a 20 mV step, the 50 mV step printed.
+     - mismatch bench
+   * - V2
+     - A 15 ms typ run at the first cut's cost per period costs about 50 CPU
+       minutes.
+     - serious
+     - typ runs one 100 Hz cycle after the search.
+     - README CPU table
+   * - V3
+     - One area ratio balances the gate currents at one corner only.
+     - serious
+     - Input devices sized from gate current first.
+     - open, with D3
+   * - V4
+     - hpf held vcm, so it missed the gate-to-drain tunnelling that flows
+       while the OTA runs.
+     - serious
+     - Measure the gate current with the OTA running.
+     - open. A first running bench did not converge.
+   * - V5
+     - Gate shot noise at ff_0v55_70c, and no bench for o2 ripple or Rf at
+       +/-100 mV.
+     - minor
+     - o2 ripple printed by step. Rf at +/-100 mV is open with V4.
+     - step bench; open for Rf
