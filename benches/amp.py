@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -24,8 +25,10 @@ ROOT = Path.cwd()
 ELECTRODE_R       = "51k"
 ELECTRODE_C       = "47n"
 ELECTRODE_RS      = "1k"        # lead resistance in series with the electrode capacitance
-LOAD_UNITS        = 10          # 1 pF cap_cmim units on out
-UNIT_SIDE         = "25.82u"    # 1.00 pF cap_cmim
+LOAD_SIDE         = "81.6u"     # one 10.0 pF cap_cmim on out
+CEILING_SHARE     = 50          # timestep ceiling, periods
+ABSTOL            = 1e-14       # the summing nodes carry fA
+TRTOL             = 7           # ngspice default; 1 cost 40 % more CPU for the same figures
 FIRST_PASS_US     = 100.0
 FIRST_PASS_TRIES  = 6
 LEAST_PERIODS     = 20
@@ -34,70 +37,70 @@ SEARCH_PASSES     = 8
 SEARCH_TOLERANCE  = 0.2e-3      # out minus sumn, extrapolated
 FEEDBACK_RATIO    = 21.0        # (Cin + Cp) / Cf, the search slope
 STEP_DIFF         = 2e-3
-STEP_COMMON       = 50e-3
+STEP_COMMON       = 20e-3
+STEP_RANGE        = 50e-3       # common-mode level of the range check
+EXPECTED_GAIN     = 20.0
+QUIET_SHARE       = 0.02        # of the expected output step
 EDGE              = 1e-6        # stimulus rise time
-POST_TAUS         = 10.0
-POST_PERIODS_MIN  = 100
-POST_PERIODS_MAX  = 400
+LEAD_TAUS         = 3.0         # search state to first step
+LEAD_PERIODS      = 30
+QUIET_TAUS        = 1.0         # idle window before the first step
+QUIET_PERIODS     = 20
+FINAL_TAUS        = 7.0         # step to final window
+POST_TAUS         = 9.0         # step to next step
+STEP_TRIES        = 4
+DUTY_LEAD_PERIODS = 30          # common-mode step to duty window
+DUTY_PERIODS      = 30
 SINE_FREQUENCY    = 100.0
 SINE_AMPLITUDE    = 2e-3        # 4 mVpp differential
-SINE_SPAN         = 15e-3
-SINE_FIT_SPAN     = 12e-3
+SINE_LEAD_TAUS    = 6.0
 IDLE_SPAN         = 0.5e-3
 START_RAMP        = 10e-6
-START_SPAN        = 1e-3
-START_TRIES       = 4
+START_SPAN        = 250e-6
+START_TRIES       = 6
+START_CONFIRM     = 20          # periods inside the band after settling
 IDLE_WINDOW       = 0.4         # last share of the idle run that is averaged
 
-PROBES  = ["v(out)", "v(xdut.sump)", "v(xdut.sumn)", "v(xdut.xfb.vmid)",
-           "v(xdut.xota.vcm)", "i(vdd)", "v(srcp)", "v(srcn)", "v(vdd)"]
-COLUMNS = ["time", "out", "sump", "sumn", "vmid", "vcm", "idd", "srcp", "srcn", "vdd"]
+PROBES = {"out":  "v(out)",            "sump": "v(xdut.sump)",
+          "sumn": "v(xdut.sumn)",      "vmid": "v(xdut.xfb.vmid)",
+          "vcm":  "v(xdut.xota.vcm)",  "idd":  "i(vdd)",
+          "srcp": "v(srcp)",           "srcn": "v(srcn)",
+          "vdd":  "v(vdd)",            "o2p":  "v(xdut.xota.o2p)",
+          "o2n":  "v(xdut.xota.o2n)",  "x":    "v(xdut.xota.xd2s.x)"}
+SEARCH_COLUMNS = ("out", "sumn", "vcm")
+STEP_COLUMNS   = ("out", "sump", "sumn", "vcm", "idd", "o2p", "o2n", "x")
 
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
-def cap_plates(netlist, subckt):
-    """(instance, top-plate node) of every cap_cmim in one subcircuit."""
-    plates, inside = [], False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
-        elif keyword == ".ends":
-            inside = False
-        elif inside and "cap_cmim" in words and words[0][0].lower() == "x":
-            plates.append((words[0].lower(), words[1].lower()))
-    if not plates:
-        raise spice.SimulationError(f"no cap_cmim found in subcircuit {subckt}")
-    return plates
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
 
 class Amplifier:
     def __init__(self, folder, reltol):
         self.vdd, self.header, self.netlist = spice.corner()
         self.folder = Path(folder)
         self.reltol = reltol
-        self.plates = cap_plates(self.netlist, "fbnet")
+        self.plates = spice.cap_plates(self.netlist, "fbnet")
         self.runs = 0
         self.period = None
+        self.cpu = 0.0
+        self.periods = 0
 
-    def deck(self, name, sources, initial, stop, step_ceiling, ramp=EDGE):
-        load = "\n".join(f"xload{index} out 0 cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}"
-                         for index in range(LOAD_UNITS))
+    def deck(self, name, sources, initial, stop, step_ceiling, probes, ramp=EDGE):
         ic = " ".join(f"v({node})={value:.9g}" for node, value in initial.items())
         ic_line = f".ic {ic}" if initial else "* no initial conditions: the run starts from 0 V"
         uic = " uic" if initial else ""
-        probes = " ".join(PROBES)
+        probes = " ".join(probes)
         return f"""* lerbio {name}
 {self.header}
 {self.netlist}
 .include {ROOT}/ip/digota.sp
 .include {ROOT}/ip/lerbio.sp
-.options method=gear reltol={self.reltol} abstol=1e-14 trtol=1
+.options method=gear reltol={self.reltol} abstol={ABSTOL:g} trtol={TRTOL:g}
 
 * supply and leads
 vdd vdd 0 pwl(0 0 {ramp} {self.vdd})
@@ -113,7 +116,7 @@ rsn cnin inn {ELECTRODE_RS}
 
 * amplifier and sampling load
 xdut inp inn out vdd 0 lerbio
-{load}
+xload out 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
 
 {ic_line}
 .control
@@ -126,12 +129,19 @@ wrdata {name}.dat {probes}
 .end
 """
 
-    def simulate(self, name, sources, initial, stop, least=LEAST_PERIODS, ramp=EDGE):
-        ceiling = self.period / 50.0 if self.period else stop / 5000.0
+    def simulate(self, name, sources, initial, stop, columns=SEARCH_COLUMNS,
+                 least=LEAST_PERIODS, ramp=EDGE):
+        columns = tuple(dict.fromkeys(("vcm",) + tuple(columns)))
+        ceiling = self.period / CEILING_SHARE if self.period else stop / 5000.0
+        probes = [PROBES[column] for column in columns]
         self.runs += 1
-        spice.run(self.folder, name, self.deck(name, sources, initial, stop, ceiling, ramp))
-        table = spice.read_table(self.folder / f"{name}.dat", COLUMNS)
+        before = cpu_seconds()
+        spice.run(self.folder, name,
+                  self.deck(name, sources, initial, stop, ceiling, probes, ramp))
+        self.cpu += cpu_seconds() - before
+        table = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
         table["edges"] = measure.crossings(table["time"], table["vcm"], self.vdd / 2.0)
+        self.periods += table["edges"].size
         if table["edges"].size < least:
             error = measure.MeasureError(f"{name}: only {table['edges'].size} vcm periods")
             error.edges = table["edges"].size
@@ -141,6 +151,16 @@ wrdata {name}.dat {probes}
     def means(self, table, column):
         values = table[column] if column != "diff" else table["sump"] - table["sumn"]
         return measure.period_means(table["time"], values, table["edges"])
+
+    def window(self, table, column, start, stop):
+        centres, values = self.means(table, column)
+        return measure.window_mean(centres, values, start, stop)
+
+    def cost(self):
+        """CPU milliseconds of one oscillation period, over every run so far."""
+        if self.periods == 0:
+            raise measure.MeasureError("no oscillation period in any run")
+        return 1e3 * self.cpu / self.periods
 
     # -----------------------------------------------------------------------
     # DC search
@@ -157,8 +177,7 @@ wrdata {name}.dat {probes}
         for instance, plus in self.plates:
             if plus in levels:
                 initial[f"xdut.xfb.{instance}.1"] = levels[plus]
-        for index in range(LOAD_UNITS):
-            initial[f"xload{index}.1"] = out
+        initial["xload.1"] = out
         return initial
 
     def first_pass(self):
@@ -167,7 +186,8 @@ wrdata {name}.dat {probes}
         for attempt in range(FIRST_PASS_TRIES):
             try:
                 table = self.simulate(f"first{attempt}", ("0", "0"),
-                                      self.initial(half, half, half, half), span)
+                                      self.initial(half, half, half, half), span,
+                                      columns=SEARCH_COLUMNS + ("vmid",))
                 break
             except measure.MeasureError as error:
                 if attempt == FIRST_PASS_TRIES - 1:
@@ -179,7 +199,8 @@ wrdata {name}.dat {probes}
         return measure.window_mean(centres, vmid, centres[len(centres) // 2], np.inf)
 
     def settle(self, name, vmid, level):
-        """out minus sumn, fast loop settled, at the end of a pass from sumn = out = level."""
+        """out minus sumn, fast loop settled, at the end of a pass from sumn = out = level,
+        and the decay time of the pass where it shows one."""
         window = WINDOW_PERIODS * self.period
         table = self.simulate(name, ("0", "0"), self.initial(vmid, vmid, level, level),
                               5.0 * window)
@@ -188,14 +209,14 @@ wrdata {name}.dat {probes}
         windows = [measure.window_mean(centres, out - sumn, k * window, (k + 1) * window)
                    for k in (1, 2, 3, 4)]
         error, _, ratio = measure.settled_with_drift(windows)
-        tau = window / math.log(1.0 / ratio) if 0.0 < ratio < 1.0 else window / 5.0
+        tau = window / math.log(1.0 / ratio) if 0.0 < ratio < 1.0 else None
         return error, tau
 
     def search(self):
         vmid = self.first_pass()
         level = vmid
         error, tau = self.settle("search0", vmid, level)
-        history = [(level, error)]
+        history, taus = [(level, error)], [tau]
         print(f"search0: level {level * 1e3:.4f} mV, out - sumn {error * 1e3:.4f} mV",
               file=sys.stderr)
         for index in range(1, SEARCH_PASSES):
@@ -212,35 +233,73 @@ wrdata {name}.dat {probes}
             level = level - float(np.clip(error / slope, -30e-3, 30e-3))
             error, tau = self.settle(f"search{index}", vmid, level)
             history.append((level, error))
+            taus.append(tau)
             print(f"search{index}: level {level * 1e3:.4f} mV, out - sumn {error * 1e3:.4f} mV",
                   file=sys.stderr)
         if abs(error) >= SEARCH_TOLERANCE:
             raise measure.MeasureError(f"DC search left out - sumn at {error * 1e3:.3f} mV")
+
+        # The first pass moves furthest, so its decay is the cleanest guess of
+        # the closed-loop time constant. A pass that shows no decay settled
+        # inside its first window. The step reading corrects either guess.
+        found = [tau for tau in taus if tau is not None]
+        tau = found[0] if found else WINDOW_PERIODS * self.period / 5.0
+        print(f"search: time constant {tau * 1e6:.4g} us, {tau / self.period:.1f} periods",
+              file=sys.stderr)
         return {"vmid": vmid, "level": level, "tau": tau}
 
     # -----------------------------------------------------------------------
     # Stimuli
     # -----------------------------------------------------------------------
 
-    def post_span(self, tau):
-        periods = min(max(POST_TAUS * tau / self.period, POST_PERIODS_MIN), POST_PERIODS_MAX)
-        return periods * self.period
+    def sequence(self, state, name, levels, tail_taus, tail_periods, columns):
+        """Lead steps to each (p, n) of levels, one post span apart, then a tail.
 
-    def steps(self, state, name, levels):
-        """Run a sequence of lead steps; levels is a list of (p, n) after each step."""
-        start = (WINDOW_PERIODS + 30) * self.period
-        span = self.post_span(state["tau"])
-        times = [start + k * span for k in range(len(levels))]
-        stop = times[-1] + span
-        sources = []
-        for lead in (0, 1):
-            points = [(0.0, 0.0)]
-            for time, level in zip(times, levels):
-                points += smooth_edge(time, points[-1][1], level[lead])
-            sources.append("pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")")
-        table = self.simulate(name, sources, self.initial(state["vmid"], state["vmid"],
-                                                          state["level"], state["level"]), stop)
-        return table, times, span
+        The first step waits until the idle window before it is quiet, and the
+        post span grows until the first step reads FINAL_TAUS time constants
+        out. Both lengths are counted in time constants.
+        """
+        tau = state["tau"]
+        lead = max(LEAD_TAUS * tau, LEAD_PERIODS * self.period)
+        band = QUIET_SHARE * EXPECTED_GAIN * STEP_DIFF
+        initial = self.initial(state["vmid"], state["vmid"], state["level"], state["level"])
+        for attempt in range(STEP_TRIES):
+            post = max(POST_TAUS * tau, 2 * LEAST_PERIODS * self.period)
+            times = [lead + index * post for index in range(len(levels))]
+            stop = times[-1] + max(tail_taus * tau, tail_periods * self.period)
+            table = self.simulate(f"{name}{attempt}", lead_sources(times, levels), initial,
+                                  stop, columns=columns)
+            quiet = lead - max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
+            centres, out = self.means(table, "out")
+            drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
+            if max(drift, ringing) > band:
+                print(f"{name}{attempt}: idle window drifts {drift * 1e3:.3f} mV and rings "
+                      f"{ringing * 1e3:.3f} mV, lead-in grows by {LEAD_TAUS:g} time constants",
+                      file=sys.stderr)
+                lead += LEAD_TAUS * tau
+                continue
+            end = times[1] if len(times) > 1 else stop
+            try:
+                response = measure.step_response(centres, out, STEP_DIFF, quiet, lead, end,
+                                                  taus=FINAL_TAUS)
+            except measure.ShortSpan as error:
+                print(f"{name}{attempt}: {error}, post span grows", file=sys.stderr)
+                tau = max(error.tau, 1.5 * tau)
+                continue
+            return {"table": table, "times": times, "quiet": quiet, "post": post,
+                    "stop": stop, "lead": lead, "response": response}
+        raise measure.MeasureError(f"{name}: no readable step after {STEP_TRIES} runs")
+
+
+def lead_sources(times, levels):
+    """PWL sources of both leads, stepping to each (p, n) of levels at times."""
+    sources = []
+    for lead in (0, 1):
+        points = [(0.0, 0.0)]
+        for time, level in zip(times, levels):
+            points += smooth_edge(time, points[-1][1], level[lead])
+        sources.append("pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")")
+    return sources
 
 
 def smooth_edge(start, before, after, segments=8):
@@ -253,18 +312,31 @@ def smooth_edge(start, before, after, segments=8):
     return points
 
 
-def step_figures(amp, table, column, input_step, before, step_time, span):
-    centres, means = amp.means(table, column)
-    return measure.step_response(centres, means, input_step, before, step_time,
-                                 step_time + 0.7 * span, step_time + span)
-
-
 def power(amp, table, start, stop):
-    centres, current = amp.means(table, "idd")
-    supply = -measure.window_mean(centres, current, start, stop) * amp.vdd
+    supply = -amp.window(table, "idd", start, stop) * amp.vdd
     if supply <= 0:
         raise measure.MeasureError("supply delivers no power")
     return supply
+
+
+def duty(amp, table, start, stop):
+    centres, shares = measure.duty_cycle(table["time"], table["vcm"], amp.vdd / 2.0)
+    return 100.0 * measure.window_mean(centres, shares, start, stop)
+
+
+def ripple(amp, table, column, start, stop):
+    centres, spans = measure.period_ripple(table["time"], table[column], table["edges"])
+    return measure.window_mean(centres, spans, start, stop)
+
+
+def follow(amp, run, column, index, input_step, tau, band):
+    """Step figures of a later step of a sequence, read with the first step's time constant."""
+    times = run["times"]
+    before = times[index - 1] + FINAL_TAUS * tau if index else run["quiet"]
+    end = times[index + 1] if index + 1 < len(times) else run["stop"]
+    centres, means = amp.means(run["table"], column)
+    return measure.step_response(centres, means, input_step, before, times[index], end,
+                                 taus=FINAL_TAUS, tau=tau, band=band)
 
 
 # ---------------------------------------------------------------------------
@@ -273,23 +345,45 @@ def power(amp, table, start, stop):
 
 def bench_step(amp):
     state = amp.search()
-    table, (step_time,), span = amp.steps(state, "step", [(STEP_DIFF / 2, -STEP_DIFF / 2)])
-    window_start = WINDOW_PERIODS * amp.period
-    out = step_figures(amp, table, "out", STEP_DIFF, window_start, step_time, span)
-    diff = step_figures(amp, table, "diff", STEP_DIFF, window_start, step_time, span)
-    if out["gain"] <= 0:
-        raise measure.MeasureError(f"out moved against the input (gain {out['gain']:.3g})")
+    levels = [(STEP_DIFF / 2, -STEP_DIFF / 2),
+              (STEP_DIFF / 2 + STEP_COMMON, -STEP_DIFF / 2 + STEP_COMMON)]
+    run = amp.sequence(state, "step", levels, 0.0, DUTY_LEAD_PERIODS + DUTY_PERIODS,
+                       STEP_COLUMNS)
+    table, response = run["table"], run["response"]
+    tau = response["tau"]
+    step_time, common_time = run["times"]
+    idle = (run["quiet"], step_time - amp.period)
+    if response["gain"] <= 0:
+        raise measure.MeasureError(f"out moved against the input (gain {response['gain']:.3g})")
+
+    # open-loop gain over the same windows
+    summing = follow(amp, run, "diff", 0, STEP_DIFF, tau, np.inf)
+    open_loop = measure.open_loop_gain(response["final"] - response["initial"],
+                                       summing["final"] - summing["initial"])
+
     figures = {
-        "gain_db": 20 * math.log10(out["gain"]),
-        "overshoot_pct": out["overshoot_pct"],
-        "ol_gain_db": 20 * math.log10(abs((out["final"] - out["initial"])
-                                          / (diff["final"] - diff["initial"]))),
-        "ol_gain_sign": math.copysign(1.0, (out["final"] - out["initial"])
-                                      / (diff["final"] - diff["initial"])),
-        "power_nw": power(amp, table, window_start, step_time) * 1e9,
+        "gain_db": 20 * math.log10(response["gain"]),
+        "overshoot_pct": response["overshoot_pct"],
+        "ol_gain_db": 20 * math.log10(open_loop),
+        "power_nw": power(amp, table, *idle) * 1e9,
         "fosc_khz": 1e-3 / amp.period,
-        "tau_us": state["tau"] * 1e6,
+        "fcl_hz": 1.0 / (2 * math.pi * tau),
+        "tau_us": tau * 1e6,
+        "final_taus": (response["settle"] - step_time) / tau,
+        "post_taus": (common_time - step_time) / tau,
+        "post_periods": (common_time - step_time) / amp.period,
+        "lead_taus": step_time / tau,
+        "duty_pct": duty(amp, table, *idle),
+        "o2p_mean_mv": amp.window(table, "o2p", *idle) * 1e3,
+        "o2n_mean_mv": amp.window(table, "o2n", *idle) * 1e3,
+        "o2p_ripple_mv": ripple(amp, table, "o2p", *idle) * 1e3,
+        "o2n_ripple_mv": ripple(amp, table, "o2n", *idle) * 1e3,
+        "x_mean_mv": amp.window(table, "x", *idle) * 1e3,
+        "ripple_mv": ripple(amp, table, "out", *idle) * 1e3,
+        "duty_cm_pct": duty(amp, table, common_time + DUTY_LEAD_PERIODS * amp.period,
+                            run["stop"]),
         "vmid_mv": state["vmid"] * 1e3,
+        "cpu_per_period_ms": amp.cost(),
     }
     return figures
 
@@ -297,81 +391,117 @@ def bench_step(amp):
 def bench_mismatch(amp):
     state = amp.search()
     levels = [(STEP_DIFF / 2, -STEP_DIFF / 2),
-              (STEP_DIFF / 2 + STEP_COMMON, -STEP_DIFF / 2 + STEP_COMMON)]
-    table, (diff_time, common_time), span = amp.steps(state, "mismatch", levels)
-    window_start = WINDOW_PERIODS * amp.period
-    centres, out = amp.means(table, "out")
-    offset = measure.window_mean(centres, out, window_start, diff_time) - amp.vdd / 2.0
-    differential = step_figures(amp, table, "out", STEP_DIFF, window_start, diff_time, span)
-    common = step_figures(amp, table, "out", STEP_COMMON, diff_time + 0.7 * span,
-                          common_time, span)
+              (STEP_DIFF / 2 + STEP_COMMON, -STEP_DIFF / 2 + STEP_COMMON),
+              (STEP_DIFF / 2 + STEP_RANGE, -STEP_DIFF / 2 + STEP_RANGE)]
+    run = amp.sequence(state, "mismatch", levels, POST_TAUS, 2 * LEAST_PERIODS, ("out",))
+    table, differential = run["table"], run["response"]
+    tau = differential["tau"]
+    band = QUIET_SHARE * EXPECTED_GAIN * STEP_DIFF
+    common = follow(amp, run, "out", 1, STEP_COMMON, tau, band)
+    wide = follow(amp, run, "out", 2, STEP_RANGE - STEP_COMMON, tau, np.inf)
     resolution = 5e-6 / STEP_COMMON
     common_gain = max(abs(common["gain"]), resolution)
+    if differential["gain"] <= 0:
+        raise measure.MeasureError(f"out moved against the input "
+                                   f"(gain {differential['gain']:.3g})")
+    windows = [(run["quiet"], run["times"][0] - amp.period)]
+    windows += [(response["settle"], end - amp.period) for response, end in
+                ((differential, run["times"][1]), (common, run["times"][2]),
+                 (wide, run["stop"]))]
+    duties = [duty(amp, table, *window) for window in windows]
     return {
-        "offset_mv": offset * 1e3,
-        "cmrr_db": 20 * math.log10(abs(differential["gain"]) / common_gain),
-        "adm_db": 20 * math.log10(abs(differential["gain"])),
+        "offset_mv": (amp.window(table, "out", *windows[0]) - amp.vdd / 2.0) * 1e3,
+        "cmrr_db": 20 * math.log10(differential["gain"] / common_gain),
+        "adm_db": 20 * math.log10(differential["gain"]),
+        "acm_db": 20 * math.log10(common_gain),
+        "duty_pct": duties[0],
+        "duty_diff_pct": duties[1],
+        "duty_cm_pct": duties[2],
+        "duty_cm50_pct": duties[3],
+        "cm50_shift_mv": (wide["final"] - common["initial"]) * 1e3,
+        "tau_us": tau * 1e6,
         "vmid_mv": state["vmid"] * 1e3,
+        "cpu_per_period_ms": amp.cost(),
     }
 
 
 def bench_typ(amp):
     state = amp.search()
-    start = (WINDOW_PERIODS + 30) * amp.period
-    stop = start + SINE_SPAN
-    sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} {start:.9g})"
+    lead = max(SINE_LEAD_TAUS * state["tau"], LEAD_PERIODS * amp.period)
+    cycle = 1.0 / SINE_FREQUENCY
+    stop = lead + cycle + 3 * amp.period
+    sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} 0)"
     sources = (sine.format(sign=""), sine.format(sign="-"))
     table = amp.simulate("typ", sources, amp.initial(state["vmid"], state["vmid"],
-                                                     state["level"], state["level"]), stop)
+                                                     state["level"], state["level"]), stop,
+                         columns=("out", "srcp", "srcn"))
     centres, out = amp.means(table, "out")
     _, source_p = amp.means(table, "srcp")
     _, source_n = amp.means(table, "srcn")
-    fit = centres >= stop - SINE_FIT_SPAN
+    after = centres[centres >= lead]
+    if after.size == 0:
+        raise measure.MeasureError("no whole period after the lead-in")
+    fit = (centres >= lead) & (centres <= after[0] + cycle + 0.5 * amp.period)
     out_amplitude, out_phase = measure.sine_amplitude(centres[fit], out[fit], SINE_FREQUENCY)
     in_amplitude, in_phase = measure.sine_amplitude(centres[fit], (source_p - source_n)[fit],
                                                     SINE_FREQUENCY)
     shift = math.degrees((out_phase - in_phase + math.pi) % (2 * math.pi) - math.pi)
     if abs(shift) > 90:
         raise measure.MeasureError(f"out is {shift:.0f} degrees from the input")
-    return {"gain_db": 20 * math.log10(out_amplitude / in_amplitude), "phase_deg": shift}
+    return {"gain_db": 20 * math.log10(out_amplitude / in_amplitude), "phase_deg": shift,
+            "lead_taus": lead / state["tau"], "cpu_per_period_ms": amp.cost()}
 
 
 def bench_idle(amp):
     half = amp.vdd / 2.0
-    table = amp.simulate("idle", ("0", "0"), amp.initial(half, half, half, half), IDLE_SPAN)
+    table = amp.simulate("idle", ("0", "0"), amp.initial(half, half, half, half), IDLE_SPAN,
+                         columns=("out", "idd"))
     amp.period = float(np.median(np.diff(table["edges"])))
     start = IDLE_SPAN * (1.0 - IDLE_WINDOW)
-    centres, out = amp.means(table, "out")
     return {"power_nw": power(amp, table, start, IDLE_SPAN) * 1e9,
             "fosc_khz": 1e-3 / amp.period,
-            "out_mv": measure.window_mean(centres, out, start, IDLE_SPAN) * 1e3}
+            "out_mv": amp.window(table, "out", start, IDLE_SPAN) * 1e3,
+            "cpu_per_period_ms": amp.cost()}
 
 
 def bench_startup(amp):
-    """Supply ramp from 0 V with every node at 0 V; the span grows by 4 until
-    the oscillation has run long enough to be judged."""
+    """Supply ramp from 0 V with every node at 0 V. The span grows until the
+    oscillation start and the settling of the summing nodes are both decided."""
     span = START_SPAN
+    columns = ("sump", "sumn", "vmid", "vdd")
     for attempt in range(START_TRIES):
-        table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span, least=0,
-                             ramp=START_RAMP)
+        last = attempt == START_TRIES - 1
+        table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span, columns=columns,
+                             least=0, ramp=START_RAMP)
         try:
             start, edges = measure.oscillation_start(table["time"], table["vdd"], table["vcm"])
-            break
         except measure.MeasureError:
-            if attempt == START_TRIES - 1:
+            if last:
                 raise
             span *= 4.0
-    edges = edges[edges >= start]
-    settled = []
-    for side in ("sump", "sumn"):
-        centres, offsets = measure.period_means(table["time"], table[side] - table["vmid"], edges)
-        settled.append(measure.settle_time(centres, offsets))
-    figures = {"osc_start_us": start * 1e6,
-               "fosc_khz": 1e-3 / float(np.median(np.diff(edges[-20:])))}
+            continue
+        edges = edges[edges >= start]
+        period = float(np.median(np.diff(edges[-20:])))
+        settled = []
+        for side in ("sump", "sumn"):
+            centres, offsets = measure.period_means(table["time"],
+                                                    table[side] - table["vmid"], edges)
+            settled.append(measure.settle_time(centres, offsets))
+        if None in settled:
+            if last:
+                break
+            span *= 4.0
+            continue
+        inside = (span - max(settled)) / period
+        if inside >= START_CONFIRM or last:
+            break
+        span = max(settled) + (START_CONFIRM + 2) * period
+    figures = {"osc_start_us": start * 1e6, "fosc_khz": 1e-3 / period}
     if None in settled:
         figures["unsettled_after_us"] = table["time"][-1] * 1e6
     else:
         figures["settle_us"] = max(settled) * 1e6
+    figures["cpu_per_period_ms"] = amp.cost()
     return figures
 
 

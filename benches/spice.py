@@ -48,6 +48,60 @@ def print_figures(bench, figures, runs):
     return 0
 
 
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def logical_lines(netlist):
+    """Lines with comments dropped and '+' continuations joined."""
+    lines = []
+    for line in netlist.splitlines():
+        text = line.split("$")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(text)
+    return lines
+
+
+def subcircuit_devices(netlist, subckt):
+    """(instance, nodes, model) of every X line inside one subcircuit, lower case."""
+    devices, inside, found = [], False, False
+    subckt = subckt.lower()
+    for line in logical_lines(netlist):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt
+            found = found or inside
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x"):
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise MeasureError(f"unparsed instance line: {line}")
+            devices.append((keyword, positional[:-1], positional[-1]))
+    if not found:
+        raise MeasureError(f"subcircuit {subckt} not found")
+    return devices
+
+
+def cap_plates(netlist, subckt):
+    """(instance, top-plate node) of every cap_cmim in one subcircuit."""
+    plates = [(instance, nodes[0])
+              for instance, nodes, model in subcircuit_devices(netlist, subckt)
+              if model == "cap_cmim"]
+    if not plates:
+        raise MeasureError(f"no cap_cmim found in subcircuit {subckt}")
+    return plates
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
 def kit_root():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     if not root.is_dir():

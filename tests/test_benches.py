@@ -31,15 +31,44 @@ xm1   a b c d sg13_lv_pmos w=1u l=1u
 # ---------------------------------------------------------------------------
 
 def test_cap_plates_of_one_subcircuit():
-    assert amp.cap_plates(NETLIST, "fbnet") == [("xcin1", "sump"), ("xcf", "sumn")]
-    assert amp.cap_plates(NETLIST, "other") == [("xc1", "a")]
+    assert spice.cap_plates(NETLIST, "fbnet") == [("xcin1", "sump"), ("xcf", "sumn")]
+    assert spice.cap_plates(NETLIST, "other") == [("xc1", "a")]
+    assert spice.cap_plates(NETLIST.upper(), "fbnet") == [("xcin1", "sump"), ("xcf", "sumn")]
 
 
 def test_cap_plates_missing_subcircuit_fails():
-    with pytest.raises(spice.SimulationError):
-        amp.cap_plates(NETLIST, "absent")
-    with pytest.raises(spice.SimulationError):
-        amp.cap_plates("", "fbnet")
+    with pytest.raises(measure.MeasureError):
+        spice.cap_plates(NETLIST, "absent")
+    with pytest.raises(measure.MeasureError):
+        spice.cap_plates("", "fbnet")
+    with pytest.raises(measure.MeasureError):
+        spice.cap_plates(".subckt bare a b\nxm1 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n", "bare")
+
+
+def test_subcircuit_devices_joins_lines_and_drops_comments():
+    text = """.subckt split a b c
+* a comment line
+xm1 a b
++ c c sg13_lv_nmos w=1u l=1u   $ joined
+.ends split
+"""
+    assert spice.subcircuit_devices(text, "split") == [("xm1", ["a", "b", "c", "c"],
+                                                        "sg13_lv_nmos")]
+    with pytest.raises(measure.MeasureError):
+        spice.subcircuit_devices(".subckt bad a\nxbad\n.ends\n", "bad")
+
+
+def test_lead_sources_step_in_turn():
+    times, levels = [1e-3, 2e-3], [(1e-3, -1e-3), (21e-3, 19e-3)]
+    positive, negative = amp.lead_sources(times, levels)
+    for text, finals in ((positive, (1e-3, 21e-3)), (negative, (-1e-3, 19e-3))):
+        values = [float(word) for word in text[4:-1].split()]
+        points = list(zip(values[::2], values[1::2]))
+        assert points[0] == (0.0, 0.0)
+        assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
+        level_at = {t: v for t, v in points}
+        assert level_at[1e-3 + amp.EDGE] == pytest.approx(finals[0])
+        assert points[-1][1] == pytest.approx(finals[1])
 
 
 def test_smooth_edge_rises_and_falls():

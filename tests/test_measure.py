@@ -83,10 +83,10 @@ def test_period_means_follow_a_ramp():
 # Step response
 # ---------------------------------------------------------------------------
 
-def step_of(out, time, vcm, input_step=2e-3):
+def step_of(out, time, vcm, input_step=2e-3, end=2e-3, **options):
     edges = measure.crossings(time, vcm, VDD / 2)
     centres, means = measure.period_means(time, out, edges)
-    return measure.step_response(centres, means, input_step, 0.1e-3, 0.5e-3, 1.5e-3, 2e-3)
+    return measure.step_response(centres, means, input_step, 0.1e-3, 0.5e-3, end, **options)
 
 
 def test_step_gain_and_overshoot():
@@ -116,12 +116,150 @@ def test_step_overshoot_of_a_falling_step():
     assert step_of(out, time, vcm)["overshoot_pct"] == pytest.approx(expected, abs=1.0)
 
 
+def test_step_edge_kick_stays_out_of_the_windows():
+    # Cin couples each edge straight onto the summing nodes for a moment
+    time, vcm, out = rippled_step(zeta=1.0 - 1e-9)
+    kicked = out + 50e-3 * ((time > 0.4991e-3) & (time < 0.5001e-3))
+    kicked += 50e-3 * ((time > 1.8991e-3) & (time < 1.9001e-3))
+    result = step_of(kicked, time, vcm, end=1.9e-3)
+    assert result["gain"] == pytest.approx(20.0, rel=2e-3)
+    assert result["overshoot_pct"] < 0.5
+
+
 def test_step_windows_out_of_order_fail():
     time, vcm, out = rippled_step()
     edges = measure.crossings(time, vcm, VDD / 2)
     centres, means = measure.period_means(time, out, edges)
     with pytest.raises(measure.MeasureError):
-        measure.step_response(centres, means, 2e-3, 0.1e-3, 1.6e-3, 1.5e-3, 2e-3)
+        measure.step_response(centres, means, 2e-3, 0.1e-3, 2.1e-3, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(centres, means, 2e-3, 0.1e-3, 0.5e-3, 2e-3, tau=-1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Time constant and span
+# ---------------------------------------------------------------------------
+
+def first_order(tau, size=40e-3, span=2e-3):
+    time, _, vcm = oscillation(span)
+    elapsed = np.clip(time - 0.5e-3, 0.0, None)
+    out = 0.25 + size * (1.0 - np.exp(-elapsed / tau))
+    return time, vcm, out
+
+
+def test_step_time_constant_of_a_first_order_step():
+    for tau in (50e-6, 100e-6):
+        time, vcm, out = first_order(tau)
+        result = step_of(out, time, vcm)
+        assert result["tau"] == pytest.approx(tau, rel=0.03)
+        assert result["settle"] == pytest.approx(0.5e-3 + 7 * result["tau"])
+        assert result["gain"] == pytest.approx(20.0, rel=1e-3)
+    time, vcm, out = first_order(100e-6, size=-40e-3)
+    assert step_of(out, time, vcm)["tau"] == pytest.approx(100e-6, rel=0.03)
+
+
+def test_slow_step_is_refused_on_a_short_span():
+    # 1.2 ms after the step is 1.25 time constants, as at the fast corner
+    time, vcm, out = first_order(0.96e-3)
+    with pytest.raises(measure.ShortSpan) as refused:
+        step_of(out, time, vcm)
+    assert 0 < refused.value.tau < 1.2e-3
+    # 1.5 ms is 6 time constants here, and 7.5 in the next
+    time, vcm, out = first_order(0.25e-3)
+    with pytest.raises(measure.ShortSpan):
+        step_of(out, time, vcm)
+    time, vcm, out = first_order(0.2e-3)
+    assert step_of(out, time, vcm)["tau"] == pytest.approx(0.2e-3, rel=0.03)
+    time, vcm, out = first_order(50e-6)
+    with pytest.raises(measure.ShortSpan):
+        step_of(out, time, vcm, tau=0.25e-3)
+
+
+def test_step_still_ringing_is_refused():
+    time, vcm, out = rippled_step(zeta=0.05)
+    with pytest.raises(measure.ShortSpan):
+        step_of(out, time, vcm, tau=20e-6)
+    assert step_of(out, time, vcm, tau=20e-6, band=np.inf)["gain"] == pytest.approx(20.0, rel=0.1)
+
+
+def test_rise_time_of_a_ramp():
+    centres = np.linspace(0.0, 1.0, 11)
+    means = np.clip(centres - 0.2, 0.0, None)
+    assert measure.rise_time(centres, means, 0.0, 0.8, 0.2) == pytest.approx(0.8 * (1 - math.exp(-1)))
+    assert measure.rise_time(centres, -means, 0.0, -0.8, 0.2) == pytest.approx(0.8 * (1 - math.exp(-1)))
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(centres, means, 0.0, 2.0, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(centres, means, 0.5, 0.5, 0.2)
+
+
+# ---------------------------------------------------------------------------
+# Open-loop gain
+# ---------------------------------------------------------------------------
+
+def test_open_loop_gain_sign():
+    assert measure.open_loop_gain(40e-3, 40e-6) == pytest.approx(1000.0)
+    assert measure.open_loop_gain(-40e-3, -20e-6) == pytest.approx(2000.0)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop_gain(40e-3, -40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop_gain(-40e-3, 40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop_gain(40e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop_gain(float("nan"), 40e-6)
+
+
+# ---------------------------------------------------------------------------
+# Idle window
+# ---------------------------------------------------------------------------
+
+def test_drift_and_ringing():
+    centres = np.linspace(0.0, 1e-3, 101)
+    line = 0.25 + 2.0 * centres
+    drift, ringing = measure.drift_and_ringing(centres, line, 0.0, 1e-3)
+    assert drift == pytest.approx(2e-3, rel=1e-6) and ringing == pytest.approx(0.0, abs=1e-12)
+    wavy = 0.25 + 1e-3 * np.sin(2 * math.pi * 10e3 * centres)
+    drift, ringing = measure.drift_and_ringing(centres, wavy, 0.0, 1e-3)
+    assert ringing == pytest.approx(2e-3, rel=0.05) and drift < 0.1 * ringing
+    with pytest.raises(measure.MeasureError):
+        measure.drift_and_ringing(centres, line, 2e-3, 3e-3)
+
+
+# ---------------------------------------------------------------------------
+# Duty and ripple
+# ---------------------------------------------------------------------------
+
+def test_duty_of_a_known_square_wave():
+    for share in (0.3, 0.7):
+        time, _, vcm = oscillation(40e-6, points_per_period=1000, duty=share)
+        centres, duty = measure.duty_cycle(time, vcm, VDD / 2)
+        assert len(duty) == 19
+        assert np.allclose(duty, share, atol=2e-3)
+        assert np.allclose(np.diff(centres), 1.0 / FOSC, rtol=1e-3)
+
+
+def test_duty_of_a_broken_wave_fails():
+    time, _, vcm = oscillation(40e-6, duty=0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time, np.zeros_like(time), VDD / 2)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(time[:300], vcm[:300], VDD / 2)
+
+
+def test_ripple_of_a_known_waveform():
+    time, phase, vcm = oscillation(40e-6, points_per_period=400)
+    edges = measure.crossings(time, vcm, VDD / 2)
+    triangle = 0.25 + 6e-3 * (np.abs(2 * phase - 1) - 0.5)
+    centres, spans = measure.period_ripple(time, triangle + 20.0 * time, edges)
+    assert np.allclose(spans, 6e-3, rtol=0.02)
+    assert len(centres) == len(edges) - 1
+    _, spans = measure.period_ripple(time, 0.25 + 1e-3 * np.sin(2 * math.pi * FOSC * time), edges)
+    assert np.allclose(spans, 2e-3, rtol=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.period_ripple(time, triangle, edges[:1])
+    with pytest.raises(measure.MeasureError):
+        measure.period_ripple(time, triangle[:-1], edges)
 
 
 def test_sine_amplitude_with_drift():
@@ -207,5 +345,5 @@ def test_settled_with_drift_separates_line_and_decay():
 def test_step_gain_under_drift():
     time, vcm, out = rippled_step(zeta=1.0 - 1e-9)
     drifting = out + 5.0 * time             # 10 mV over the record, a quarter of the step
-    result = step_of(drifting, time, vcm)
+    result = step_of(drifting, time, vcm, band=np.inf)
     assert result["gain"] == pytest.approx(20.0, rel=3e-3)
