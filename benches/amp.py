@@ -271,20 +271,36 @@ wrdata {name}.dat {probes}
                                   stop, columns=columns)
             quiet = lead - max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
             centres, out = self.means(table, "out")
-            drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
-            if max(drift, ringing) > band:
-                print(f"{name}{attempt}: idle window drifts {drift * 1e3:.3f} mV and rings "
-                      f"{ringing * 1e3:.3f} mV, lead-in grows by {LEAD_TAUS:g} time constants",
-                      file=sys.stderr)
-                lead += LEAD_TAUS * tau
-                continue
             end = times[1] if len(times) > 1 else stop
             try:
                 response = measure.step_response(centres, out, STEP_DIFF, quiet, lead, end,
                                                   taus=FINAL_TAUS)
             except measure.ShortSpan as error:
-                print(f"{name}{attempt}: {error}, post span grows", file=sys.stderr)
-                tau = max(error.tau, 1.5 * tau)
+                response, found = None, error.tau
+            else:
+                found = response["tau"]
+
+            # idle window
+            drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
+            if response is None:
+                found *= 1.25
+            if max(drift, ringing) > band:
+                tau = max(tau, found)
+                width = max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
+                extra = measure.decay_wait(centres, out, quiet, lead - self.period, band, width)
+                if extra is None:
+                    extra = LEAD_TAUS * tau
+                print(f"{name}{attempt}: idle window drifts {drift * 1e3:.3f} mV and rings "
+                      f"{ringing * 1e3:.3f} mV, lead-in grows by {extra * 1e6:.4g} us",
+                      file=sys.stderr)
+                lead += max(extra, tau)
+                continue
+
+            # post span
+            if response is None:
+                print(f"{name}{attempt}: step time constant {found * 1e6:.4g} us or more, "
+                      f"post span grows", file=sys.stderr)
+                tau = max(found, 1.5 * tau)
                 continue
             return {"table": table, "times": times, "quiet": quiet, "post": post,
                     "stop": stop, "lead": lead, "response": response}
@@ -438,10 +454,13 @@ def bench_typ(amp):
     centres, out = amp.means(table, "out")
     _, source_p = amp.means(table, "srcp")
     _, source_n = amp.means(table, "srcn")
-    after = centres[centres >= lead]
+    after = np.nonzero(centres >= lead)[0]
     if after.size == 0:
         raise measure.MeasureError("no whole period after the lead-in")
-    fit = (centres >= lead) & (centres <= after[0] + cycle + 0.5 * amp.period)
+    closing = np.nonzero(centres >= centres[after[0]] + cycle)[0]
+    if closing.size == 0:
+        raise measure.MeasureError("the record ends before one whole sine cycle")
+    fit = slice(after[0], closing[0] + 1)
     out_amplitude, out_phase = measure.sine_amplitude(centres[fit], out[fit], SINE_FREQUENCY)
     in_amplitude, in_phase = measure.sine_amplitude(centres[fit], (source_p - source_n)[fit],
                                                     SINE_FREQUENCY)
@@ -464,43 +483,50 @@ def bench_idle(amp):
             "cpu_per_period_ms": amp.cost()}
 
 
+def judge_startup(table):
+    """Oscillation start, period and settling of the summing nodes in one start-up record.
+
+    The settling time is None while a summing node is still outside the band
+    at the end of the record. A record without a running oscillation fails.
+    """
+    start, edges = measure.oscillation_start(table["time"], table["vdd"], table["vcm"])
+    edges = edges[edges >= start]
+    period = float(np.median(np.diff(edges[-20:])))
+    settled = []
+    for side in ("sump", "sumn"):
+        centres, offsets = measure.period_means(table["time"], table[side] - table["vmid"], edges)
+        settled.append(measure.settle_time(centres, offsets))
+    return start, period, None if None in settled else max(settled)
+
+
 def bench_startup(amp):
     """Supply ramp from 0 V with every node at 0 V. The span grows until the
     oscillation start and the settling of the summing nodes are both decided."""
     span = START_SPAN
-    columns = ("sump", "sumn", "vmid", "vdd")
     for attempt in range(START_TRIES):
         last = attempt == START_TRIES - 1
-        table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span, columns=columns,
-                             least=0, ramp=START_RAMP)
+        table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span,
+                             columns=("sump", "sumn", "vmid", "vdd"), least=0, ramp=START_RAMP)
         try:
-            start, edges = measure.oscillation_start(table["time"], table["vdd"], table["vcm"])
+            start, period, settle = judge_startup(table)
         except measure.MeasureError:
             if last:
                 raise
             span *= 4.0
             continue
-        edges = edges[edges >= start]
-        period = float(np.median(np.diff(edges[-20:])))
-        settled = []
-        for side in ("sump", "sumn"):
-            centres, offsets = measure.period_means(table["time"],
-                                                    table[side] - table["vmid"], edges)
-            settled.append(measure.settle_time(centres, offsets))
-        if None in settled:
+        if settle is None:
             if last:
                 break
             span *= 4.0
-            continue
-        inside = (span - max(settled)) / period
-        if inside >= START_CONFIRM or last:
+        elif (span - settle) / period >= START_CONFIRM or last:
             break
-        span = max(settled) + (START_CONFIRM + 2) * period
+        else:
+            span = settle + (START_CONFIRM + 2) * period
     figures = {"osc_start_us": start * 1e6, "fosc_khz": 1e-3 / period}
-    if None in settled:
-        figures["unsettled_after_us"] = table["time"][-1] * 1e6
+    if settle is None:
+        figures["unsettled_after_us"] = span * 1e6
     else:
-        figures["settle_us"] = max(settled) * 1e6
+        figures["settle_us"] = settle * 1e6
     figures["cpu_per_period_ms"] = amp.cost()
     return figures
 

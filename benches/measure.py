@@ -280,6 +280,28 @@ def settled_with_drift(means):
     return m3 - amplitude * ratio ** 3, drift, ratio
 
 
+def decay_wait(centres, means, start, stop, band, width=None, least=3, margin=1.3):
+    """Further wait until a window of the given width, ending later, changes by band at most.
+
+    The decay comes from the straight-line change of [start, stop] against
+    that of the window of equal length before it; width defaults to the
+    length of [start, stop]. Returns None where the two windows show no
+    clear decay, as under a steady drift.
+    """
+    length = stop - start
+    width = length if width is None else width
+    later, _ = drift_and_ringing(centres, means, start, stop, least)
+    try:
+        earlier, _ = drift_and_ringing(centres, means, start - length, start, least)
+    except MeasureError:
+        return None
+    if not 0.0 < later < 0.95 * earlier:
+        return None
+    decay = length / np.log(earlier / later)
+    growth = np.expm1(width / decay) / np.expm1(length / decay)
+    return float(max(0.0, margin * decay * np.log(later * growth / band)))
+
+
 # ---------------------------------------------------------------------------
 # Start-up
 # ---------------------------------------------------------------------------

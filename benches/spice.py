@@ -21,6 +21,10 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or left no usable data."""
 
 
+# ---------------------------------------------------------------------------
+# Corner and figures
+# ---------------------------------------------------------------------------
+
 def corner():
     """Supply, header and cells text of the corner that signoff set up."""
     try:

@@ -109,6 +109,26 @@ def test_oscillation_that_never_starts_fails():
         measure.oscillation_start(time, supply, small)
 
 
+def startup_table(start, settle_tau=40e-6):
+    time, supply, vcm = ramped_oscillation(start)
+    vmid = supply / 2
+    offset = 0.1 * np.exp(-np.clip(time - start, 0.0, None) / settle_tau)
+    return {"time": time, "vdd": supply, "vcm": vcm, "vmid": vmid,
+            "sump": vmid + offset, "sumn": vmid - 0.5 * offset}
+
+
+def test_judge_startup():
+    # 0.1 V decays into 10 mV after ln(10) time constants
+    start, period, settle = amp.judge_startup(startup_table(100e-6))
+    assert start == pytest.approx(100e-6, abs=2e-6)
+    assert period == pytest.approx(10e-6, rel=1e-2)
+    assert settle == pytest.approx(100e-6 + 40e-6 * math.log(10), abs=12e-6)
+    _, _, late = amp.judge_startup(startup_table(100e-6, settle_tau=400e-6))
+    assert late is None
+    with pytest.raises(measure.MeasureError):
+        amp.judge_startup(startup_table(1.0))
+
+
 def test_settle_time():
     centres = np.arange(10) * 1e-5
     offsets = np.array([0.2, 0.1, 0.05, 0.02, 0.011, 0.009, 0.004, 0.002, 0.001, 0.0])

@@ -226,6 +226,22 @@ def test_drift_and_ringing():
         measure.drift_and_ringing(centres, line, 2e-3, 3e-3)
 
 
+def test_decay_wait_of_a_known_exponential():
+    centres = np.linspace(0.0, 400e-6, 401)
+    means = 0.25 + 20e-3 * np.exp(-centres / 100e-6)
+    wait = measure.decay_wait(centres, means, 100e-6, 150e-6, 0.8e-3, 80e-6, margin=1.0)
+    later = 150e-6 + wait
+    change = 20e-3 * (np.exp(-(later - 80e-6) / 100e-6) - np.exp(-later / 100e-6))
+    assert change == pytest.approx(0.8e-3, rel=0.02)
+    assert measure.decay_wait(centres, means, 100e-6, 150e-6, 0.8e-3, 80e-6) \
+        == pytest.approx(1.3 * wait)
+    rising = 0.25 - 20e-3 * np.exp(-centres / 100e-6)
+    assert measure.decay_wait(centres, rising, 100e-6, 150e-6, 0.8e-3, 80e-6, margin=1.0) \
+        == pytest.approx(wait, rel=1e-6)
+    assert measure.decay_wait(centres, 0.25 + 100.0 * centres, 100e-6, 150e-6, 0.8e-3) is None
+    assert measure.decay_wait(centres, means, 300e-6, 350e-6, 0.8e-3) == 0.0
+
+
 # ---------------------------------------------------------------------------
 # Duty and ripple
 # ---------------------------------------------------------------------------
