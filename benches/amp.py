@@ -48,7 +48,7 @@ QUIET_TAUS        = 1.0         # idle window before the first step
 QUIET_PERIODS     = 20
 FINAL_TAUS        = 7.0         # step to final window
 POST_TAUS         = 9.0         # step to next step
-STEP_TRIES        = 4
+STEP_TRIES        = 6
 DUTY_LEAD_PERIODS = 30          # common-mode step to duty window
 DUTY_PERIODS      = 30
 SINE_FREQUENCY    = 100.0
@@ -272,19 +272,23 @@ wrdata {name}.dat {probes}
             quiet = lead - max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
             centres, out = self.means(table, "out")
             end = times[1] if len(times) > 1 else stop
+            drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
+            calm = max(drift, ringing) <= band
+
+            # A time constant read from a short record comes out low.
             try:
                 response = measure.step_response(centres, out, STEP_DIFF, quiet, lead, end,
                                                   taus=FINAL_TAUS)
-            except measure.ShortSpan as error:
-                response, found = None, error.tau
-            else:
                 found = response["tau"]
+            except measure.ShortSpan as error:
+                response, found = None, 1.25 * error.tau
+            except measure.MeasureError:
+                if calm:
+                    raise
+                response, found = None, tau
 
             # idle window
-            drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
-            if response is None:
-                found *= 1.25
-            if max(drift, ringing) > band:
+            if not calm:
                 tau = max(tau, found)
                 width = max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
                 extra = measure.decay_wait(centres, out, quiet, lead - self.period, band, width)

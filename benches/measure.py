@@ -281,18 +281,19 @@ def settled_with_drift(means):
 
 
 def decay_wait(centres, means, start, stop, band, width=None, least=3, margin=1.3):
-    """Further wait until a window of the given width, ending later, changes by band at most.
+    """Further wait until a window of the given width, ending later, drifts and rings by band
+    at most.
 
-    The decay comes from the straight-line change of [start, stop] against
-    that of the window of equal length before it; width defaults to the
-    length of [start, stop]. Returns None where the two windows show no
+    The decay comes from the larger of drift and ringing in [start, stop]
+    against that of the window of equal length before it; width defaults to
+    the length of [start, stop]. Returns None where the two windows show no
     clear decay, as under a steady drift.
     """
     length = stop - start
     width = length if width is None else width
-    later, _ = drift_and_ringing(centres, means, start, stop, least)
+    later = max(drift_and_ringing(centres, means, start, stop, least))
     try:
-        earlier, _ = drift_and_ringing(centres, means, start - length, start, least)
+        earlier = max(drift_and_ringing(centres, means, start - length, start, least))
     except MeasureError:
         return None
     if not 0.0 < later < 0.95 * earlier:

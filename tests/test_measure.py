@@ -242,6 +242,17 @@ def test_decay_wait_of_a_known_exponential():
     assert measure.decay_wait(centres, means, 300e-6, 350e-6, 0.8e-3) == 0.0
 
 
+def test_decay_wait_of_a_ringing_window():
+    centres = np.linspace(0.0, 2e-3, 2001)
+    means = 0.25 + 5e-3 * np.exp(-centres / 100e-6) * np.sin(2 * math.pi * centres / 20e-6)
+    wait = measure.decay_wait(centres, means, 100e-6, 150e-6, 0.2e-3, 80e-6)
+    assert wait > 100e-6
+    later = 150e-6 + wait
+    assert max(measure.drift_and_ringing(centres, means, later - 80e-6, later)) <= 0.2e-3
+    short = 150e-6 + 0.5 * wait
+    assert max(measure.drift_and_ringing(centres, means, short - 80e-6, short)) > 0.2e-3
+
+
 # ---------------------------------------------------------------------------
 # Duty and ripple
 # ---------------------------------------------------------------------------
