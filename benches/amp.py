@@ -272,8 +272,12 @@ wrdata {name}.dat {probes}
             quiet = lead - max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
             centres, out = self.means(table, "out")
             end = times[1] if len(times) > 1 else stop
+            # The step reading removes the idle slope, so that slope, carried
+            # out to the final window, must stay inside the band too.
+            width = lead - self.period - quiet
+            reach = max(1.0, FINAL_TAUS * tau / width)
             drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
-            calm = max(drift, ringing) <= band
+            calm = max(drift * reach, ringing) <= band
 
             # A time constant read from a short record comes out low.
             try:
@@ -290,11 +294,14 @@ wrdata {name}.dat {probes}
             # idle window
             if not calm:
                 tau = max(tau, found)
-                width = max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
-                extra = measure.decay_wait(centres, out, quiet, lead - self.period, band, width)
+                following = max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
+                limit = band * min(1.0, following / (FINAL_TAUS * tau))
+                extra = measure.decay_wait(centres, out, quiet, lead - self.period, limit,
+                                           following)
                 if extra is None:
                     extra = LEAD_TAUS * tau
-                print(f"{name}{attempt}: idle window drifts {drift * 1e3:.3f} mV and rings "
+                print(f"{name}{attempt}: idle window drifts {drift * 1e3:.3f} mV "
+                      f"({drift * reach * 1e3:.3f} mV carried to the final window) and rings "
                       f"{ringing * 1e3:.3f} mV, lead-in grows by {extra * 1e6:.4g} us",
                       file=sys.stderr)
                 lead += max(extra, tau)
