@@ -528,7 +528,7 @@ def bench_startup(amp):
         if settle is None:
             if last:
                 break
-            span *= 4.0
+            span *= 2.0
         elif (span - settle) / period >= START_CONFIRM or last:
             break
         else:
