@@ -25,10 +25,10 @@ ROOT = Path.cwd()
 ELECTRODE_R       = "51k"
 ELECTRODE_C       = "47n"
 ELECTRODE_RS      = "1k"        # lead resistance in series with the electrode capacitance
-LOAD_SIDE         = "81.6u"     # one 10.0 pF cap_cmim on out
+LOAD_SIDE         = "57.7u"     # two 5.0 pF cap_cmim on out, under the 8 pF of one PCell
 CEILING_SHARE     = 50          # timestep ceiling, periods
 ABSTOL            = 1e-14       # the summing nodes carry fA
-TRTOL             = 7           # ngspice default; 1 cost 40 % more CPU for the same figures
+TRTOL             = 1           # 7 stopped every tracking-design run with timestep too small
 FIRST_PASS_US     = 100.0
 FIRST_PASS_TRIES  = 6
 LEAST_PERIODS     = 20
@@ -116,7 +116,8 @@ rsn cnin inn {ELECTRODE_RS}
 
 * amplifier and sampling load
 xdut inp inn out vdd 0 lerbio
-xload out 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
+xload1 out 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
+xload2 out 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
 
 {ic_line}
 .control
@@ -177,7 +178,8 @@ wrdata {name}.dat {probes}
         for instance, plus in self.plates:
             if plus in levels:
                 initial[f"xdut.xfb.{instance}.1"] = levels[plus]
-        initial["xload.1"] = out
+        initial["xload1.1"] = out
+        initial["xload2.1"] = out
         return initial
 
     def first_pass(self):
