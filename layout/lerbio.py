@@ -1,0 +1,460 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# lerbio.py   drawn core of the lerbio amplifier
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+LEAVES = ["inv2", "cmx", "d2s", "cpair", "fbnet"]
+
+# ---------------------------------------------------------------------------
+# Layers
+# ---------------------------------------------------------------------------
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "nwell": (31, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
+    "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "mim": (36, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
+    "metal3pin": (30, 2),
+}
+
+# ---------------------------------------------------------------------------
+# Drawing rules used by the wiring
+# ---------------------------------------------------------------------------
+
+VIA = 0.19              # Via1 to Via4
+WIRE = 0.2              # Metal2 to Metal4 stubs and tracks
+PITCH = 0.5             # track and riser pitch
+PAD = 0.3               # poly and Metal1 landing around a contact
+SD_PIN = -0.45          # y of source and drain landings, below every Activ
+GATE_CLEAR = 0.45       # gate landings above the highest Activ
+BAND_GAP = 0.75         # first track from the landings
+TOP_VIA = 0.42
+TOP_WIDTH = 1.64        # TopMetal1
+MIM_SPACE = 2.5         # between MIM units
+WELL_MARGIN = 0.31
+
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+
+class LayoutError(RuntimeError):
+    """A drawing that cannot follow its schematic or sizes."""
+
+
+def is_wire_estimate(name):
+    return name.lower().startswith(("xcw", "cw"))
+
+
+def read_subckt(block):
+    """Instances of ip/BLOCK.sp as (name, nets, model, params)."""
+    devices = []
+    for line in (ROOT / "ip" / f"{block}.sp").read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line[0] in "*." or line.lower().startswith((".subckt", ".ends")):
+            continue
+        tokens = line.split()
+        params = dict(token.split("=") for token in tokens if "=" in token)
+        plain = [token for token in tokens if "=" not in token]
+        devices.append((plain[0].lower(), plain[1:-1], plain[-1], params))
+    return devices
+
+
+def lvs_schematic(block):
+    """Text of ip/BLOCK.sp without its wire-estimate capacitors."""
+    kept = [f"* {block}.sp for LVS, written by layout/lerbio.py from ip/{block}.sp",
+            "* with the wire-estimate capacitors (xcw..., cw...) left out"]
+    for line in (ROOT / "ip" / f"{block}.sp").read_text().splitlines():
+        tokens = line.split()
+        if tokens and not tokens[0].startswith(("*", ".")) and is_wire_estimate(tokens[0]):
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def microns(text):
+    match = re.fullmatch(r"([\d.]+)u", text)
+    if not match:
+        raise LayoutError(f"size {text!r} is not in um")
+    return float(match.group(1))
+
+
+def load_sizes():
+    sys.path.insert(0, str(ROOT / "sizing"))
+    import sizes
+    return {(block, device): (width, length)
+            for block, device, width, length, _ in sizes.all_sizes(sizes.load_narrow())}
+
+
+class Device:
+    def __init__(self, name, nets, model, width, length):
+        self.name, self.nets, self.model = name, nets, model
+        self.width, self.length = width, length
+
+    @property
+    def drain(self):
+        return self.nets[0]
+
+    @property
+    def gate(self):
+        return self.nets[1]
+
+    @property
+    def source(self):
+        return self.nets[2]
+
+    @property
+    def bulk(self):
+        return self.nets[3]
+
+
+def block_devices(block, sizes):
+    """Drawn devices of a block, MOS sizes from sizing/sizes.py."""
+    devices = {}
+    for name, nets, model, params in read_subckt(block):
+        if is_wire_estimate(name):
+            continue
+        width, length = microns(params["w"]), microns(params["l"])
+        if model.startswith("sg13_"):
+            if (block, name) not in sizes:
+                raise LayoutError(f"{block}.{name} has no row in sizing/sizes.py")
+            sized = sizes[(block, name)]
+            if not (math.isclose(sized[0], width) and math.isclose(sized[1], length)):
+                raise LayoutError(f"{block}.{name}: ip/ has {width}/{length}, sizes.py {sized}")
+            width, length = sized
+        devices[name] = Device(name, nets, model, width, length)
+    return devices
+
+
+# ---------------------------------------------------------------------------
+# Kit PCells
+# ---------------------------------------------------------------------------
+
+PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV",
+         "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim"}
+
+
+class Kit:
+    """Device cells drawn by the kit's KLayout PCells, one variant at a time."""
+
+    def __init__(self):
+        import klayout.db as db
+        klayout_path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+        os.environ.setdefault("KLAYOUT_PATH", str(klayout_path))
+        sys.path[:0] = [str(klayout_path / "python"),
+                        str(klayout_path / "python" / "pycell4klayout-api" / "source" / "python")]
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.db = db
+        self.library = db.Library.library_by_name("SG13_dev")
+        self.cells = {}
+
+    def cell(self, kind, **params):
+        name = kind + "".join(f"_{key}{value}" for key, value in sorted(params.items()))
+        name = name.replace(".", "p")
+        if name in self.cells:
+            return self.cells[name]
+        source = self.library.layout()
+        declaration = source.pcell_declaration(kind)
+        values = {param.name: param.default for param in declaration.get_parameters()}
+        values.update(params)
+        layout = self.db.Layout()
+        layout.dbu = 0.001
+        variant = layout.cell(layout.add_pcell_variant(self.library, source.pcell_id(kind), values))
+        cell = gdstk.Cell(name)
+        # Texts are left out: Magic reads the PCells' 'sub!' and 'well' labels as net names.
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            for item in variant.begin_shapes_rec(index):
+                if item.shape().is_text():
+                    continue
+                polygon = item.shape().polygon.transformed(item.trans())
+                points = [(point.x * 0.001, point.y * 0.001) for point in polygon.each_point_hull()]
+                cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+        if not cell.polygons:
+            raise LayoutError(f"PCell {kind} {params} drew nothing")
+        self.cells[name] = cell
+        return cell
+
+    def device(self, device):
+        params = {"w": f"{device.width:g}u", "l": f"{device.length:g}u"}
+        return self.cell(PCELL[device.model], **params)
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == LAYER[layer]:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(found)
+
+
+def bounds(box_list):
+    return (min(b[0] for b in box_list), min(b[1] for b in box_list),
+            max(b[2] for b in box_list), max(b[3] for b in box_list))
+
+
+# ---------------------------------------------------------------------------
+# Block drawing
+# ---------------------------------------------------------------------------
+
+class Block:
+    """One row of devices, landings above (gates) and below (diffusion),
+    a band of Metal3 tracks on each side and Metal2 risers at the right."""
+
+    def __init__(self, kit, name, ports, devices):
+        self.kit, self.name, self.ports, self.devices = kit, name, ports, devices
+        self.cell = gdstk.Cell(name)
+        self.x = 0.0
+        self.top_pins = []      # (net, layer, x, y)  layer 2 rises on Metal2, 4 on Metal4
+        self.bottom_pins = []
+        self.gates = []         # (net, x, poly top)
+        self.caps = []          # (device, x, y)
+        self.row_top = 0.0
+        self.nwells = []
+        self.used = {}
+        for device in devices.values():
+            for net in device.nets[:3]:
+                self.used[net] = self.used.get(net, 0) + 1
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer_number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)),
+                                      layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def gap(self, width=1.0):
+        self.x += width
+
+    # -- devices -------------------------------------------------------------
+
+    def chain(self, names, external=()):
+        """Series devices sharing diffusion, in the order given."""
+        chain = [self.devices[name] for name in names]
+        nodes = self.chain_nodes(chain)
+        cell = self.kit.device(chain[0])
+        metal = boxes(cell, "metal1")
+        activ = bounds(boxes(cell, "activ"))
+        pitch = round(metal[-1][0] - metal[0][0], 3)
+        origin = self.x - activ[0]
+        for index, device in enumerate(chain):
+            if self.kit.device(device) is not cell:
+                raise LayoutError(f"{device.name} differs in size from its chain")
+            offset = origin + index * pitch
+            self.cell.add(gdstk.Reference(cell, (offset, 0)))
+            poly = bounds(boxes(cell, "poly"))
+            self.gates.append((device.gate, offset + (poly[0] + poly[2]) / 2, poly[3],
+                               poly[2] - poly[0]))
+            if device.model.endswith("pmos"):
+                self.nwells.append((offset + activ[0], activ[1], offset + activ[2], activ[3]))
+        for index, net in enumerate(nodes):
+            inner = 0 < index < len(nodes) - 1
+            if inner and self.used[net] <= 2 and net not in self.ports and net not in external:
+                continue
+            x = origin + index * pitch + (metal[0][0] + metal[0][2]) / 2
+            strip = metal[0]
+            self.rect("metal1", x - 0.08, SD_PIN, x + 0.08, strip[1] + 0.05)
+            self.square("metal1", x, SD_PIN, PAD)
+            self.bottom_pins.append((net, 2, x, SD_PIN))
+        self.row_top = max(self.row_top, activ[3])
+        self.x = origin + (len(chain) - 1) * pitch + activ[2]
+
+    @staticmethod
+    def chain_nodes(chain):
+        if len(chain) == 1:
+            return [chain[0].source, chain[0].drain]
+        ends = [{device.drain, device.source} for device in chain]
+        first = (ends[0] - ends[1]).pop()
+        nodes = [first]
+        for device in chain:
+            pair = {device.drain, device.source}
+            if nodes[-1] not in pair:
+                raise LayoutError(f"{device.name} does not continue its chain")
+            nodes.append((pair - {nodes[-1]}).pop() if len(pair) == 2 else nodes[-1])
+        return nodes
+
+    def tap(self, kind, net):
+        """Substrate (ptap1) or well (ntap1) tie, landing below."""
+        cell = self.kit.cell(kind, w="1u", l="1u") if kind == "ntap1" else self.kit.cell(kind)
+        activ = bounds(boxes(cell, "activ"))
+        metal = bounds(boxes(cell, "metal1"))
+        origin = self.x - activ[0] + (0.3 if kind == "ntap1" else 0)
+        self.cell.add(gdstk.Reference(cell, (origin, 0)))
+        x = origin + (metal[0] + metal[2]) / 2
+        self.rect("metal1", x - 0.13, SD_PIN, x + 0.13, metal[1] + 0.05)
+        self.square("metal1", x, SD_PIN, PAD)
+        self.bottom_pins.append((net, 2, x, SD_PIN))
+        if kind == "ntap1":
+            self.nwells.append((origin + activ[0], activ[1], origin + activ[2], activ[3]))
+        self.row_top = max(self.row_top, activ[3])
+        self.x = origin + activ[2] + (0.3 if kind == "ntap1" else 0)
+
+    def well(self):
+        """One NWell over the PMOS drawn since the last call."""
+        if self.nwells:
+            x0, y0, x1, y1 = bounds(self.nwells)
+            self.rect("nwell", x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN,
+                      y1 + WELL_MARGIN)
+            self.nwells = []
+
+    def cap(self, name, x, y):
+        """A cap_cmim unit with its lower left MIM corner at x, y, above the top band."""
+        self.caps.append((self.devices[name], x, y))
+
+    # -- wiring --------------------------------------------------------------
+
+    def via_stack(self, x, y, low, high):
+        """Vias from Metal<low> up to Metal<high> at one point."""
+        for level in range(low, high):
+            self.square(f"via{level}", x, y, VIA)
+            self.rect(f"metal{level}", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            self.rect(f"metal{level + 1}", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def land_gates(self):
+        y = self.row_top + GATE_CLEAR
+        for net, x, top, width in self.gates:
+            neck = min(width, PAD)
+            self.rect("poly", x - neck / 2, top - 0.05, x + neck / 2, y)
+            self.square("poly", x, y, PAD)
+            self.square("cont", x, y, 0.16)
+            self.square("metal1", x, y, PAD)
+            self.top_pins.append((net, 2, x, y))
+        return y
+
+    def land_caps(self, base):
+        for device, x, y in self.caps:
+            cell = self.kit.device(device)
+            self.cell.add(gdstk.Reference(cell, (x, y)))
+            top, bottom = device.nets[0], device.nets[1]
+            # bottom plate: Metal5 margin left of the MIM
+            self.via_stack(x - 0.3, y + 0.5, 4, 5)
+            self.top_pins.append((bottom, 4, x - 0.3, y + 0.5))
+            # top plate: TopMetal1 strap down to a Metal5 island under the MIM
+            landing = y - 0.6 - 0.3 - TOP_WIDTH / 2
+            strap = x + TOP_WIDTH / 2 + 0.5
+            self.rect("topmetal1", strap - TOP_WIDTH / 2, landing - TOP_WIDTH / 2,
+                      strap + TOP_WIDTH / 2, y + 0.5)
+            self.square("topvia1", strap, landing, TOP_VIA)
+            self.square("metal5", strap, landing, TOP_VIA + 0.3)
+            self.via_stack(strap, landing, 4, 5)
+            self.top_pins.append((top, 4, strap, landing))
+
+    def wire(self, cap_row=None):
+        gate_y = self.land_gates()
+        top_nets = list(dict.fromkeys(net for net, *_ in sorted(self.top_pins, key=lambda p: p[2])))
+        cap_nets = [device.nets[i] for device, _, _ in self.caps for i in (0, 1)]
+        top_nets += [net for net in dict.fromkeys(cap_nets) if net not in top_nets]
+        bottom_nets = list(dict.fromkeys(
+            net for net, *_ in sorted(self.bottom_pins, key=lambda p: p[2])))
+        top_y = {net: gate_y + BAND_GAP + index * PITCH for index, net in enumerate(top_nets)}
+        bottom_y = {net: SD_PIN - BAND_GAP - index * PITCH for index, net in enumerate(bottom_nets)}
+        if self.caps:
+            base = max(top_y.values()) + 2.0
+            self.caps = [(device, x, base + y) for device, x, y in self.caps]
+            self.land_caps(base)
+        span = {}
+        for pins, track in ((self.top_pins, top_y), (self.bottom_pins, bottom_y)):
+            for net, layer, x, y in pins:
+                ty = track[net]
+                if layer == 2:
+                    self.square("via1", x, y, VIA)
+                    self.rect("metal2", x - WIRE / 2, min(y, ty) - 0.15, x + WIRE / 2, max(y, ty) + 0.15)
+                    self.square("via2", x, ty, VIA)
+                else:
+                    self.rect("metal4", x - WIRE / 2, min(y, ty) - 0.15, x + WIRE / 2, max(y, ty) + 0.15)
+                    self.square("via3", x, ty, VIA)
+                low, high = span.get((net, ty), (x, x))
+                span[(net, ty)] = (min(low, x), max(high, x))
+        right = max(high for _, high in span.values()) + 1.0
+        both = [net for net in top_nets if net in bottom_y]
+        for index, net in enumerate(both):
+            x = right + index * PITCH
+            for ty in (top_y[net], bottom_y[net]):
+                low, high = span[(net, ty)]
+                span[(net, ty)] = (low, max(high, x))
+                self.square("via2", x, ty, VIA)
+            self.rect("metal2", x - WIRE / 2, bottom_y[net] - 0.15, x + WIRE / 2, top_y[net] + 0.15)
+        self.edge = right + len(both) * PITCH + 0.5
+        for (net, ty), (low, high) in span.items():
+            high = max(high, low + 0.7)
+            span[(net, ty)] = (low, high)
+            self.rect("metal3", low - 0.15, ty - WIRE / 2, high + 0.15, ty + WIRE / 2)
+        self.tracks = {}
+        for (net, ty), (low, high) in sorted(span.items(), key=lambda item: item[0][1]):
+            self.tracks.setdefault(net, (ty, low, high))
+        for net in self.ports:
+            if net not in self.tracks:
+                raise LayoutError(f"{self.name}: port {net} has no track")
+            ty, low, _ = self.tracks[net]
+            self.rect("metal3pin", low - 0.15, ty - WIRE / 2, low + 0.35, ty + WIRE / 2)
+            self.cell.add(gdstk.Label(net, (low + 0.1, ty), layer=30, texttype=2))
+        return self.cell
+
+
+# ---------------------------------------------------------------------------
+# Blocks
+# ---------------------------------------------------------------------------
+
+def draw_inv2(kit, devices):
+    block = Block(kit, "inv2", ["o1p", "o1n", "o2p", "o2n", "vdd", "vss"], devices)
+    block.tap("ptap1", "vss")
+    block.gap()
+    block.chain(["xmnp"])
+    block.gap()
+    block.chain(["xmnn"])
+    block.gap(1.5)
+    block.chain(["xmpp"])
+    block.gap()
+    block.chain(["xmpn"])
+    block.gap(0.6)
+    block.tap("ntap1", "vdd")
+    block.well()
+    block.cap("xcmulp", 0.0, 0.0)
+    block.cap("xcmuln", 12.0 + MIM_SPACE + 2.0, 0.0)
+    return block.wire()
+
+
+DRAW = {"inv2": draw_inv2}
+
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+def write_cell(cell, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+
+
+def main(argv):
+    blocks = argv[1:] or LEAVES
+    sizes = load_sizes()
+    kit = Kit()
+    (BUILD / "lvs").mkdir(parents=True, exist_ok=True)
+    for block in blocks:
+        (BUILD / "lvs" / f"{block}.sp").write_text(lvs_schematic(block))
+        cell = DRAW[block](kit, block_devices(block, sizes))
+        write_cell(cell, BUILD / f"{block}.gds")
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"{block:8} {x1 - x0:7.2f} x {y1 - y0:6.2f} um  {(x1 - x0) * (y1 - y0):9.1f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
