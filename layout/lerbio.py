@@ -263,10 +263,13 @@ class Block:
                 self.nwells.append((offset + activ[0], activ[1], offset + activ[2], activ[3]))
         for index, net in enumerate(nodes):
             inner = 0 < index < len(nodes) - 1
-            if inner and self.used[net] <= 2 and net not in self.ports and net not in external:
-                continue
             x = origin + index * pitch + (metal[0][0] + metal[0][2]) / 2
             strip = metal[0]
+            if inner and self.used[net] <= 2 and net not in self.ports and net not in external:
+                # a lone strip of a narrow device is under the Metal1 area rule (M1.d, 0.09 um2)
+                if (strip[2] - strip[0]) * (strip[3] - strip[1]) < 0.09:
+                    self.rect("metal1", x - 0.1, min(strip[1], strip[3] - 0.45), x + 0.1, strip[3])
+                continue
             self.rect("metal1", x - 0.08, SD_PIN, x + 0.08, strip[1] + 0.05)
             self.square("metal1", x, SD_PIN, PAD)
             self.bottom_pins.append((net, 2, x, SD_PIN))
@@ -278,7 +281,7 @@ class Block:
         if len(chain) == 1:
             return [chain[0].source, chain[0].drain]
         ends = [{device.drain, device.source} for device in chain]
-        first = (ends[0] - ends[1]).pop()
+        first = (ends[0] - ends[1]).pop() if ends[0] != ends[1] else chain[0].source
         nodes = [first]
         for device in chain:
             pair = {device.drain, device.source}
@@ -428,7 +431,63 @@ def draw_inv2(kit, devices):
     return block.wire()
 
 
-DRAW = {"inv2": draw_inv2}
+def draw_cmx(kit, devices):
+    block = Block(kit, "cmx", ["o2p", "o2n", "vcm", "vdd", "vss"], devices)
+    block.tap("ptap1", "vss")
+    for chain in (["xmnor3", "xmnor4"], ["xmnand4", "xmnand3"], ["xmupn"], ["xmdownn"],
+                  ["xmncm"]):
+        block.gap()
+        block.chain(chain)
+    block.gap(1.5)
+    for chain in (["xmnor1", "xmnor2"], ["xmnand1", "xmnand2"], ["xmupp"], ["xmdownp"],
+                  ["xmpcm"]):
+        block.chain(chain)
+        block.gap()
+    block.tap("ntap1", "vdd")
+    block.well()
+    return block.wire()
+
+
+def draw_d2s(kit, devices):
+    block = Block(kit, "d2s", ["o2p", "o2n", "out", "vdd", "vss"], devices)
+    block.tap("ptap1", "vss")
+    for inverter in ("1b", "2b", "3b", "1a"):
+        block.gap()
+        block.chain([f"xn{inverter}{index}" for index in range(1, 5)])
+    block.gap(1.5)
+    for inverter in ("1b", "2b", "3b", "1a"):
+        block.chain([f"xp{inverter}{index}" for index in range(1, 5)])
+        block.gap()
+    block.tap("ntap1", "vdd")
+    block.well()
+    return block.wire()
+
+
+def draw_cpair(kit, devices):
+    block = Block(kit, "cpair", ["inp", "inn", "vcm", "o1p", "o1n", "vdd", "vss"], devices)
+    block.tap("ptap1", "vss")
+    block.gap()
+    block.chain([f"xln{'p'}{index}" for index in range(1, 8)])
+    block.gap()
+    # MN1 of both sides side by side on a shared vss, the cascodes outside
+    block.chain(["xmn2p", "xmn1p", "xmn1n", "xmn2n"])
+    block.gap()
+    block.chain([f"xln{'n'}{index}" for index in range(1, 8)])
+    block.gap(1.5)
+    block.chain([f"xlp{'p'}{index}" for index in range(1, 8)])
+    block.gap()
+    block.chain(["xmp2p", "xmp1p", "xmp1n", "xmp2n"])
+    block.gap()
+    block.chain([f"xlp{'n'}{index}" for index in range(1, 8)])
+    block.gap()
+    block.tap("ntap1", "vdd")
+    block.well()
+    block.cap("xcmp", 2.0, 0.0)
+    block.cap("xcmn", 2.0 + 5.0 + MIM_SPACE + 2.0, 0.0)
+    return block.wire()
+
+
+DRAW = {"inv2": draw_inv2, "cmx": draw_cmx, "d2s": draw_d2s, "cpair": draw_cpair}
 
 
 # ---------------------------------------------------------------------------
