@@ -224,6 +224,7 @@ class Block:
         self.caps = []          # (device, x, y)
         self.row_top = 0.0
         self.nwells = []
+        self.upper, self.upper_nets, self.upper_base = None, [], 0.0
         self.used = {}
         for device in devices.values():
             for net in device.nets[:3]:
@@ -356,19 +357,22 @@ class Block:
             self.via_stack(strap, landing, 4, 5)
             self.top_pins.append((top, 4, strap, landing))
 
-    def wire(self, cap_row=None):
+    def wire(self):
         gate_y = self.land_gates()
         top_nets = list(dict.fromkeys(net for net, *_ in sorted(self.top_pins, key=lambda p: p[2])))
         cap_nets = [device.nets[i] for device, _, _ in self.caps for i in (0, 1)]
-        top_nets += [net for net in dict.fromkeys(cap_nets) if net not in top_nets]
+        top_nets += [net for net in dict.fromkeys(cap_nets + self.upper_nets)
+                     if net not in top_nets]
         bottom_nets = list(dict.fromkeys(
             net for net, *_ in sorted(self.bottom_pins, key=lambda p: p[2])))
         top_y = {net: gate_y + BAND_GAP + index * PITCH for index, net in enumerate(top_nets)}
         bottom_y = {net: SD_PIN - BAND_GAP - index * PITCH for index, net in enumerate(bottom_nets)}
+        base = max(max(top_y.values()) + 2.0, self.upper_base)
         if self.caps:
-            base = max(top_y.values()) + 2.0
             self.caps = [(device, x, base + y) for device, x, y in self.caps]
             self.land_caps(base)
+        if self.upper:
+            self.upper(self, base)
         span = {}
         for pins, track in ((self.top_pins, top_y), (self.bottom_pins, bottom_y)):
             for net, layer, x, y in pins:
@@ -487,7 +491,277 @@ def draw_cpair(kit, devices):
     return block.wire()
 
 
-DRAW = {"inv2": draw_inv2, "cmx": draw_cmx, "d2s": draw_d2s, "cpair": draw_cpair}
+# ---------------------------------------------------------------------------
+# Pseudo-resistors
+# ---------------------------------------------------------------------------
+# Each 48 um device lies along x, one a row, and the chain folds back and
+# forth: drains (also gates) meet on the right, sources (also wells) on the
+# left. Devices that share a well share a row pair.
+
+WELL_GROUPS = [[1], [2, 3], [4, 5], [6, 7], [8, 9], [10]]
+PAIR_STEP = 1.6         # rows in one well, clear of the gate landing below
+TIE_STEP = 1.4          # well tie above the last row of its group
+GROUP_STEP = 3.0        # tie to the next well (NBL.d, 2.2 um from nBuLay)
+
+
+def pseudo_resistor(block, side, ends):
+    """Rf column of one side; ends are the nets at device 1 and device 10."""
+    kit = block.kit
+    devices = [block.devices[f"xrf{side}{index}"] for index in range(1, 11)]
+    cell = kit.device(devices[0])
+    metal = boxes(cell, "metal1")
+    activ = bounds(boxes(cell, "activ"))
+    poly = bounds(boxes(cell, "poly"))
+    origin = block.x + 2.0 - activ[0]
+    left = origin + (metal[0][0] + metal[0][2]) / 2
+    right = origin + (metal[-1][0] + metal[-1][2]) / 2
+    strip_low, strip_high = metal[0][1], metal[0][3]
+
+    # rows, and a long well tie above each group so no P+ is far from it (LU.a)
+    rows, ties, y = {}, [], 0.0
+    tie_width = round(right - 1.2 - (left - 0.1), 2)
+    tie = kit.cell("ntap1", w=f"{tie_width:g}u", l="1u")
+    tie_activ = bounds(boxes(tie, "activ"))
+    tie_metal = bounds(boxes(tie, "metal1"))
+    for group in WELL_GROUPS:
+        for index in group:
+            rows[index] = y
+            y += PAIR_STEP
+        tie_y = rows[group[-1]] + activ[3] + TIE_STEP
+        ties.append(tie_y)
+        y = tie_y + tie_activ[3] + GROUP_STEP
+
+    for index, device in enumerate(devices, start=1):
+        y = rows[index]
+        block.cell.add(gdstk.Reference(cell, (origin, y)))
+        # gate landing above the right end, tied to the drain
+        pad_x, pad_y = origin + poly[2] - 0.6, y + activ[3] + 0.6
+        block.rect("poly", pad_x - 0.065, y + poly[3] - 0.05, pad_x + 0.065, pad_y)
+        block.square("poly", pad_x, pad_y, PAD)
+        block.square("cont", pad_x, pad_y, 0.16)
+        block.rect("metal1", pad_x - PAD / 2, pad_y - PAD / 2, right + 0.1, pad_y + PAD / 2)
+        block.rect("metal1", right - 0.1, y + strip_low, right + 0.1, pad_y + PAD / 2)
+
+    # drains meet on the right (1-2, 3-4, ...), sources on the left (2-3, 4-5, ...)
+    for index in range(1, 10):
+        x = right if index % 2 else left
+        block.rect("metal1", x - 0.1, rows[index] + strip_low, x + 0.1, rows[index + 1] + strip_high)
+
+    for group, tie_y in zip(WELL_GROUPS, ties):
+        tie_x = left - 0.1 - tie_activ[0]
+        block.cell.add(gdstk.Reference(tie, (tie_x, tie_y)))
+        top_row = rows[group[-1]]
+        block.rect("metal1", left - 0.1, top_row + strip_low, left + 0.1, tie_y + tie_metal[1] + 0.3)
+        block.rect("nwell", left - 0.8, rows[group[0]] - WELL_MARGIN, origin + activ[2] + WELL_MARGIN,
+                   tie_y + tie_activ[3] + 0.3)
+
+    # device 1 lands below like any diffusion; device 10 drops on Metal2 left of the column
+    block.rect("metal1", left - 0.08, SD_PIN, left + 0.08, strip_high)
+    block.square("metal1", left, SD_PIN, PAD)
+    block.bottom_pins.append((ends[0], 2, left, SD_PIN))
+    drop = left - 1.2
+    top = rows[10] + (strip_low + strip_high) / 2
+    block.rect("metal1", drop - 0.15, top - 0.1, left + 0.08, top + 0.1)
+    block.square("metal1", drop, top, PAD)
+    block.bottom_pins.append((ends[1], 2, drop, top))
+    block.x = origin + activ[2] + WELL_MARGIN + 2.5
+    return ties[-1] + tie_activ[3]
+
+
+# ---------------------------------------------------------------------------
+# Capacitor array
+# ---------------------------------------------------------------------------
+# Cin+ (A) and Cin- (B) fill a checkerboard of 6 rows by 7 columns, with Cf+
+# (C) and Cf- (D) at the centre. Every A maps onto a B under a half turn about
+# the array centre, and the top-plate routes follow the same half turn.
+
+ARRAY_ROWS, ARRAY_COLUMNS = 6, 7
+UNIT = 25.82
+UNIT_GAP = 6.0
+UNIT_PITCH = UNIT + UNIT_GAP
+TOP_LINE = 6.0          # TopMetal2 summing-node lines
+TOP_OFFSET = 6.0        # each line from the row centre
+TOP_VIA2 = 0.9
+BOTTOM_LINE = 0.6       # Metal4 bottom-plate lines
+
+
+def array_plan():
+    plan = {}
+    for row in range(ARRAY_ROWS):
+        for column in range(ARRAY_COLUMNS):
+            plan[(row, column)] = "A" if (row + column) % 2 == 0 else "B"
+    plan[(2, 3)], plan[(3, 3)] = "C", "D"
+    # one vertical swap and its half-turn image centre the rows of A and B
+    for (row, column), new in (((0, 0), "B"), ((1, 0), "A"), ((4, 6), "B"), ((5, 6), "A")):
+        plan[(row, column)] = new
+    return plan
+
+
+def centroid(plan, kind):
+    cells = [key for key, value in plan.items() if value == kind]
+    return (sum(row for row, _ in cells) / len(cells), sum(column for _, column in cells) / len(cells),
+            len(cells))
+
+
+def half_turn(plan):
+    swap = {"A": "B", "B": "A", "C": "D", "D": "C"}
+    return all(plan[(ARRAY_ROWS - 1 - row, ARRAY_COLUMNS - 1 - column)] == swap[value]
+               for (row, column), value in plan.items())
+
+
+def capacitor_array(block, ax, ay):
+    """Draw the 8 by 9 array with its MIM corner (ax, ay); returns its top right corner."""
+    plan = array_plan()
+    centre = ((ARRAY_ROWS - 1) / 2, (ARRAY_COLUMNS - 1) / 2)
+    for kind in "AB":
+        row, column, count = centroid(plan, kind)
+        if count != 20 or not math.isclose(row, centre[0]) or not math.isclose(column, centre[1]):
+            raise LayoutError(f"array: {kind} has {count} units at ({row}, {column})")
+    if not half_turn(plan):
+        raise LayoutError("array: the plan is not symmetric under a half turn")
+    nets = {"A": ("sump", "inp"), "B": ("sumn", "inn"), "C": ("sump", "vmid"),
+            "D": ("sumn", "out")}
+    unit = block.kit.cell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    columns, rows = ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
+
+    def corner(i, j):
+        return ax + i * UNIT_PITCH, ay + j * UNIT_PITCH
+
+    for i in range(columns):
+        for j in range(rows):
+            block.cell.add(gdstk.Reference(unit, corner(i, j)))
+
+    # dummy ring: plates bridged on Metal5 and TopMetal1, both to vss
+    ring = [(i, 0) for i in range(columns)] + [(columns - 1, j) for j in range(1, rows)] + \
+        [(i, rows - 1) for i in range(columns - 2, -1, -1)] + [(0, j) for j in range(rows - 2, 0, -1)]
+    for (i, j), (k, m) in zip(ring, ring[1:]):
+        x0, y0 = corner(min(i, k), min(j, m))
+        for layer in ("metal5", "topmetal1"):
+            if j == m:
+                block.rect(layer, x0 + UNIT - 1.0, y0 + UNIT / 2 - 1.0, x0 + UNIT_PITCH + 1.0,
+                           y0 + UNIT / 2 + 1.0)
+            else:
+                block.rect(layer, x0 + UNIT / 2 - 1.0, y0 + UNIT - 1.0, x0 + UNIT / 2 + 1.0,
+                           y0 + UNIT_PITCH + 1.0)
+    x0, y0 = corner(0, 0)
+    block.square("topvia1", x0 + UNIT + UNIT_GAP / 2, y0 + UNIT / 2, TOP_VIA)
+    block.via_stack(x0 - 0.3, y0 + 1.0, 4, 5)
+    pins = [("vss", x0 - 0.3, y0 + 1.0)]
+
+    # summing-node lines on TopMetal2, sump above each row centre, sumn below
+    left_bar = corner(0, 0)[0] + UNIT / 2
+    right_bar = corner(columns - 1, 0)[0] + UNIT / 2
+    first, last = corner(1, 0)[0], corner(columns - 2, 0)[0] + UNIT
+    bar_bottom = ay - 6.0
+    for j in range(1, rows - 1):
+        centre_y = corner(0, j)[1] + UNIT / 2
+        for net, offset, x_from, x_to in (("sump", TOP_OFFSET, left_bar - TOP_LINE / 2, last + 1.0),
+                                           ("sumn", -TOP_OFFSET, first - 1.0, right_bar + TOP_LINE / 2)):
+            y = centre_y + offset
+            block.rect("topmetal2", x_from, y - TOP_LINE / 2, x_to, y + TOP_LINE / 2)
+            for i in range(1, columns - 1):
+                kind = plan[(j - 1, i - 1)]
+                if nets[kind][0] != net:
+                    continue
+                ux = corner(i, j)[0] + UNIT / 2
+                for dx in (-1.96, 0.0, 1.96):
+                    for dy in (-1.96, 0.0, 1.96):
+                        block.square("topvia2", ux + dx, y + dy, TOP_VIA2)
+    top_line = corner(0, rows - 2)[1] + UNIT / 2 + TOP_OFFSET + TOP_LINE / 2
+    for net, x in (("sump", left_bar), ("sumn", right_bar)):
+        block.rect("topmetal2", x - TOP_LINE / 2, bar_bottom - 1.0, x + TOP_LINE / 2, top_line)
+        block.square("topvia2", x, bar_bottom, TOP_VIA2)
+        block.square("topmetal1", x, bar_bottom, 2.0)
+        block.square("topvia1", x, bar_bottom, TOP_VIA)
+        block.square("metal5", x, bar_bottom, 0.8)
+        block.via_stack(x, bar_bottom, 4, 5)
+        pins.append((net, x, bar_bottom))
+
+    # bottom plates: Metal5 tabs into the channel below (A, C) or above (B, D)
+    line_y = {"inp": 0.8, "vmid": 1.7, "inn": -0.8, "out": -1.7}
+    gap_left = corner(0, 0)[0] + UNIT + UNIT_GAP / 2
+    gap_right = corner(columns - 2, 0)[0] + UNIT + UNIT_GAP / 2
+    bar_x = {"inp": gap_left - 1.2, "vmid": gap_left + 1.2, "inn": gap_right + 1.2,
+             "out": gap_right - 1.2}
+    used = {}
+    for (row, column), kind in plan.items():
+        i, j = column + 1, row + 1
+        ux, uy = corner(i, j)
+        channel = j if kind in "AC" else j + 1
+        net = nets[kind][1]
+        centre_y = corner(0, channel)[1] - UNIT_GAP / 2
+        y = centre_y + line_y[net]
+        tab_x = ux + UNIT / 2
+        if kind in "AC":
+            block.rect("metal5", tab_x - 0.5, y - 0.3, tab_x + 0.5, uy)
+        else:
+            block.rect("metal5", tab_x - 0.5, uy + UNIT, tab_x + 0.5, y + 0.3)
+        for dx in (-0.22, 0.22):
+            block.square("via4", tab_x + dx, y, VIA)
+        used.setdefault((net, channel), []).append(tab_x)
+    for (net, channel), xs in used.items():
+        y = corner(0, channel)[1] - UNIT_GAP / 2 + line_y[net]
+        x_from, x_to = (bar_x[net], max(xs)) if net in ("inp", "vmid") else (min(xs), bar_x[net])
+        block.rect("metal4", x_from - 0.4, y - BOTTOM_LINE / 2, x_to + 0.5, y + BOTTOM_LINE / 2)
+        if net in ("vmid", "out"):
+            block.square("via3", bar_x[net], y, VIA)
+    for net in ("inp", "inn", "vmid", "out"):
+        channels = [channel for (name, channel) in used if name == net]
+        top = corner(0, max(channels))[1] - UNIT_GAP / 2 + line_y[net] + 0.4
+        layer = "metal4" if net in ("inp", "inn") else "metal3"
+        x = bar_x[net]
+        block.rect(layer, x - 0.4, bar_bottom + 3.0 - 0.4, x + 0.4, top)
+        if layer == "metal3":
+            block.via_stack(x, bar_bottom + 3.0, 3, 4)
+        pins.append((net, x, bar_bottom + 3.0))
+    for net, x, y in pins:
+        block.top_pins.append((net, 4, x, y))
+    return corner(columns - 1, rows - 1)[0] + UNIT, corner(columns - 1, rows - 1)[1] + UNIT
+
+
+def draw_fbnet(kit, devices):
+    block = Block(kit, "fbnet", ["inp", "inn", "sump", "sumn", "out", "vdd", "vss"], devices)
+    block.tap("ptap1", "vss")
+    block.gap()
+    copies = []
+    for index in range(1, 11):
+        pair = [f"xmidn1_{index}", f"xmidn2_{index}"]
+        copies += pair if index % 2 else pair[::-1]
+    block.chain(copies)
+    block.gap()
+    block.chain(["xswp"])
+    block.gap()
+    block.chain(["xswn"])
+    block.gap(1.5)
+    block.chain(["xdetn"])
+    block.gap(1.5)
+    block.tap("ptap1", "vss")
+    block.gap(2.0)
+    block.tap("ntap1", "vdd")
+    block.gap(0.6)
+    copies = []
+    for index in range(1, 11):
+        pair = [f"xmidp1_{index}", f"xmidp2_{index}"]
+        copies += pair if index % 2 else pair[::-1]
+    block.chain(copies)
+    block.gap()
+    block.chain(["xlag"])
+    block.gap(1.5)
+    block.chain(["xdetp"])
+    block.gap()
+    block.tap("ntap1", "vdd")
+    block.well()
+    block.gap(3.0)
+    height = max(pseudo_resistor(block, "p", ("sump", "vmid")),
+                 pseudo_resistor(block, "n", ("sumn", "out")))
+    block.cap("xchold", 2.0 + (ARRAY_COLUMNS + 2) * UNIT_PITCH + 2.0, 0.0)
+    block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
+    block.upper_base = height + 4.0
+    block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0)
+    return block.wire()
+
+
+DRAW = {"inv2": draw_inv2, "cmx": draw_cmx, "d2s": draw_d2s, "cpair": draw_cpair, "fbnet": draw_fbnet}
 
 
 # ---------------------------------------------------------------------------
