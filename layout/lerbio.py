@@ -26,7 +26,7 @@ LAYER = {
     "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
     "via4": (66, 0), "metal5": (67, 0), "mim": (36, 0), "topvia1": (125, 0),
     "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
-    "metal3pin": (30, 2),
+    "metal3pin": (30, 2), "metal4pin": (50, 2),
 }
 
 # ---------------------------------------------------------------------------
@@ -432,7 +432,8 @@ def draw_inv2(kit, devices):
     block.well()
     block.cap("xcmulp", 0.0, 0.0)
     block.cap("xcmuln", 12.0 + MIM_SPACE + 2.0, 0.0)
-    return block.wire()
+    block.wire()
+    return block
 
 
 def draw_cmx(kit, devices):
@@ -449,7 +450,8 @@ def draw_cmx(kit, devices):
         block.gap()
     block.tap("ntap1", "vdd")
     block.well()
-    return block.wire()
+    block.wire()
+    return block
 
 
 def draw_d2s(kit, devices):
@@ -464,7 +466,8 @@ def draw_d2s(kit, devices):
         block.gap()
     block.tap("ntap1", "vdd")
     block.well()
-    return block.wire()
+    block.wire()
+    return block
 
 
 def draw_cpair(kit, devices):
@@ -488,7 +491,8 @@ def draw_cpair(kit, devices):
     block.well()
     block.cap("xcmp", 2.0, 0.0)
     block.cap("xcmn", 2.0 + 5.0 + MIM_SPACE + 2.0, 0.0)
-    return block.wire()
+    block.wire()
+    return block
 
 
 # ---------------------------------------------------------------------------
@@ -758,10 +762,110 @@ def draw_fbnet(kit, devices):
     block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
     block.upper_base = height + 4.0
     block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0)
-    return block.wire()
+    block.wire()
+    return block
 
 
 DRAW = {"inv2": draw_inv2, "cmx": draw_cmx, "d2s": draw_d2s, "cpair": draw_cpair, "fbnet": draw_fbnet}
+
+
+# ---------------------------------------------------------------------------
+# Levels
+# ---------------------------------------------------------------------------
+# Each level joins the port tracks of its blocks on vertical Metal4 trunks:
+# a Metal3 track runs on to its trunk and meets it through Via3.
+
+TRUNK = 0.3
+TRUNK_PITCH = 0.8
+LEVEL_GAP = 3.0
+
+
+class Level:
+    def __init__(self, name, ports):
+        self.name, self.ports = name, ports
+        self.cell = gdstk.Cell(name)
+        self.placed = []        # (block, x, y, net map)
+        self.trunks = {}        # net -> x
+        self.spans = {}         # net -> [low y, high y]
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)),
+                                      layer=number, datatype=datatype))
+
+    def place(self, block, x, y, nets=None):
+        self.cell.add(gdstk.Reference(block.cell, (x, y)))
+        self.placed.append((block, x, y, nets or {}))
+
+    def join(self, block, x, y, nets, side):
+        """Run each port track of a placed block to its trunk."""
+        for port in block.ports:
+            net = nets.get(port, port)
+            if net not in self.trunks:
+                continue
+            ty, low, high = block.tracks[port]
+            trunk = self.trunks[net]
+            if side == "right":
+                self.rect("metal3", x + high, y + ty - WIRE / 2, trunk + 0.25, y + ty + WIRE / 2)
+            else:
+                self.rect("metal3", trunk - 0.25, y + ty - WIRE / 2, x + low, y + ty + WIRE / 2)
+            self.rect("via3", trunk - VIA / 2, y + ty - VIA / 2, trunk + VIA / 2, y + ty + VIA / 2)
+            self.rect("metal4", trunk - 0.15, y + ty - 0.15, trunk + 0.15, y + ty + 0.15)
+            span = self.spans.setdefault(net, [y + ty, y + ty])
+            span[0], span[1] = min(span[0], y + ty), max(span[1], y + ty)
+
+    def draw_trunks(self):
+        for net, x in self.trunks.items():
+            low, high = self.spans[net]
+            self.rect("metal4", x - TRUNK / 2, low - 0.25, x + TRUNK / 2, high + 0.25)
+
+    def label(self, net, x, y, layer):
+        number = LAYER[layer][0]
+        self.rect(layer.replace("metal", "metal") + "pin" if layer == "metal3" else "metal4pin",
+                  x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cell.add(gdstk.Label(net, (x, y), layer=number, texttype=2))
+
+
+def assemble_digota(blocks):
+    level = Level("digota", ["inp", "inn", "out", "vdd", "vss"])
+    order = ["cpair", "inv2", "cmx", "d2s"]
+    y, right = 0.0, 0.0
+    for name in order:
+        (x0, y0), (x1, y1) = blocks[name].cell.bounding_box()
+        level.place(blocks[name], -x0, y - y0)
+        right = max(right, x1 - x0)
+        y += y1 - y0 + LEVEL_GAP
+    nets = ["inp", "inn", "vcm", "o1p", "o1n", "o2p", "o2n", "out", "vdd", "vss"]
+    level.trunks = {net: right + 2.0 + index * TRUNK_PITCH for index, net in enumerate(nets)}
+    for block, x, y, _ in level.placed:
+        level.join(block, x, y, {}, "right")
+    level.draw_trunks()
+    for net in level.ports:
+        level.label(net, level.trunks[net], level.spans[net][0], "metal4")
+    return level
+
+
+def assemble_lerbio(digota, fbnet):
+    level = Level("lerbio", ["inp", "inn", "out", "vdd", "vss"])
+    (x0, y0), (x1, y1) = fbnet.cell.bounding_box()
+    (dx0, dy0), (dx1, dy1) = digota.cell.bounding_box()
+    level.cell.add(gdstk.Reference(digota.cell, (0, 0)))
+    fx = dx1 + 3.0 - x0
+    level.place(fbnet, fx, 0.0)
+    mapping = {"sump": "inp", "sumn": "inn"}
+    for port in ("sump", "sumn", "out", "vdd", "vss"):
+        net = mapping.get(port, port)
+        ty, low, _ = fbnet.tracks[port]
+        trunk = digota.trunks[net]
+        level.rect("metal3", trunk - 0.25, ty - WIRE / 2, fx + low, ty + WIRE / 2)
+        level.rect("via3", trunk - VIA / 2, ty - VIA / 2, trunk + VIA / 2, ty + VIA / 2)
+        low_y, high_y = digota.spans[net]
+        level.rect("metal4", trunk - TRUNK / 2, min(ty, low_y) - 0.25, trunk + TRUNK / 2,
+                   max(ty, high_y) + 0.25)
+    for port in ("inp", "inn", "out", "vdd", "vss"):
+        ty, low, _ = fbnet.tracks[port]
+        level.label(port, fx + low + 0.1, ty, "metal3")
+    return level
 
 
 # ---------------------------------------------------------------------------
@@ -775,17 +879,37 @@ def write_cell(cell, path):
     library.write_gds(path)
 
 
+def report_area(name, cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{name:8} {x1 - x0:7.2f} x {y1 - y0:6.2f} um  {(x1 - x0) * (y1 - y0):9.1f} um2")
+
+
 def main(argv):
-    blocks = argv[1:] or LEAVES
+    names = argv[1:] or LEAVES + ["digota", "lerbio"]
     sizes = load_sizes()
     kit = Kit()
     (BUILD / "lvs").mkdir(parents=True, exist_ok=True)
-    for block in blocks:
-        (BUILD / "lvs" / f"{block}.sp").write_text(lvs_schematic(block))
-        cell = DRAW[block](kit, block_devices(block, sizes))
-        write_cell(cell, BUILD / f"{block}.gds")
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        print(f"{block:8} {x1 - x0:7.2f} x {y1 - y0:6.2f} um  {(x1 - x0) * (y1 - y0):9.1f} um2")
+    leaves = [name for name in LEAVES if name in names or
+              ("digota" in names and name != "fbnet") or "lerbio" in names]
+    blocks = {}
+    for name in leaves:
+        (BUILD / "lvs" / f"{name}.sp").write_text(lvs_schematic(name))
+        blocks[name] = DRAW[name](kit, block_devices(name, sizes))
+        write_cell(blocks[name].cell, BUILD / f"{name}.gds")
+        report_area(name, blocks[name].cell)
+    if "digota" in names or "lerbio" in names:
+        digota = assemble_digota(blocks)
+        leaf_text = "".join(lvs_schematic(name) for name in LEAVES)
+        digota_text = (ROOT / "ip" / "digota.sp").read_text()
+        (BUILD / "lvs" / "digota.sp").write_text(leaf_text + digota_text)
+        write_cell(digota.cell, BUILD / "digota.gds")
+        report_area("digota", digota.cell)
+    if "lerbio" in names:
+        top = assemble_lerbio(digota, blocks["fbnet"])
+        (BUILD / "lvs" / "lerbio.sp").write_text(
+            leaf_text + digota_text + (ROOT / "ip" / "lerbio.sp").read_text())
+        write_cell(top.cell, BUILD / "lerbio.gds")
+        report_area("lerbio", top.cell)
     return 0
 
 
