@@ -33,8 +33,17 @@ mc: setup
 reltol: setup
 	signoff sim $(CONFIG) step --corner tt -D reltol=1e-6 --out build/reltol
 
+# Drawn core: GDS, LVS netlists and own rule figures in build/layout, the
+# picture in doc/, then the extracted netlists in build/extracted
+layout: setup build/tables/narrow.csv
+	$(PYTHON) layout/lerbio.py
+	signoff extract signoff/lerbio_core.toml
+
+build/tables/narrow.csv:
+	$(MAKE) tables
+
 # Parts listed as not built in signoff/pending
-layout model datasheet:
+model datasheet:
 	@echo "$@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

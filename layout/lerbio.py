@@ -869,6 +869,152 @@ def assemble_lerbio(digota, fbnet):
 
 
 # ---------------------------------------------------------------------------
+# Own rule figures
+# ---------------------------------------------------------------------------
+# LU.b is measured from a grid over the N+ area, so it reads at most half a
+# grid step (0.035 um) short. Spaces are taken between facing Manhattan edges.
+
+TIE_DISTANCE = 20.0     # LU.b
+GRID = 0.05
+WIDE_RULES = {
+    "metal1": [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)],
+    "metal2": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "metal3": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "metal4": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "metal5": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
+    "topmetal2": [(5.0, 50.0, 5.0)],
+}
+
+
+class RuleInputError(ValueError):
+    """Shapes that cannot be measured."""
+
+
+def as_points(polygons, what):
+    """Polygons as arrays of points, refusing empty or garbled input."""
+    if polygons is None or len(polygons) == 0:
+        raise RuleInputError(f"no {what} shapes")
+    arrays = []
+    for polygon in polygons:
+        points = polygon.points if isinstance(polygon, gdstk.Polygon) else polygon
+        try:
+            array = np.asarray(points, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise RuleInputError(f"{what}: unreadable polygon {points!r}") from error
+        if array.ndim != 2 or array.shape[1] != 2 or len(array) < 3 or not np.isfinite(array).all():
+            raise RuleInputError(f"{what}: garbled polygon {points!r}")
+        arrays.append(array)
+    return arrays
+
+
+def distance_to(points, polygons):
+    """Distance from each point to the nearest of the polygons (0 inside one)."""
+    best = np.full(len(points), np.inf)
+    for polygon in polygons:
+        start, end = polygon, np.roll(polygon, -1, axis=0)
+        edge = end - start
+        length = np.maximum((edge ** 2).sum(axis=1), 1e-18)
+        offset = points[:, None, :] - start[None, :, :]
+        t = np.clip((offset * edge[None]).sum(axis=2) / length[None], 0.0, 1.0)
+        nearest = start[None] + t[..., None] * edge[None]
+        distance = np.sqrt(((points[:, None, :] - nearest) ** 2).sum(axis=2)).min(axis=1)
+        inside = gdstk.inside([tuple(point) for point in points], gdstk.Polygon(polygon))
+        best = np.minimum(best, np.where(inside, 0.0, distance))
+    return best
+
+
+def latchup_distance(n_plus, ties, step=GRID):
+    """Largest distance from any N+ point to a substrate tie, and where it is."""
+    areas = as_points(n_plus, "N+")
+    ties = as_points(ties, "tie") if ties is not None and len(ties) else []
+    samples = []
+    for area in areas:
+        (x0, y0), (x1, y1) = area.min(axis=0), area.max(axis=0)
+        grid = np.stack(np.meshgrid(np.arange(x0, x1 + step / 2, step),
+                                    np.arange(y0, y1 + step / 2, step)), axis=-1).reshape(-1, 2)
+        keep = np.array(gdstk.inside([tuple(point) for point in grid], gdstk.Polygon(area)))
+        samples.append(np.vstack([area, grid[keep]]))
+    points = np.vstack(samples)
+    if not ties:
+        return math.inf, tuple(points[0])
+    distance = distance_to(points, ties)
+    worst = int(np.argmax(distance))
+    return float(distance[worst]), (float(points[worst][0]), float(points[worst][1]))
+
+
+def manhattan_edges(polygons):
+    """Axis-parallel edges as (axis, position, low, high, outward sign)."""
+    edges = []
+    for polygon in polygons:
+        x, y = polygon[:, 0], polygon[:, 1]
+        clockwise = (x * np.roll(y, -1) - np.roll(x, -1) * y).sum() < 0
+        for (ax, ay), (bx, by) in zip(polygon, np.roll(polygon, -1, axis=0)):
+            if math.isclose(ay, by) and not math.isclose(ax, bx):
+                sign = -1 if (bx > ax) != clockwise else 1
+                edges.append((1, ay, min(ax, bx), max(ax, bx), sign))
+            elif math.isclose(ax, bx) and not math.isclose(ay, by):
+                sign = 1 if (by > ay) != clockwise else -1
+                edges.append((0, ax, min(ay, by), max(ay, by), sign))
+    return edges
+
+
+def wide_space(polygons, width, run):
+    """Smallest space beside lines wider than width, over a parallel run above run.
+
+    Returns (space, (x, y)) or None where no such pair exists."""
+    shapes = as_points(polygons, "metal")
+    merged = gdstk.boolean([gdstk.Polygon(shape) for shape in shapes], [], "or")
+    opened = gdstk.offset(gdstk.offset(merged, -width / 2, join="miter"), width / 2, join="miter")
+    if not opened:
+        return None
+    wide = manhattan_edges([polygon.points for polygon in opened])
+    every = np.array(manhattan_edges([polygon.points for polygon in merged]))
+    best = None
+    for axis, position, low, high, sign in wide:
+        facing = every[(every[:, 0] == axis) & (every[:, 4] == -sign)]
+        space = (facing[:, 1] - position) * sign
+        overlap = np.minimum(facing[:, 3], high) - np.maximum(facing[:, 2], low)
+        hit = (space > 1e-9) & (overlap > run + 1e-9)
+        if hit.any():
+            index = int(np.argmin(np.where(hit, space, np.inf)))
+            if best is None or space[index] < best[0]:
+                along = (max(facing[index, 2], low) + min(facing[index, 3], high)) / 2
+                across = position + sign * space[index] / 2
+                where = (along, across) if axis == 1 else (across, along)
+                best = (float(space[index]), (float(where[0]), float(where[1])))
+    return best
+
+
+def rule_figures(cell):
+    """LU.b distance and wide-line spaces of a drawn cell, as report lines and a verdict."""
+    def layer(name):
+        number, datatype = LAYER[name]
+        return cell.get_polygons(layer=number, datatype=datatype)
+
+    lines, clean = [], True
+    wells = layer("nwell")
+    outside = gdstk.boolean(layer("activ"), wells, "not")
+    n_plus = gdstk.boolean(outside, layer("psd"), "not")
+    ties = gdstk.boolean(outside, layer("psd"), "and")
+    distance, where = latchup_distance(n_plus, ties)
+    clean &= distance <= TIE_DISTANCE
+    lines.append(f"LU.b  N+ to substrate tie  {distance:7.2f} um at ({where[0]:.2f}, {where[1]:.2f}),"
+                 f" rule {TIE_DISTANCE:g} um")
+    for name, rules in WIDE_RULES.items():
+        shapes = layer(name)
+        for width, run, rule in rules:
+            found = wide_space(shapes, width, run) if shapes else None
+            label = f"{name:9} wider than {width:g} um, run above {run:g} um"
+            if found is None:
+                lines.append(f"{label}  no such pair, rule {rule:g} um")
+                continue
+            clean &= found[0] >= rule - 1e-9
+            lines.append(f"{label}  {found[0]:7.3f} um at ({found[1][0]:.2f}, {found[1][1]:.2f}),"
+                         f" rule {rule:g} um")
+    return lines, clean
+
+
+# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
@@ -879,9 +1025,15 @@ def write_cell(cell, path):
     library.write_gds(path)
 
 
-def report_area(name, cell):
+def report(name, cell, path):
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{name:8} {x1 - x0:7.2f} x {y1 - y0:6.2f} um  {(x1 - x0) * (y1 - y0):9.1f} um2")
+    lines, clean = rule_figures(cell)
+    text = [f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2, "
+            f"own rules {'met' if clean else 'VIOLATED'}"] + ["  " + line for line in lines]
+    print("\n".join(text))
+    with open(path, "a") as handle:
+        handle.write("\n".join(text) + "\n")
+    return clean
 
 
 def main(argv):
@@ -889,28 +1041,43 @@ def main(argv):
     sizes = load_sizes()
     kit = Kit()
     (BUILD / "lvs").mkdir(parents=True, exist_ok=True)
+    figures = BUILD / "rules.txt"
+    figures.write_text("")
     leaves = [name for name in LEAVES if name in names or
               ("digota" in names and name != "fbnet") or "lerbio" in names]
-    blocks = {}
+    blocks, clean = {}, True
     for name in leaves:
         (BUILD / "lvs" / f"{name}.sp").write_text(lvs_schematic(name))
         blocks[name] = DRAW[name](kit, block_devices(name, sizes))
         write_cell(blocks[name].cell, BUILD / f"{name}.gds")
-        report_area(name, blocks[name].cell)
+        clean &= report(name, blocks[name].cell, figures)
     if "digota" in names or "lerbio" in names:
         digota = assemble_digota(blocks)
         leaf_text = "".join(lvs_schematic(name) for name in LEAVES)
         digota_text = (ROOT / "ip" / "digota.sp").read_text()
         (BUILD / "lvs" / "digota.sp").write_text(leaf_text + digota_text)
         write_cell(digota.cell, BUILD / "digota.gds")
-        report_area("digota", digota.cell)
+        clean &= report("digota", digota.cell, figures)
     if "lerbio" in names:
         top = assemble_lerbio(digota, blocks["fbnet"])
         (BUILD / "lvs" / "lerbio.sp").write_text(
             leaf_text + digota_text + (ROOT / "ip" / "lerbio.sp").read_text())
         write_cell(top.cell, BUILD / "lerbio.gds")
-        report_area("lerbio", top.cell)
-    return 0
+        clean &= report("lerbio", top.cell, figures)
+        picture(BUILD / "lerbio.gds", ROOT / "doc" / "lerbio_layout.png")
+    return 0 if clean else 1
+
+
+def picture(gds, png):
+    """A small picture of the drawn core, in the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.zoom_fit()
+    view.save_image(str(png), 900, 760)
 
 
 if __name__ == "__main__":
