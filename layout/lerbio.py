@@ -359,15 +359,16 @@ class Block:
 
     def wire(self):
         gate_y = self.land_gates()
-        top_nets = list(dict.fromkeys(net for net, *_ in sorted(self.top_pins, key=lambda p: p[2])))
-        cap_nets = [device.nets[i] for device, _, _ in self.caps for i in (0, 1)]
-        top_nets += [net for net in dict.fromkeys(cap_nets + self.upper_nets)
-                     if net not in top_nets]
-        bottom_nets = list(dict.fromkeys(
-            net for net, *_ in sorted(self.bottom_pins, key=lambda p: p[2])))
+        by_x = lambda pin: pin[2]  # noqa: E731
+        top_nets = list(dict.fromkeys(net for net, *_ in sorted(self.top_pins, key=by_x)))
+        bottom_nets = list(dict.fromkeys(net for net, *_ in sorted(self.bottom_pins, key=by_x)))
+        # plates and the array drop on Metal4 to the band that already holds their net
+        upper = [device.nets[i] for device, _, _ in self.caps for i in (0, 1)] + self.upper_nets
+        down = {net for net in upper if net in bottom_nets and net not in top_nets}
+        top_nets += [net for net in dict.fromkeys(upper) if net not in top_nets and net not in down]
         top_y = {net: gate_y + BAND_GAP + index * PITCH for index, net in enumerate(top_nets)}
         bottom_y = {net: SD_PIN - BAND_GAP - index * PITCH for index, net in enumerate(bottom_nets)}
-        base = max(max(top_y.values()) + 2.0, self.upper_base)
+        base = max(max(top_y.values(), default=gate_y) + 2.0, self.upper_base)
         if self.caps:
             self.caps = [(device, x, base + y) for device, x, y in self.caps]
             self.land_caps(base)
@@ -376,7 +377,7 @@ class Block:
         span = {}
         for pins, track in ((self.top_pins, top_y), (self.bottom_pins, bottom_y)):
             for net, layer, x, y in pins:
-                ty = track[net]
+                ty = bottom_y[net] if layer == 4 and net in down else track[net]
                 if layer == 2:
                     self.square("via1", x, y, VIA)
                     self.rect("metal2", x - WIRE / 2, min(y, ty) - 0.15, x + WIRE / 2, max(y, ty) + 0.15)
@@ -386,16 +387,27 @@ class Block:
                     self.square("via3", x, ty, VIA)
                 low, high = span.get((net, ty), (x, x))
                 span[(net, ty)] = (min(low, x), max(high, x))
-        right = max(high for _, high in span.values()) + 1.0
+
+        # risers on Metal2 through the row, each in a gap between stubs near its net
+        stubs = np.array([x for *_, layer, x, _ in self.top_pins + self.bottom_pins if layer == 2])
+        grid = np.arange(stubs.min() - 5.0, stubs.max() + 5.0, 0.05)
+        free = np.abs(grid[:, None] - stubs[None, :]).min(axis=1) >= 0.55
         both = [net for net in top_nets if net in bottom_y]
-        for index, net in enumerate(both):
-            x = right + index * PITCH
+        right = stubs.max()
+        for net in both:
+            (top_low, top_high), (bottom_low, bottom_high) = span[(net, top_y[net])], \
+                span[(net, bottom_y[net])]
+            low, high = sorted((max(top_low, bottom_low), min(top_high, bottom_high)))
+            cost = np.maximum(low - grid, 0) + np.maximum(grid - high, 0) + \
+                0.01 * np.abs(grid - (low + high) / 2)
+            x = float(grid[np.argmin(np.where(free, cost, np.inf))])
+            free &= np.abs(grid - x) >= PITCH
+            right = max(right, x)
             for ty in (top_y[net], bottom_y[net]):
                 low, high = span[(net, ty)]
-                span[(net, ty)] = (low, max(high, x))
+                span[(net, ty)] = (min(low, x), max(high, x))
                 self.square("via2", x, ty, VIA)
             self.rect("metal2", x - WIRE / 2, bottom_y[net] - 0.15, x + WIRE / 2, top_y[net] + 0.15)
-        self.edge = right + len(both) * PITCH + 0.5
         for (net, ty), (low, high) in span.items():
             high = max(high, low + 0.7)
             span[(net, ty)] = (low, high)
@@ -577,14 +589,17 @@ def pseudo_resistor(block, side, ends):
 # ---------------------------------------------------------------------------
 # Cin+ (A) and Cin- (B) fill a checkerboard of 6 rows by 7 columns, with Cf+
 # (C) and Cf- (D) at the centre. Every A maps onto a B under a half turn about
-# the array centre, and the top-plate routes follow the same half turn.
+# the array centre, and the plate routes in the channels between rows follow
+# the same half turn. Only the bars that take sump and sumn down do not.
 
 ARRAY_ROWS, ARRAY_COLUMNS = 6, 7
 UNIT = 25.82
 UNIT_GAP = 6.0
 UNIT_PITCH = UNIT + UNIT_GAP
-TOP_LINE = 6.0          # TopMetal2 summing-node lines
-TOP_OFFSET = 6.0        # each line from the row centre
+TOP_LINE = 2.0          # TopMetal2 summing-node lines, one each side of a channel centre
+TOP_OFFSET = 2.0
+TOP_SHIFT = 6.0         # TopMetal1 tabs beside the unit centre, clear of the Metal5 tabs
+TOP_BAR = 6.0
 TOP_VIA2 = 0.9
 BOTTOM_LINE = 0.6       # Metal4 bottom-plate lines
 
@@ -652,28 +667,42 @@ def capacitor_array(block, ax, ay):
     block.via_stack(x0 - 0.3, y0 + 1.0, 4, 5)
     pins = [("vss", x0 - 0.3, y0 + 1.0)]
 
-    # summing-node lines on TopMetal2, sump above each row centre, sumn below
+    # summing nodes: TopMetal1 tabs into the channel above (A, C) or below (B, D),
+    # where TopMetal2 lines run clear of the plates of the other side
     left_bar = corner(0, 0)[0] + UNIT / 2
     right_bar = corner(columns - 1, 0)[0] + UNIT / 2
     first, last = corner(1, 0)[0], corner(columns - 2, 0)[0] + UNIT
     bar_bottom = ay - 6.0
-    for j in range(1, rows - 1):
-        centre_y = corner(0, j)[1] + UNIT / 2
-        for net, offset, x_from, x_to in (("sump", TOP_OFFSET, left_bar - TOP_LINE / 2, last + 1.0),
-                                           ("sumn", -TOP_OFFSET, first - 1.0, right_bar + TOP_LINE / 2)):
-            y = centre_y + offset
+    line_offset = {"sump": -TOP_OFFSET, "sumn": TOP_OFFSET}
+    for (row, column), kind in plan.items():
+        i, j = column + 1, row + 1
+        ux, uy = corner(i, j)
+        net = nets[kind][0]
+        if kind in "AC":
+            channel, tab_x = j + 1, ux + UNIT / 2 - TOP_SHIFT
+        else:
+            channel, tab_x = j, ux + UNIT / 2 + TOP_SHIFT
+        y = corner(0, channel)[1] - UNIT_GAP / 2 + line_offset[net]
+        reach = TOP_VIA2 / 2 + 0.5
+        if kind in "AC":
+            block.rect("topmetal1", tab_x - 1.0, uy + UNIT - 1.0, tab_x + 1.0, y + reach)
+        else:
+            block.rect("topmetal1", tab_x - 1.0, y - reach, tab_x + 1.0, uy + 1.0)
+        block.square("topvia2", tab_x, y, TOP_VIA2)
+    top_line = {}
+    for channel in range(1, rows):
+        centre_y = corner(0, channel)[1] - UNIT_GAP / 2
+        for net, x_from, x_to in (("sump", left_bar - TOP_BAR / 2, last + 1.0),
+                                  ("sumn", first - 1.0, right_bar + TOP_BAR / 2)):
+            users = [key for key, kind in plan.items() if nets[kind][0] == net and
+                     (key[0] + 2 if net == "sump" else key[0] + 1) == channel]
+            if not users:
+                continue
+            y = centre_y + line_offset[net]
             block.rect("topmetal2", x_from, y - TOP_LINE / 2, x_to, y + TOP_LINE / 2)
-            for i in range(1, columns - 1):
-                kind = plan[(j - 1, i - 1)]
-                if nets[kind][0] != net:
-                    continue
-                ux = corner(i, j)[0] + UNIT / 2
-                for dx in (-1.96, 0.0, 1.96):
-                    for dy in (-1.96, 0.0, 1.96):
-                        block.square("topvia2", ux + dx, y + dy, TOP_VIA2)
-    top_line = corner(0, rows - 2)[1] + UNIT / 2 + TOP_OFFSET + TOP_LINE / 2
+            top_line[net] = y + TOP_LINE / 2
     for net, x in (("sump", left_bar), ("sumn", right_bar)):
-        block.rect("topmetal2", x - TOP_LINE / 2, bar_bottom - 1.0, x + TOP_LINE / 2, top_line)
+        block.rect("topmetal2", x - TOP_BAR / 2, bar_bottom - 1.0, x + TOP_BAR / 2, top_line[net])
         block.square("topvia2", x, bar_bottom, TOP_VIA2)
         block.square("topmetal1", x, bar_bottom, 2.0)
         block.square("topvia1", x, bar_bottom, TOP_VIA)
@@ -723,19 +752,49 @@ def capacitor_array(block, ax, ay):
     return corner(columns - 1, rows - 1)[0] + UNIT, corner(columns - 1, rows - 1)[1] + UNIT
 
 
+def pseudo_resistor_cell(block, side, ends):
+    """Rf column of one side drawn in its own cell, with its height."""
+    column = Block(block.kit, f"rf{side}", [], block.devices)
+    height = pseudo_resistor(column, side, ends)
+    return column, height
+
+
+def place_column(block, column, mirror):
+    """Place a column at the cursor; the sumn side is the mirror image of the sump side."""
+    width = column.x
+    if mirror:
+        block.cell.add(gdstk.Reference(column.cell, (block.x + width, 0), rotation=math.pi,
+                                       x_reflection=True))
+    else:
+        block.cell.add(gdstk.Reference(column.cell, (block.x, 0)))
+    for net, layer, x, y in column.bottom_pins:
+        block.bottom_pins.append((net, layer, block.x + (width - x if mirror else x), y))
+    block.x += width
+
+
+def mid_copies(block, kind):
+    names = []
+    for index in range(1, 11):
+        pair = [f"xmid{kind}1_{index}", f"xmid{kind}2_{index}"]
+        names += pair if index % 2 else pair[::-1]
+    block.chain(names)
+
+
 def draw_fbnet(kit, devices):
+    """The sump side on the left and the sumn side on the right, under the
+    matching exits of the array, with the shared vmid copy in between."""
     block = Block(kit, "fbnet", ["inp", "inn", "sump", "sumn", "out", "vdd", "vss"], devices)
+    array_width = (ARRAY_COLUMNS + 2) * UNIT_PITCH - UNIT_GAP
+    plus, height = pseudo_resistor_cell(block, "p", ("sump", "vmid"))
+    minus, _ = pseudo_resistor_cell(block, "n", ("sumn", "out"))
+    block.x = 2.0 - 1.5
+    place_column(block, plus, False)
+    block.gap(1.0)
     block.tap("ptap1", "vss")
     block.gap()
-    copies = []
-    for index in range(1, 11):
-        pair = [f"xmidn1_{index}", f"xmidn2_{index}"]
-        copies += pair if index % 2 else pair[::-1]
-    block.chain(copies)
-    block.gap()
     block.chain(["xswp"])
-    block.gap()
-    block.chain(["xswn"])
+    block.gap(2.0)
+    mid_copies(block, "n")
     block.gap(1.5)
     block.chain(["xdetn"])
     block.gap(1.5)
@@ -743,11 +802,7 @@ def draw_fbnet(kit, devices):
     block.gap(2.0)
     block.tap("ntap1", "vdd")
     block.gap(0.6)
-    copies = []
-    for index in range(1, 11):
-        pair = [f"xmidp1_{index}", f"xmidp2_{index}"]
-        copies += pair if index % 2 else pair[::-1]
-    block.chain(copies)
+    mid_copies(block, "p")
     block.gap()
     block.chain(["xlag"])
     block.gap(1.5)
@@ -755,10 +810,18 @@ def draw_fbnet(kit, devices):
     block.gap()
     block.tap("ntap1", "vdd")
     block.well()
-    block.gap(3.0)
-    height = max(pseudo_resistor(block, "p", ("sump", "vmid")),
-                 pseudo_resistor(block, "n", ("sumn", "out")))
-    block.cap("xchold", 2.0 + (ARRAY_COLUMNS + 2) * UNIT_PITCH + 2.0, 0.0)
+    # the sumn switch and column end under the right edge of the array, as the
+    # sump ones start under its left edge
+    switch = bounds(boxes(kit.device(devices["xswn"]), "activ"))
+    tie = bounds(boxes(kit.cell("ptap1"), "activ"))
+    tail = (switch[2] - switch[0]) + 1.0 + (tie[2] - tie[0]) + 1.0 + minus.x
+    block.gap(max(2.0, 2.0 + array_width + 1.5 - tail - block.x))
+    block.chain(["xswn"])
+    block.gap()
+    block.tap("ptap1", "vss")
+    block.gap(1.0)
+    place_column(block, minus, True)
+    block.cap("xchold", 2.0 + array_width + 8.0, 0.0)
     block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
     block.upper_base = height + 4.0
     block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0)
@@ -846,25 +909,29 @@ def assemble_digota(blocks):
 
 
 def assemble_lerbio(digota, fbnet):
+    """digota under fbnet, its inp and inn trunks on the centre line of the array,
+    so the sump route from the left and the sumn route from the right are mirrored."""
     level = Level("lerbio", ["inp", "inn", "out", "vdd", "vss"])
-    (x0, y0), (x1, y1) = fbnet.cell.bounding_box()
-    (dx0, dy0), (dx1, dy1) = digota.cell.bounding_box()
-    level.cell.add(gdstk.Reference(digota.cell, (0, 0)))
-    fx = dx1 + 3.0 - x0
-    level.place(fbnet, fx, 0.0)
+    (_, fy0), _ = fbnet.cell.bounding_box()
+    (_, dy0), (_, dy1) = digota.cell.bounding_box()
+    centre = 2.0 + ((ARRAY_COLUMNS + 2) * UNIT_PITCH - UNIT_GAP) / 2
+    dx = centre - (digota.trunks["inp"] + digota.trunks["inn"]) / 2
+    dy = fy0 - LEVEL_GAP - dy1
+    level.cell.add(gdstk.Reference(digota.cell, (dx, dy)))
+    level.place(fbnet, 0.0, 0.0)
     mapping = {"sump": "inp", "sumn": "inn"}
     for port in ("sump", "sumn", "out", "vdd", "vss"):
-        net = mapping.get(port, port)
-        ty, low, _ = fbnet.tracks[port]
-        trunk = digota.trunks[net]
-        level.rect("metal3", trunk - 0.25, ty - WIRE / 2, fx + low, ty + WIRE / 2)
+        ty, low, high = fbnet.tracks[port]
+        trunk = dx + digota.trunks[mapping.get(port, port)]
+        if trunk < low or trunk > high:
+            level.rect("metal3", min(trunk - 0.25, high), ty - WIRE / 2, max(trunk + 0.25, low),
+                       ty + WIRE / 2)
         level.rect("via3", trunk - VIA / 2, ty - VIA / 2, trunk + VIA / 2, ty + VIA / 2)
-        low_y, high_y = digota.spans[net]
-        level.rect("metal4", trunk - TRUNK / 2, min(ty, low_y) - 0.25, trunk + TRUNK / 2,
-                   max(ty, high_y) + 0.25)
+        top = dy + digota.spans[mapping.get(port, port)][1]
+        level.rect("metal4", trunk - TRUNK / 2, top - 0.25, trunk + TRUNK / 2, ty + 0.25)
     for port in ("inp", "inn", "out", "vdd", "vss"):
         ty, low, _ = fbnet.tracks[port]
-        level.label(port, fx + low + 0.1, ty, "metal3")
+        level.label(port, low + 0.1, ty, "metal3")
     return level
 
 
