@@ -211,8 +211,8 @@ def bounds(box_list):
 # ---------------------------------------------------------------------------
 
 class Block:
-    """One row of devices, landings above (gates) and below (diffusion),
-    a band of Metal3 tracks on each side and Metal2 risers at the right."""
+    """One row of devices, landings above (gates) and below (diffusion), a
+    band of Metal3 tracks on each side and Metal2 risers through the row."""
 
     def __init__(self, kit, name, ports, devices):
         self.kit, self.name, self.ports, self.devices = kit, name, ports, devices
@@ -220,7 +220,7 @@ class Block:
         self.x = 0.0
         self.top_pins = []      # (net, layer, x, y)  layer 2 rises on Metal2, 4 on Metal4
         self.bottom_pins = []
-        self.gates = []         # (net, x, poly top)
+        self.gates = []         # (net, x, poly top, poly width)
         self.caps = []          # (device, x, y)
         self.row_top = 0.0
         self.nwells = []
@@ -243,7 +243,7 @@ class Block:
 
     # -- devices -------------------------------------------------------------
 
-    def chain(self, names, external=()):
+    def chain(self, names):
         """Series devices sharing diffusion, in the order given."""
         chain = [self.devices[name] for name in names]
         nodes = self.chain_nodes(chain)
@@ -266,7 +266,7 @@ class Block:
             inner = 0 < index < len(nodes) - 1
             x = origin + index * pitch + (metal[0][0] + metal[0][2]) / 2
             strip = metal[0]
-            if inner and self.used[net] <= 2 and net not in self.ports and net not in external:
+            if inner and self.used[net] <= 2 and net not in self.ports:
                 # a lone strip of a narrow device is under the Metal1 area rule (M1.d, 0.09 um2)
                 if (strip[2] - strip[0]) * (strip[3] - strip[1]) < 0.09:
                     self.rect("metal1", x - 0.1, min(strip[1], strip[3] - 0.45), x + 0.1, strip[3])
@@ -443,7 +443,7 @@ def draw_inv2(kit, devices):
     block.tap("ntap1", "vdd")
     block.well()
     block.cap("xcmulp", 0.0, 0.0)
-    block.cap("xcmuln", 12.0 + MIM_SPACE + 2.0, 0.0)
+    block.cap("xcmuln", devices["xcmulp"].width + MIM_SPACE + 2.0, 0.0)
     block.wire()
     return block
 
@@ -502,7 +502,7 @@ def draw_cpair(kit, devices):
     block.tap("ntap1", "vdd")
     block.well()
     block.cap("xcmp", 2.0, 0.0)
-    block.cap("xcmn", 2.0 + 5.0 + MIM_SPACE + 2.0, 0.0)
+    block.cap("xcmn", 2.0 + devices["xcmp"].width + MIM_SPACE + 2.0, 0.0)
     block.wire()
     return block
 
@@ -593,15 +593,25 @@ def pseudo_resistor(block, side, ends):
 # the same half turn. Only the bars that take sump and sumn down do not.
 
 ARRAY_ROWS, ARRAY_COLUMNS = 6, 7
-UNIT = 25.82
 UNIT_GAP = 6.0
-UNIT_PITCH = UNIT + UNIT_GAP
 TOP_LINE = 2.0          # TopMetal2 summing-node lines, one each side of a channel centre
 TOP_OFFSET = 2.0
 TOP_SHIFT = 6.0         # TopMetal1 tabs beside the unit centre, clear of the Metal5 tabs
 TOP_BAR = 6.0
 TOP_VIA2 = 0.9
 BOTTOM_LINE = 0.6       # Metal4 bottom-plate lines
+
+
+def array_unit(devices):
+    """Side of the array's unit, the one size of every Cin and Cf capacitor."""
+    names = [name for name in devices if name.startswith(("xcin", "xcf"))]
+    sizes = {(devices[name].width, devices[name].length) for name in names}
+    if len(names) != 42 or len(sizes) != 1:
+        raise LayoutError(f"array: {len(names)} units of sizes {sorted(sizes)}")
+    width, length = sizes.pop()
+    if width != length:
+        raise LayoutError(f"array: unit {width} by {length} um is not square")
+    return width
 
 
 def array_plan():
@@ -628,7 +638,7 @@ def half_turn(plan):
                for (row, column), value in plan.items())
 
 
-def capacitor_array(block, ax, ay):
+def capacitor_array(block, ax, ay, size):
     """Draw the 8 by 9 array with its MIM corner (ax, ay); returns its top right corner."""
     plan = array_plan()
     centre = ((ARRAY_ROWS - 1) / 2, (ARRAY_COLUMNS - 1) / 2)
@@ -640,11 +650,12 @@ def capacitor_array(block, ax, ay):
         raise LayoutError("array: the plan is not symmetric under a half turn")
     nets = {"A": ("sump", "inp"), "B": ("sumn", "inn"), "C": ("sump", "vmid"),
             "D": ("sumn", "out")}
-    unit = block.kit.cell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    unit = block.kit.cell("cmim", w=f"{size:g}u", l=f"{size:g}u")
+    pitch = size + UNIT_GAP
     columns, rows = ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
 
     def corner(i, j):
-        return ax + i * UNIT_PITCH, ay + j * UNIT_PITCH
+        return ax + i * pitch, ay + j * pitch
 
     for i in range(columns):
         for j in range(rows):
@@ -657,21 +668,21 @@ def capacitor_array(block, ax, ay):
         x0, y0 = corner(min(i, k), min(j, m))
         for layer in ("metal5", "topmetal1"):
             if j == m:
-                block.rect(layer, x0 + UNIT - 1.0, y0 + UNIT / 2 - 1.0, x0 + UNIT_PITCH + 1.0,
-                           y0 + UNIT / 2 + 1.0)
+                block.rect(layer, x0 + size - 1.0, y0 + size / 2 - 1.0, x0 + pitch + 1.0,
+                           y0 + size / 2 + 1.0)
             else:
-                block.rect(layer, x0 + UNIT / 2 - 1.0, y0 + UNIT - 1.0, x0 + UNIT / 2 + 1.0,
-                           y0 + UNIT_PITCH + 1.0)
+                block.rect(layer, x0 + size / 2 - 1.0, y0 + size - 1.0, x0 + size / 2 + 1.0,
+                           y0 + pitch + 1.0)
     x0, y0 = corner(0, 0)
-    block.square("topvia1", x0 + UNIT + UNIT_GAP / 2, y0 + UNIT / 2, TOP_VIA)
+    block.square("topvia1", x0 + size + UNIT_GAP / 2, y0 + size / 2, TOP_VIA)
     block.via_stack(x0 - 0.3, y0 + 1.0, 4, 5)
     pins = [("vss", x0 - 0.3, y0 + 1.0)]
 
     # summing nodes: TopMetal1 tabs into the channel above (A, C) or below (B, D),
     # where TopMetal2 lines run clear of the plates of the other side
-    left_bar = corner(0, 0)[0] + UNIT / 2
-    right_bar = corner(columns - 1, 0)[0] + UNIT / 2
-    first, last = corner(1, 0)[0], corner(columns - 2, 0)[0] + UNIT
+    left_bar = corner(0, 0)[0] + size / 2
+    right_bar = corner(columns - 1, 0)[0] + size / 2
+    first, last = corner(1, 0)[0], corner(columns - 2, 0)[0] + size
     bar_bottom = ay - 6.0
     line_offset = {"sump": -TOP_OFFSET, "sumn": TOP_OFFSET}
     for (row, column), kind in plan.items():
@@ -679,13 +690,13 @@ def capacitor_array(block, ax, ay):
         ux, uy = corner(i, j)
         net = nets[kind][0]
         if kind in "AC":
-            channel, tab_x = j + 1, ux + UNIT / 2 - TOP_SHIFT
+            channel, tab_x = j + 1, ux + size / 2 - TOP_SHIFT
         else:
-            channel, tab_x = j, ux + UNIT / 2 + TOP_SHIFT
+            channel, tab_x = j, ux + size / 2 + TOP_SHIFT
         y = corner(0, channel)[1] - UNIT_GAP / 2 + line_offset[net]
         reach = TOP_VIA2 / 2 + 0.5
         if kind in "AC":
-            block.rect("topmetal1", tab_x - 1.0, uy + UNIT - 1.0, tab_x + 1.0, y + reach)
+            block.rect("topmetal1", tab_x - 1.0, uy + size - 1.0, tab_x + 1.0, y + reach)
         else:
             block.rect("topmetal1", tab_x - 1.0, y - reach, tab_x + 1.0, uy + 1.0)
         block.square("topvia2", tab_x, y, TOP_VIA2)
@@ -712,8 +723,8 @@ def capacitor_array(block, ax, ay):
 
     # bottom plates: Metal5 tabs into the channel below (A, C) or above (B, D)
     line_y = {"inp": 0.8, "vmid": 1.7, "inn": -0.8, "out": -1.7}
-    gap_left = corner(0, 0)[0] + UNIT + UNIT_GAP / 2
-    gap_right = corner(columns - 2, 0)[0] + UNIT + UNIT_GAP / 2
+    gap_left = corner(0, 0)[0] + size + UNIT_GAP / 2
+    gap_right = corner(columns - 2, 0)[0] + size + UNIT_GAP / 2
     bar_x = {"inp": gap_left - 1.2, "vmid": gap_left + 1.2, "inn": gap_right + 1.2,
              "out": gap_right - 1.2}
     used = {}
@@ -724,11 +735,11 @@ def capacitor_array(block, ax, ay):
         net = nets[kind][1]
         centre_y = corner(0, channel)[1] - UNIT_GAP / 2
         y = centre_y + line_y[net]
-        tab_x = ux + UNIT / 2
+        tab_x = ux + size / 2
         if kind in "AC":
             block.rect("metal5", tab_x - 0.5, y - 0.3, tab_x + 0.5, uy)
         else:
-            block.rect("metal5", tab_x - 0.5, uy + UNIT, tab_x + 0.5, y + 0.3)
+            block.rect("metal5", tab_x - 0.5, uy + size, tab_x + 0.5, y + 0.3)
         for dx in (-0.22, 0.22):
             block.square("via4", tab_x + dx, y, VIA)
         used.setdefault((net, channel), []).append(tab_x)
@@ -749,7 +760,7 @@ def capacitor_array(block, ax, ay):
         pins.append((net, x, bar_bottom + 3.0))
     for net, x, y in pins:
         block.top_pins.append((net, 4, x, y))
-    return corner(columns - 1, rows - 1)[0] + UNIT, corner(columns - 1, rows - 1)[1] + UNIT
+    return corner(columns - 1, rows - 1)[0] + size, corner(columns - 1, rows - 1)[1] + size
 
 
 def pseudo_resistor_cell(block, side, ends):
@@ -784,7 +795,9 @@ def draw_fbnet(kit, devices):
     """The sump side on the left and the sumn side on the right, under the
     matching exits of the array, with the shared vmid copy in between."""
     block = Block(kit, "fbnet", ["inp", "inn", "sump", "sumn", "out", "vdd", "vss"], devices)
-    array_width = (ARRAY_COLUMNS + 2) * UNIT_PITCH - UNIT_GAP
+    size = array_unit(devices)
+    array_width = (ARRAY_COLUMNS + 2) * (size + UNIT_GAP) - UNIT_GAP
+    block.array_centre = 2.0 + array_width / 2
     plus, height = pseudo_resistor_cell(block, "p", ("sump", "vmid"))
     minus, _ = pseudo_resistor_cell(block, "n", ("sumn", "out"))
     block.x = 2.0 - 1.5
@@ -824,7 +837,7 @@ def draw_fbnet(kit, devices):
     block.cap("xchold", 2.0 + array_width + 8.0, 0.0)
     block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
     block.upper_base = height + 4.0
-    block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0)
+    block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0, size)
     block.wire()
     return block
 
@@ -847,7 +860,7 @@ class Level:
     def __init__(self, name, ports):
         self.name, self.ports = name, ports
         self.cell = gdstk.Cell(name)
-        self.placed = []        # (block, x, y, net map)
+        self.placed = []        # (block, x, y)
         self.trunks = {}        # net -> x
         self.spans = {}         # net -> [low y, high y]
 
@@ -856,22 +869,16 @@ class Level:
         self.cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)),
                                       layer=number, datatype=datatype))
 
-    def place(self, block, x, y, nets=None):
+    def place(self, block, x, y):
         self.cell.add(gdstk.Reference(block.cell, (x, y)))
-        self.placed.append((block, x, y, nets or {}))
+        self.placed.append((block, x, y))
 
-    def join(self, block, x, y, nets, side):
-        """Run each port track of a placed block to its trunk."""
-        for port in block.ports:
-            net = nets.get(port, port)
-            if net not in self.trunks:
-                continue
-            ty, low, high = block.tracks[port]
+    def join(self, block, x, y):
+        """Run each port track of a placed block right to its trunk."""
+        for net in block.ports:
+            ty, _, high = block.tracks[net]
             trunk = self.trunks[net]
-            if side == "right":
-                self.rect("metal3", x + high, y + ty - WIRE / 2, trunk + 0.25, y + ty + WIRE / 2)
-            else:
-                self.rect("metal3", trunk - 0.25, y + ty - WIRE / 2, x + low, y + ty + WIRE / 2)
+            self.rect("metal3", x + high, y + ty - WIRE / 2, trunk + 0.25, y + ty + WIRE / 2)
             self.rect("via3", trunk - VIA / 2, y + ty - VIA / 2, trunk + VIA / 2, y + ty + VIA / 2)
             self.rect("metal4", trunk - 0.15, y + ty - 0.15, trunk + 0.15, y + ty + 0.15)
             span = self.spans.setdefault(net, [y + ty, y + ty])
@@ -884,8 +891,7 @@ class Level:
 
     def label(self, net, x, y, layer):
         number = LAYER[layer][0]
-        self.rect(layer.replace("metal", "metal") + "pin" if layer == "metal3" else "metal4pin",
-                  x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect(layer + "pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.cell.add(gdstk.Label(net, (x, y), layer=number, texttype=2))
 
 
@@ -900,8 +906,8 @@ def assemble_digota(blocks):
         y += y1 - y0 + LEVEL_GAP
     nets = ["inp", "inn", "vcm", "o1p", "o1n", "o2p", "o2n", "out", "vdd", "vss"]
     level.trunks = {net: right + 2.0 + index * TRUNK_PITCH for index, net in enumerate(nets)}
-    for block, x, y, _ in level.placed:
-        level.join(block, x, y, {}, "right")
+    for block, x, y in level.placed:
+        level.join(block, x, y)
     level.draw_trunks()
     for net in level.ports:
         level.label(net, level.trunks[net], level.spans[net][0], "metal4")
@@ -914,7 +920,7 @@ def assemble_lerbio(digota, fbnet):
     level = Level("lerbio", ["inp", "inn", "out", "vdd", "vss"])
     (_, fy0), _ = fbnet.cell.bounding_box()
     (_, dy0), (_, dy1) = digota.cell.bounding_box()
-    centre = 2.0 + ((ARRAY_COLUMNS + 2) * UNIT_PITCH - UNIT_GAP) / 2
+    centre = fbnet.array_centre
     dx = centre - (digota.trunks["inp"] + digota.trunks["inn"]) / 2
     dy = fy0 - LEVEL_GAP - dy1
     level.cell.add(gdstk.Reference(digota.cell, (dx, dy)))
