@@ -47,7 +47,7 @@ model datasheet:
 	@echo "$@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
-test: setup tables
+test: setup tables layout
 	sh tools/signoff_all.sh
 	@echo "--- signoff/pending"
 	@cat signoff/pending

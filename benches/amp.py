@@ -58,6 +58,7 @@ IDLE_SPAN         = 0.5e-3
 START_RAMP        = 10e-6
 START_SPAN        = 250e-6
 START_TRIES       = 6
+START_GIVE_UP     = 4e-3        # four times the start-up limit
 START_CONFIRM     = 20          # periods inside the band after settling
 IDLE_WINDOW       = 0.4         # last share of the idle run that is averaged
 
@@ -522,7 +523,13 @@ def bench_startup(amp):
                              columns=("sump", "sumn", "vmid", "vdd"), least=0, ramp=START_RAMP)
         try:
             start, period, settle = judge_startup(table)
-        except measure.MeasureError:
+        except measure.MeasureError as error:
+            # No start within four times the start-up limit is a figure,
+            # not a failed run: the span is printed as a lower bound.
+            if span >= START_GIVE_UP:
+                print(f"startup: {error}; no start within {span * 1e6:.0f} us",
+                      file=sys.stderr)
+                return {"osc_start_us": span * 1e6, "runs_without_start": attempt + 1}
             if last:
                 raise
             span *= 4.0
