@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# hpf.py   pseudo-resistance, leakage and corner of fbnet
+# hpf.py   running gate current, pseudo-resistance and corner of fbnet
 # ---------------------------------------------------------------------------
 
 import math
@@ -28,18 +28,43 @@ EXTENSIONS        = 4
 WINDOW            = 0.1         # share of a plateau in each convergence window
 TOLERANCE         = 0.01        # of the step current
 SUBWINDOWS        = 5
-NOISE_LIMIT       = 0.02        # of the step current
+NOISE_LIMIT       = 0.05        # of the step current, see plateau_current
+NOISE_FLOOR       = 0.04e-15    # A, see plateau_current
 EDGE_SHARE        = 1e-3        # source edge as a share of the plateau
 CEILING_SHARE     = 0.005       # five points or more in each part of a window
 RAMP              = 10e-3
 RAMP_TIME         = 10e-6
 RAMP_SETTLE       = 50e-6       # vmid recovers in about 1 us
 VMID_SPAN         = 10e-6
+SWING             = 100e-3      # out swing for the large-signal Rf
+LOAD_UNITS        = 10          # 1 pF cap_cmim units on out
+INPUT_UNITS       = 20          # Cin of the bench loop
+UNIT_SIDE         = "25.82u"    # 1.00 pF cap_cmim
+CF_UNIT           = 1e-12
+SUPPLY_RAMP       = 10e-6       # start run only
+RAMP_PERIODS      = 5           # supply ramp of the gate runs
+START_SPAN        = 20e-6       # twice the supply ramp
+START_TRIES       = 6
+START_PERIODS     = 20          # vcm periods from the supply ramp to the first mean
+SETTLE_PERIODS    = 15          # after each move of the summing nodes
+MEAN_PERIODS      = 20
+LOOP_PERIODS      = 20          # R Cf of the bench loop
+STEP_EDGE         = 0.1         # of a period
+STILL_SHARE       = 0.1         # vcm swing below which it has stopped
+CEILING_PERIODS   = 0.02
+RELTOL            = 1e-4
+RELTOL_CHECK      = 1e-5
+GATE_PASSES       = 5
+GATE_TOLERANCE    = 2e-3        # move of the DC point that ends the passes
+MAP_PLATEAUS      = 11
+MAP_BEHIND        = 2
+MOVING            = {"sump": None, "sumn": ("out",)}
 
 # reltol follows the kit notes. The stack currents are fA, so abstol sits
 # below them at 1e-16 A, otherwise Newton accepts an iterate whose fA
 # currents have not converged.
-OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-16"
+OPTIONS = f".options method=gear reltol={RELTOL} abstol=1e-16"
+ROOT = Path.cwd()
 
 
 # ---------------------------------------------------------------------------
@@ -100,6 +125,30 @@ def stack_nodes(devices, start, end, model="sg13_lv_pmos"):
     return chains[0]
 
 
+def gate_probes(netlist, subckt="cpair", path="xota.xcpair"):
+    """Static gate current of every device whose gate is on the first two
+    ports of the C-element pair, by summing node.
+
+    The kit wraps each PSP device in a subcircuit as N<model>, and ige is
+    the current its gate drives into the node.
+    """
+    ports = None
+    for line in netlist.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 3 and words[0].lower() == ".subckt" and words[1].lower() == subckt:
+            ports = [word.lower() for word in words[2:4]]
+    if ports is None:
+        raise measure.MeasureError(f"subcircuit {subckt} not found")
+    probes = {}
+    for side, port in zip(("sump", "sumn"), ports):
+        probes[side] = [f"@n.{path}.{instance}.n{model}[ige]"
+                        for instance, nodes, model in subcircuit_devices(netlist, subckt)
+                        if len(nodes) == 4 and nodes[1] == port]
+        if not probes[side]:
+            raise measure.MeasureError(f"no gate on {port} of {subckt}")
+    return probes
+
+
 # ---------------------------------------------------------------------------
 # Waveform arithmetic
 # ---------------------------------------------------------------------------
@@ -123,7 +172,12 @@ def plateau_current(time, current, start, stop, step_current):
     The last window and the one before it must agree within TOLERANCE of the
     step current. The rounding noise of the kit's model (see deck) is added
     to that as three standard errors, taken from the scatter of SUBWINDOWS
-    parts of each window, and must itself stay under NOISE_LIMIT.
+    parts of each window, and must itself stay under NOISE_LIMIT of the step
+    current or under NOISE_FLOOR. The stack alone carries about a tenth of the
+    step current that it did with the held C-element pair attached. Its noise
+    stays at 0.01 to 0.03 fA whatever the plateau length, which is 2 to 5 % of
+    the step at tt but up to a third of it at ss_0v45_0c, where Rf is only
+    known to about 30 % for that reason.
     """
     if step_current <= 0 or not np.isfinite(step_current):
         raise measure.MeasureError("step current is not positive")
@@ -138,7 +192,7 @@ def plateau_current(time, current, start, stop, step_current):
     noise = math.hypot(*errors)
     drift = abs(means[1] - means[0])
     converged = drift <= TOLERANCE * step_current + 3 * noise
-    converged = converged and noise <= NOISE_LIMIT * step_current
+    converged = converged and noise <= max(NOISE_LIMIT * step_current, NOISE_FLOOR)
     return means[1], converged
 
 
@@ -155,16 +209,6 @@ def resistance(current_up, current_down, step=STEP):
     return 2.0 * step / difference
 
 
-def dc_offset(level, current_return, current_level):
-    """Zero of the secant through (0, current_return) and (level, current_level)."""
-    if level == 0:
-        return 0.0
-    slope = (current_level - current_return) / level
-    if slope >= 0 or not np.isfinite(slope):
-        raise measure.MeasureError("the secant to the DC point does not fall")
-    return -current_return / slope
-
-
 def corner_frequency(rf, cf):
     if rf <= 0 or cf <= 0:
         raise measure.MeasureError("Rf and Cf must be positive")
@@ -176,6 +220,139 @@ def worse_side(sides):
     if not sides:
         raise measure.MeasureError("no side measured")
     return max(sides, key=lambda name: sides[name]["fhp"])
+
+
+def line_through(levels, currents):
+    """Value at the first level and slope of the straight line through the points."""
+    levels = np.asarray(levels, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if levels.size < 2 or levels.shape != currents.shape or np.ptp(levels) == 0:
+        raise measure.MeasureError("a line needs two distinct levels")
+    if not np.all(np.isfinite(currents)):
+        raise measure.MeasureError("a current is not finite")
+    slope, intercept = np.polyfit(levels - levels[0], currents, 1)
+    return float(intercept), float(slope)
+
+
+def dc_point(level, total, rf, slope=0.0):
+    """Zero of the net current into a summing node, from its value at level.
+
+    total is the stack current plus the gate current at level, rf the stack
+    resistance there and slope the change of the gate current with the node.
+    """
+    conductance = 1.0 / rf - slope
+    if not np.isfinite(conductance) or conductance <= 0:
+        raise measure.MeasureError("the net current into the node does not fall with it")
+    return level + total / conductance
+
+
+def gate_model(levels, currents):
+    """Gate current as a function of the node level, from measured points.
+
+    Between the points it is interpolated. Beyond them it continues as an
+    exponential with the slope of the two end points where that falls away
+    from the points, and is held where it would grow.
+    """
+    levels = np.asarray(levels, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if levels.size < 2 or levels.shape != currents.shape:
+        raise measure.MeasureError("the gate current needs two points or more")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(currents)):
+        raise measure.MeasureError("a gate current is not finite")
+    order = np.argsort(levels)
+    levels, currents = levels[order], currents[order]
+    if np.any(np.diff(levels) == 0):
+        raise measure.MeasureError("two gate currents at one level")
+
+    def value(voltage):
+        if levels[0] <= voltage <= levels[-1]:
+            return float(np.interp(voltage, levels, currents))
+        end, other = (0, 1) if voltage < levels[0] else (-1, -2)
+        gate, distance = currents[end], voltage - levels[end]
+        slope = (currents[other] - gate) / (levels[other] - levels[end])
+        if gate != 0 and slope * gate * distance < 0:
+            return float(gate * math.exp(slope / gate * distance))
+        return float(gate)
+
+    return value
+
+
+def map_point(levels, stack, gate, resolution=1e-3):
+    """Level nearest the return level at which the mapped stack current
+    cancels the gate current, a function of the level. It must lie inside
+    the map.
+    """
+    levels = np.asarray(levels, dtype=float)
+    stack = np.asarray(stack, dtype=float)
+    if levels.size < 2 or levels.shape != stack.shape or not np.all(np.isfinite(stack)):
+        raise measure.MeasureError("the stack map is empty or not finite")
+    order = np.argsort(levels)
+    levels, stack = levels[order], stack[order]
+
+    def net(voltage):
+        return float(np.interp(voltage, levels, stack)) + gate(voltage)
+
+    count = int(math.ceil((levels[-1] - levels[0]) / resolution)) + 1
+    grid = np.linspace(levels[0], levels[-1], count)
+    grid = grid[np.argsort(np.abs(grid))]
+    roots = []
+    for voltage in grid:
+        for neighbour in (voltage - resolution, voltage + resolution):
+            if levels[0] <= neighbour <= levels[-1] and (net(voltage) > 0) != (net(neighbour) > 0):
+                roots.append((voltage, neighbour))
+        if roots:
+            break
+    if not roots:
+        raise measure.MeasureError(f"the stack does not cancel the gate current within "
+                                   f"{levels[0] * 1e3:.0f} to {levels[-1] * 1e3:.0f} mV")
+    low, high = roots[0]
+    positive = net(low) > 0
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if (net(middle) > 0) == positive:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def swing_ratio(rf, chords):
+    """Largest factor between Rf and the chord resistances over the swing."""
+    if rf <= 0 or not chords or min(chords) <= 0:
+        raise measure.MeasureError("Rf and every chord resistance must be positive")
+    return max(max(chord / rf, rf / chord) for chord in chords)
+
+
+def window_means(time, signal, edges, windows, least, vcm=None, still=0.0):
+    """Mean of signal over the whole periods inside each (start, stop) window,
+    and the number of periods.
+
+    A window in which vcm has stopped, moving less than still, is at DC and
+    takes the plain time mean instead.
+    """
+    means, counts = [], []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size >= least + 1:
+            _, values = measure.period_means(time, signal, inside)
+            means.append(float(np.mean(values)))
+            counts.append(inside.size - 1)
+            continue
+        chosen = (time >= start) & (time <= stop)
+        if vcm is None or np.ptp(np.asarray(vcm)[chosen]) >= still:
+            raise measure.MeasureError(f"{max(inside.size - 1, 0)} whole vcm periods in "
+                                       f"[{start:.4g}, {stop:.4g}] s, {least} needed")
+        means.append(time_mean(time, signal, start, stop))
+        counts.append(0)
+    return means, counts
+
+
+def change_pct(reference, values):
+    """Largest change of values from reference, in percent."""
+    pairs = list(zip(reference, values))
+    if not pairs or any(value == 0 for value, _ in pairs):
+        raise measure.MeasureError("no reference to compare with")
+    return max(abs(other / value - 1.0) for value, other in pairs) * 100.0
 
 
 def settle_time(time, signal, step_time, stop, windows=PROBE_WINDOWS, band=SETTLE_BAND):
@@ -210,26 +387,29 @@ class Network:
         devices = subcircuit_devices(self.netlist, "fbnet")
         self.stacks = {"sump": ("vmid", stack_nodes(devices, "sump", "vmid")),
                        "sumn": ("out", stack_nodes(devices, "sumn", "out"))}
+        self.gates = gate_probes(self.netlist)
         self.runs = 0
-        self.shift = 0.0
+        self.vmid = self.vdd / 2
+        self.period = None
 
-    def deck(self, name, sources, initial, probes, stop, ceiling, driven=None, moves=None):
-        # Levels are given about vmid. The kit's MOS model ties each gate to
-        # an inner node through a large conductance, so the rounding of a gate
-        # voltage of 0.25 V leaves about 1e-16 A of error in the currents read
-        # at that node, as much as the whole stack current. The driven summing
-        # node therefore stays at 0 V, and a plateau moves every other source
-        # the opposite way, which leaves every voltage between nodes as if the
-        # summing node alone had moved.
-        levels = {"vss": -self.shift, "vdd": self.vdd - self.shift,
-                  "vcm": self.vdd / 2 - self.shift, "inp": -self.shift, "inn": -self.shift,
-                  "o1p": self.vdd / 2 - self.shift, "o1n": self.vdd / 2 - self.shift,
+    def deck(self, name, sources, initial, probes, stop, ceiling, shift, driven=None,
+             moves=None, moving=None):
+        # Levels are given about shift, the absolute level of the driven node.
+        # The kit's MOS model ties each gate to an inner node through a large
+        # conductance, so the rounding of a gate voltage of 0.25 V leaves about
+        # 1e-16 A of error in the currents read at that node, as much as the
+        # whole stack current. The driven summing node therefore stays at 0 V,
+        # and a plateau moves every other source the opposite way, which leaves
+        # every voltage between nodes as if the summing node alone had moved.
+        # On the sumn side only out moves, as it does in the amplifier, because
+        # the leakage of the power-up switch follows the level of out.
+        levels = {"vss": -shift, "vdd": self.vdd - shift, "inp": -shift, "inn": -shift,
                   "sump": 0.0, "sumn": 0.0, "out": 0.0}
         lines = []
         for node, level in levels.items():
             if node in sources:
                 value = sources[node]
-            elif moves and node != driven:
+            elif moves and node != driven and (moving is None or node in moving):
                 value = "pwl(" + " ".join(f"{time:.9g} {level - move:.9g}"
                                           for time, move in moves) + ")"
             else:
@@ -243,12 +423,9 @@ class Network:
 {OPTIONS}
 
 * held nodes
-* vcm is held, so the C-element outputs sit at a high-gain point where
-* Newton chatters. They are held at mid-supply, the mean of their swing.
 {chr(10).join(lines)}
 
 xfb inp inn sump sumn out vdd vss fbnet
-xcp sump sumn vcm o1p o1n vdd vss cpair
 
 * The clamped operating point starts the run, not uic. With uic the gate
 * charge of each stack device starts on a model node that .ic cannot reach,
@@ -264,23 +441,27 @@ wrdata {name}.dat {saved}
 .end
 """
 
-    def simulate(self, name, sources, initial, probes, columns, stop, ceiling, driven=None,
-                 moves=None):
+    def simulate(self, name, sources, initial, probes, columns, stop, ceiling, shift,
+                 driven=None, moves=None, moving=None):
         self.runs += 1
         spice.run(self.folder, name, self.deck(name, sources, initial, probes, stop, ceiling,
-                                               driven, moves))
+                                               shift, driven, moves, moving))
         return spice.read_table(self.folder / f"{name}.dat", ["time"] + columns)
 
-    def initial(self, driven, level):
-        """Released power-up detector and stack nodes on their straight line.
+    def initial(self, driven, level, shift, moving=None):
+        """Released power-up detector and stack nodes on their straight line."""
+        def start(node):
+            moved = node != driven and (moving is None or node in moving)
+            return -level if moved else 0.0
 
-        The driven node sits at 0 V and everything else at -level.
-        """
-        initial = {"xfb.hold": self.vdd - self.shift - level}
-        for node, (_, inner) in self.stacks.items():
+        ends = {"sump": start("sump"), "sumn": start("sumn"), "out": start("out"),
+                "vmid": self.vmid - shift + (start("vss") if moving is None else 0.0)}
+        initial = {"xfb.hold": self.vdd - shift + start("vdd")}
+        for node, (return_node, inner) in self.stacks.items():
             for index, inner_node in enumerate(inner, 1):
                 share = index / (len(inner) + 1)
-                initial[f"xfb.{inner_node}"] = -level * (share if node == driven else 1.0)
+                initial[f"xfb.{inner_node}"] = ends[node] + share * (ends[return_node]
+                                                                     - ends[node])
         return initial
 
     # -----------------------------------------------------------------------
@@ -290,18 +471,19 @@ wrdata {name}.dat {saved}
     def find_vmid(self):
         """vmid from the clamped operating point with every summing node at vdd/2."""
         half = self.vdd / 2
-        self.shift = half
-        table = self.simulate("vmid", {}, self.initial("sump", 0.0), ["v(xfb.vmid)"],
-                              ["vmid"], VMID_SPAN, VMID_SPAN / 50)
-        self.shift = half + float(table["vmid"][-1])
-        return self.shift
+        table = self.simulate("vmid", {}, self.initial("sump", 0.0, half), ["v(xfb.vmid)"],
+                              ["vmid"], VMID_SPAN, VMID_SPAN / 50, half)
+        self.vmid = half + float(table["vmid"][-1])
+        return self.vmid
 
     # -----------------------------------------------------------------------
-    # Plateaus
+    # Stack plateaus
     # -----------------------------------------------------------------------
 
-    def plateaus(self, name, driven, levels, span, ceiling_share=CEILING_SHARE, middle=None):
+    def plateaus(self, name, driven, levels, span, shift, ceiling_share=CEILING_SHARE,
+                 middle=None):
         """One run of consecutive plateaus of the driven node; returns the table."""
+        moving = MOVING[driven]
         edge = EDGE_SHARE * span
         moves = [(0.0, levels[0])]
         for index in range(1, len(levels)):
@@ -309,8 +491,9 @@ wrdata {name}.dat {saved}
         probes, columns = [f"i(v{driven})"], ["current"]
         if middle:
             probes, columns = probes + [middle], columns + ["middle"]
-        return self.simulate(name, {}, self.initial(driven, levels[0]), probes, columns,
-                             len(levels) * span, ceiling_share * span, driven, moves)
+        return self.simulate(name, {}, self.initial(driven, levels[0], shift, moving), probes,
+                             columns, len(levels) * span, ceiling_share * span, shift,
+                             driven, moves, moving)
 
     def time_constant(self, driven):
         """Settling time constant of a +STEP on the driven node (count-limited).
@@ -323,7 +506,7 @@ wrdata {name}.dat {saved}
         span, previous = PROBE_SPAN, None
         for attempt in range(PROBE_TRIES):
             table = self.plateaus(f"probe_{driven}{attempt}", driven, [0.0, STEP], span,
-                                  0.25 / PROBE_WINDOWS, middle)
+                                  self.vmid, 0.25 / PROBE_WINDOWS, middle)
             settled = settle_time(table["time"], table["middle"], span, 2 * span)
             if settled is None:
                 if previous == "fast":
@@ -338,32 +521,173 @@ wrdata {name}.dat {saved}
         raise measure.MeasureError(f"{driven}: the probe step did not settle in "
                                    f"{span / 4:.3g} s")
 
-    def sweep(self, name, driven, centre, tau):
-        """Currents at centre, centre + STEP and centre - STEP, each converged."""
+    def sweep(self, name, driven, levels, tau, shift):
+        """Stack current on each plateau of levels, every one converged.
+
+        levels[1] and levels[2] are the centre +STEP and -STEP, whose
+        difference sets the tolerance of every plateau.
+        """
         span = PLATEAU_TAUS * tau
-        levels = [centre, centre + STEP, centre - STEP]
         for extension in range(EXTENSIONS + 1):
-            table = self.plateaus(f"{name}{extension}", driven, levels, span)
+            table = self.plateaus(f"{name}{extension}", driven, levels, span, shift)
             time, current = table["time"], table["current"]
             ends = [time_mean(time, current, (k + 1 - WINDOW) * span, (k + 1) * span)
                     for k in (1, 2)]
             step_current = abs(ends[1] - ends[0]) / 2
-            results = [plateau_current(time, current, k * span, (k + 1) * span, step_current)
-                       for k in range(3)]
+            # The swing plateaus are judged against their own step.
+            scales = [max(1.0, abs(level - levels[0]) / STEP) for level in levels]
+            results = [plateau_current(time, current, k * span, (k + 1) * span,
+                                       step_current * scales[k])
+                       for k in range(len(levels))]
             if all(converged for _, converged in results):
-                return [value for value, _ in results], span
+                return [value for value, _ in results]
             span *= 2.0
         raise measure.MeasureError(f"{name}: plateaus not converged after {EXTENSIONS} "
                                    f"extensions ({span / 2:.3g} s each)")
 
-    def side(self, driven):
-        tau = self.time_constant(driven)
-        (leak, up, down), span = self.sweep(f"return_{driven}", driven, 0.0, tau)
-        level = leak * resistance(up, down)
-        (at_dc, up, down), _ = self.sweep(f"dc_{driven}", driven, level, tau)
-        rf = resistance(up, down)
-        return {"rf": rf, "ileak": leak, "offset": dc_offset(level, leak, at_dc),
-                "tau": tau}
+    def stack_map(self, driven, direction, tau, shift):
+        """Stack current on MAP_PLATEAUS plateaus from the return level out to
+        half the supply, the way the gate current moves the node, and on
+        MAP_BEHIND plateaus the other way.
+
+        The map only places the DC point, so its plateaus are not extended.
+        A stack that leaks more than the gates draw (a shorted Rf, for one)
+        puts the DC point behind the return level.
+        """
+        top = direction * self.vdd / 2
+        levels = list(np.linspace(0.0, top, MAP_PLATEAUS))
+        levels += [-index * levels[1] for index in range(1, MAP_BEHIND + 1)]
+        span = PLATEAU_TAUS * tau
+        table = self.plateaus(f"map_{driven}", driven, levels, span, shift)
+        currents = [time_mean(table["time"], table["current"], (k + 1 - WINDOW) * span,
+                              (k + 1) * span) for k in range(len(levels))]
+        return np.array(levels), np.array(currents)
+
+    def stack_dc(self, driven, side, level, absolute, swing=False):
+        """Stack current and Rf at level about the return node, and the chord
+        resistances over +/-SWING when asked.
+
+        absolute is the level of the summing node itself, which sets the
+        leakage of the power-up switch.
+        """
+        levels = [level, level + STEP, level - STEP]
+        if swing:
+            levels += [level + SWING, level - SWING]
+        shift = absolute if MOVING[driven] else absolute - level
+        currents = self.sweep(f"dc_{driven}", driven, levels, side["tau"], shift)
+        side.update(level=level, stack=currents[0], rf=resistance(currents[1], currents[2]))
+        if swing:
+            chords = [SWING / (currents[0] - currents[3]), SWING / (currents[4] - currents[0])]
+            side["rf_ratio"] = swing_ratio(side["rf"], chords)
+        return side
+
+    # -----------------------------------------------------------------------
+    # Gate current with the OTA running
+    # -----------------------------------------------------------------------
+
+    def ota_deck(self, name, source, start, stop, loop, reltol, ramp):
+        ceiling = CEILING_PERIODS * self.period if self.period else stop / 2000.0
+        cin = "\n".join(f"xcin{index} sumn inn cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}"
+                        for index in range(INPUT_UNITS))
+        load = "\n".join(f"xload{index} out 0 cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}"
+                         for index in range(LOAD_UNITS))
+        probes = " ".join(["v(xota.vcm)", "v(sumn)"] + self.gates["sump"] + self.gates["sumn"])
+        return f"""* digota gate current {name}
+{self.header}
+{self.netlist}
+.include {ROOT}/ip/digota.sp
+.options method=gear reltol={reltol} abstol=1e-16 chgtol=1e-16
+
+* supply and held nodes
+* inn, the far side of Cin, moves with sump, so a step needs no charge on Cin.
+vdd vdd 0 pwl(0 0 {ramp:.6g} {self.vdd:.9g})
+vsump sump 0 {source}
+vinn inn 0 {source}
+
+* OTA and loop
+* An ideal resistor across Cf closes the loop at DC. A kit rhigh of this
+* value would hang hundreds of pF on its body terminal.
+xota sump sumn out vdd 0 digota
+{cin}
+xcf sumn out cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}
+rloop out sumn {loop:.6g}
+{load}
+
+.ic v(sumn)={start:.9g} v(out)={start:.9g}
+.control
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran {ceiling / 4:.4g} {stop:.9g} 0 {ceiling:.4g}
+wrdata {name}.dat {probes}
+.endc
+.end
+"""
+
+    def ota_run(self, name, source, start, stop, loop, reltol=RELTOL, ramp=SUPPLY_RAMP):
+        self.runs += 1
+        spice.run(self.folder, name, self.ota_deck(name, source, start, stop, loop, reltol,
+                                                   ramp))
+        columns = ["time", "vcm", "vsumn"] + [f"p{index}" for index in
+                                             range(len(self.gates["sump"]))]
+        columns += [f"n{index}" for index in range(len(self.gates["sumn"]))]
+        table = spice.read_table(self.folder / f"{name}.dat", columns)
+        table["edges"] = measure.crossings(table["time"], table["vcm"], self.vdd / 2, "rise")
+        for side, prefix in (("sump", "p"), ("sumn", "n")):
+            table[side] = sum(table[f"{prefix}{index}"] for index in
+                              range(len(self.gates[side])))
+        return table
+
+    def ota_start(self):
+        """vcm period at vmid, the span growing until START_PERIODS are held."""
+        span = START_SPAN
+        for attempt in range(START_TRIES):
+            table = self.ota_run(f"ota_start{attempt}", f"{self.vmid:.9g}", self.vmid, span,
+                                 span / LOOP_PERIODS / CF_UNIT)
+            edges = table["edges"]
+            if edges.size > START_PERIODS:
+                self.period = float(np.median(np.diff(edges[edges.size // 2:])))
+                return self.period
+            if edges.size > 3:
+                span = SUPPLY_RAMP + 1.5 * START_PERIODS * float(np.median(np.diff(edges)))
+            else:
+                span *= 4.0
+        raise measure.MeasureError(f"vcm ran {edges.size} periods in {span / 4:.3g} s")
+
+    def gate_currents(self, name, centre, reltol=RELTOL, count=3):
+        """Gate current into each summing node, averaged over whole vcm periods,
+        with sump held at centre, centre + STEP and centre - STEP in turn."""
+        if self.period is None:
+            self.ota_start()
+        period = self.period
+        levels = [centre, centre + STEP, centre - STEP][:count]
+        ramp = RAMP_PERIODS * period
+        ends = [ramp + (START_PERIODS + MEAN_PERIODS) * period]
+        for _ in levels[1:]:
+            ends.append(ends[-1] + (SETTLE_PERIODS + MEAN_PERIODS) * period)
+        points = [(0.0, levels[0])]
+        for end, before, after in zip(ends, levels, levels[1:]):
+            points += [(end, before), (end + STEP_EDGE * period, after)]
+        source = "pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"
+        table = self.ota_run(name, source, centre, ends[-1], LOOP_PERIODS * period / CF_UNIT,
+                             reltol, ramp)
+        windows = [(end - MEAN_PERIODS * period, end) for end in ends]
+        least = MEAN_PERIODS // 4
+        result = {"levels": levels}
+        still = STILL_SHARE * self.vdd
+        for side in ("sump", "sumn", "vsumn"):
+            result[side], result["periods"] = window_means(
+                table["time"], table[side], table["edges"], windows, least, table["vcm"], still)
+        sumn = result.pop("vsumn")
+        result["loop"] = [mean - level for mean, level in zip(sumn, levels)]
+        def listed(values, scale):
+            return " ".join(f"{value * scale:.3f}" for value in values)
+
+        print(f"{name}: levels {listed(levels, 1e3)} mV, sump {listed(result['sump'], 1e15)} fA, "
+              f"sumn {listed(result['sumn'], 1e15)} fA, "
+              f"sumn - sump {listed(result['loop'], 1e3)} mV, "
+              f"periods {result['periods']}", file=sys.stderr)
+        return result
 
     # -----------------------------------------------------------------------
     # Feedback capacitors
@@ -383,8 +707,9 @@ wrdata {name}.dat {saved}
         sources = {"out": ramp.format(t0=start_n, t1=start_n + RAMP_TIME, r=RAMP),
                    "sump": ramp.format(t0=start_p, t1=start_p + RAMP_TIME, r=RAMP)}
         probes = ["i(vsumn)", f"@r.xfb.{plus}.r1[i]", "v(sump)", "v(xfb.vmid)"]
-        table = self.simulate("cf", sources, self.initial("sump", 0.0), probes,
-                              ["isumn", "icfp", "sump", "vmid"], stop, RAMP_TIME / 50)
+        table = self.simulate("cf", sources, self.initial("sump", 0.0, self.vmid), probes,
+                              ["isumn", "icfp", "sump", "vmid"], stop, RAMP_TIME / 50,
+                              self.vmid)
         time = table["time"]
         charge_n = ramp_charge(time, table["isumn"], start_n, RAMP_TIME)
         charge_p = ramp_charge(time, table["icfp"], start_p, RAMP_TIME)
@@ -419,31 +744,80 @@ def ramp_charge(time, current, start, duration):
 # Bench
 # ---------------------------------------------------------------------------
 
-def figures(network):
-    network.find_vmid()
+def figures(network, check=True):
+    vmid = network.find_vmid()
     capacitance = network.feedback_capacitors()
-    sides = {}
-    for driven in ("sump", "sumn"):
-        side = network.side(driven)
-        side["cf"] = capacitance[driven]
+    at_vmid = network.gate_currents("gate0", vmid)
+    sides = {name: {"tau": network.time_constant(name),
+                    "direction": 1.0 if at_vmid[name][0] >= 0 else -1.0}
+             for name in ("sump", "sumn")}
+    sump = sides["sump"]
+    sump["map"] = network.stack_map("sump", sump["direction"], sump["tau"], vmid)
+
+    # DC point of sump with the OTA running
+    level, gates, moves = 0.0, at_vmid, []
+    points, currents = [], []
+    for index in range(1, GATE_PASSES + 1):
+        points += [value - vmid for value in gates["levels"]]
+        currents += gates["sump"]
+        target = map_point(*sides["sump"]["map"], gate_model(points, currents))
+        moves.append(target - level)
+        if abs(target - level) < GATE_TOLERANCE:
+            break
+        if index == GATE_PASSES:
+            raise measure.MeasureError(f"the DC point of sump still moved "
+                                       f"{moves[-1] * 1e3:.2f} mV after {GATE_PASSES} passes")
+        level = target
+        gates = network.gate_currents(f"gate{index}", vmid + level)
+    for name in ("sump", "sumn"):
+        value, slope = line_through(gates["levels"], gates[name])
+        sides[name].update(gate=value, gate_slope=slope)
+
+    # Rf and offset at the DC point
+    sump = network.stack_dc("sump", sides["sump"], level, vmid + level)
+    sump["offset"] = dc_point(level, sump["stack"] + sump["gate"], sump["rf"],
+                              sump["gate_slope"])
+    sumn = sides["sumn"]
+    sumn["gate"] += sumn["gate_slope"] * (sump["offset"] - level)
+    sumn["map"] = network.stack_map("sumn", sumn["direction"], sumn["tau"],
+                                    vmid + sump["offset"])
+    first = map_point(*sumn["map"], lambda voltage: sumn["gate"])
+    network.stack_dc("sumn", sumn, first, vmid + sump["offset"], swing=True)
+    sumn["offset"] = dc_point(first, sumn["stack"] + sumn["gate"], sumn["rf"])
+    for name, side in sides.items():
+        side["cf"] = capacitance[name]
         side["fhp"] = corner_frequency(side["rf"], side["cf"])
-        sides[driven] = side
+
     worse = worse_side(sides)
     offsets = [sides[name]["offset"] for name in ("sump", "sumn")]
-    return {
+    results = {
         "rf_gohm": sides[worse]["rf"] * 1e-9,
-        "rfp_gohm": sides["sump"]["rf"] * 1e-9,
-        "rfn_gohm": sides["sumn"]["rf"] * 1e-9,
+        "rfp_gohm": sump["rf"] * 1e-9,
+        "rfn_gohm": sumn["rf"] * 1e-9,
+        "rf_100mv_ratio": sumn["rf_ratio"],
         "cf_pf": sides[worse]["cf"] * 1e12,
-        "cfp_pf": sides["sump"]["cf"] * 1e12,
-        "cfn_pf": sides["sumn"]["cf"] * 1e12,
+        "cfp_pf": sump["cf"] * 1e12,
+        "cfn_pf": sumn["cf"] * 1e12,
         "fhp_hz": sides[worse]["fhp"],
         "leak_offset_mv": measure.worst(offsets) * 1e3,
         "leak_diff_mv": (offsets[0] - offsets[1]) * 1e3,
-        "ileak_fa": measure.worst([sides[name]["ileak"] for name in sides]) * 1e15,
-        "vmid_mv": network.shift * 1e3,
+        "ileak_fa": measure.worst([side["gate"] for side in sides.values()]) * 1e15,
+        "ileakp_fa": sump["gate"] * 1e15,
+        "ileakn_fa": sumn["gate"] * 1e15,
+        "ileak_vmid_fa": measure.worst([at_vmid["sump"][0], at_vmid["sumn"][0]]) * 1e15,
+        "gate_slope_fa_per_mv": sump["gate_slope"] * 1e12,
+        "loop_error_mv": gates["loop"][0] * 1e3,
+        "dc_periods": gates["periods"][0],
+        "gate_passes": len(moves),
+        "vmid_mv": vmid * 1e3,
+        "fosc_khz": 1e-3 / network.period,
         "tau_s": max(side["tau"] for side in sides.values()),
     }
+    if check:
+        tight = network.gate_currents("gate_reltol", vmid + level, RELTOL_CHECK, count=1)
+        results["ileak_reltol_change_pct"] = change_pct(
+            [gates["sump"][0], gates["sumn"][0]], [tight["sump"][0], tight["sumn"][0]])
+    return results
 
 
 def main():
