@@ -5,9 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/lerbio.toml
 CORNERS := tt ss_0v45_0c ff_0v55_70c
+CROSSINGS := ff_0v45_70c sf_0v45_27c sf_0v55_27c fs_0v45_27c fs_0v55_27c \
+             ss_0v45_0c_bcs ff_0v55_70c_wcs
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables typ corners mc reltol layout model datasheet test clean
+.PHONY: setup tables typ corners mc crossings reltol layout model datasheet test clean
 
 setup:
 	sh tools/setup.sh
@@ -28,6 +30,15 @@ corners: setup
 
 mc: setup
 	signoff sim $(CONFIG) mismatch --samples 24
+
+# Each block's bench once at the corner crossings, outside CI
+crossings: setup
+	for bench in frontend output powerup step; do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim tools/crossings.toml $$bench --corner $$corner \
+	            --out build/crossings/$$bench-$$corner || exit 1; \
+	    done; \
+	done
 
 # ol_gain_db must agree with this run within 1 dB
 reltol: setup

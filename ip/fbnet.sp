@@ -163,8 +163,14 @@ xdetn    reset hold vss  vss  sg13_hv_nmos w=0.3u  l=0.5u
 * sumn is returned to out, not to vmid, so the amplifier settles as a
 * unity-gain buffer while reset is high and releases with out equal to sumn.
 
-xswp     sump reset vmid vss  sg13_lv_nmos w=0.15u l=1u     $ narrow to keep the off leakage low
-xswn     sumn reset out  vss  sg13_lv_nmos w=0.15u l=1u
+* Each switch is two devices in series. Off, their shared node rises and
+* back-biases the upper device, which cuts the leakage that set Rf- at
+* ff_0v55_70c once vmid moved down to the C-element balance point.
+
+xswp1    sump reset swp  vss  sg13_lv_nmos w=0.15u l=1u     $ narrow, stacked to keep the off leakage low
+xswp2    swp  reset vmid vss  sg13_lv_nmos w=0.15u l=1u
+xswn1    sumn reset swn  vss  sg13_lv_nmos w=0.15u l=1u
+xswn2    swn  reset out  vss  sg13_lv_nmos w=0.15u l=1u
 
 * ---------------------------------------------------------------------------
 * Wire estimates

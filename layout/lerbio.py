@@ -805,7 +805,7 @@ def draw_fbnet(kit, devices):
     block.gap(1.0)
     block.tap("ptap1", "vss")
     block.gap()
-    block.chain(["xswp"])
+    block.chain(["xswp1", "xswp2"])
     block.gap(2.0)
     mid_copies(block, "n")
     block.gap(1.5)
@@ -825,11 +825,12 @@ def draw_fbnet(kit, devices):
     block.well()
     # the sumn switch and column end under the right edge of the array, as the
     # sump ones start under its left edge
-    switch = bounds(boxes(kit.device(devices["xswn"]), "activ"))
+    switch = bounds(boxes(kit.device(devices["xswn1"]), "activ"))
+    switch = (switch[0], switch[1], switch[2] + (switch[2] - switch[0]) / 2, switch[3])
     tie = bounds(boxes(kit.cell("ptap1"), "activ"))
     tail = (switch[2] - switch[0]) + 1.0 + (tie[2] - tie[0]) + 1.0 + minus.x
     block.gap(max(2.0, 2.0 + array_width + 1.5 - tail - block.x))
-    block.chain(["xswn"])
+    block.chain(["xswn1", "xswn2"])
     block.gap()
     block.tap("ptap1", "vss")
     block.gap(1.0)

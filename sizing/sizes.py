@@ -138,8 +138,10 @@ CHOSEN = [
     ("fbnet", "xlag", 0.15, 4, "lag leakage of the power-up detector"),
     ("fbnet", "xdetp", 0.3, 0.5, "thick oxide, negligible gate current on hold"),
     ("fbnet", "xdetn", 0.3, 0.5, "thick oxide"),
-    ("fbnet", "xswp", 0.15, 1, "narrow to keep the off leakage low"),
-    ("fbnet", "xswn", 0.15, 1, "narrow to keep the off leakage low"),
+    ("fbnet", "xswp1", 0.15, 1, "narrow, two in series to keep the off leakage low"),
+    ("fbnet", "xswp2", 0.15, 1, "second device of the sump switch"),
+    ("fbnet", "xswn1", 0.15, 1, "narrow, two in series to keep the off leakage low"),
+    ("fbnet", "xswn2", 0.15, 1, "second device of the sumn switch"),
 ]
 
 
