@@ -71,29 +71,6 @@ ROOT = Path.cwd()
 # Netlist
 # ---------------------------------------------------------------------------
 
-def subcircuit_devices(netlist, subckt):
-    """(instance, nodes, model) of every X line inside one subcircuit."""
-    devices, inside, found = [], False, False
-    for line in netlist.splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == subckt
-            found = found or inside
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword.startswith("x"):
-            positional = [word.lower() for word in words[1:] if "=" not in word]
-            if len(positional) < 2:
-                raise measure.MeasureError(f"unparsed instance line: {line.strip()}")
-            devices.append((keyword, positional[:-1], positional[-1]))
-    if not found:
-        raise measure.MeasureError(f"subcircuit {subckt} not found")
-    return devices
-
-
 def stack_nodes(devices, start, end, model="sg13_lv_pmos"):
     """Inner nodes of the chain of `model` channels from start to end, in order.
 
@@ -142,7 +119,7 @@ def gate_probes(netlist, subckt="cpair", path="xota.xcpair"):
     probes = {}
     for side, port in zip(("sump", "sumn"), ports):
         probes[side] = [f"@n.{path}.{instance}.n{model}[ige]"
-                        for instance, nodes, model in subcircuit_devices(netlist, subckt)
+                        for instance, nodes, model in spice.subcircuit_devices(netlist, subckt)
                         if len(nodes) == 4 and nodes[1] == port]
         if not probes[side]:
             raise measure.MeasureError(f"no gate on {port} of {subckt}")
@@ -384,7 +361,7 @@ class Network:
     def __init__(self, folder):
         self.vdd, self.header, self.netlist = spice.corner()
         self.folder = Path(folder)
-        devices = subcircuit_devices(self.netlist, "fbnet")
+        devices = spice.subcircuit_devices(self.netlist, "fbnet")
         self.stacks = {"sump": ("vmid", stack_nodes(devices, "sump", "vmid")),
                        "sumn": ("out", stack_nodes(devices, "sumn", "out"))}
         self.gates = gate_probes(self.netlist)
@@ -722,7 +699,7 @@ wrdata {name}.dat {probes}
         return {"sumn": charge_n / RAMP, "sump": charge_p / swing}
 
     def cap_instance(self, plus, minus):
-        for instance, nodes, model in subcircuit_devices(self.netlist, "fbnet"):
+        for instance, nodes, model in spice.subcircuit_devices(self.netlist, "fbnet"):
             if model == "cap_cmim" and nodes[:2] == [plus, minus]:
                 return instance
         raise measure.MeasureError(f"no cap_cmim from {plus} to {minus}")

@@ -69,12 +69,8 @@ def _integral_at(time, signal, points):
     return cumulative[index] + signal[index] * dt + 0.5 * slope * dt * dt
 
 
-def period_means(time, signal, edges):
-    """Mean of signal over each whole period between consecutive edges.
-
-    Returns the period centres and the means. Edges must lie inside the record.
-    """
-    time, (signal,) = _waveform(time, signal)
+def _edges(time, edges):
+    """Edges of whole periods, checked to increase and to lie inside the record."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:
         raise MeasureError("fewer than two edges, so no whole period")
@@ -82,6 +78,16 @@ def period_means(time, signal, edges):
         raise MeasureError("edges are not increasing")
     if edges[0] < time[0] or edges[-1] > time[-1]:
         raise MeasureError("an edge lies outside the record")
+    return edges
+
+
+def period_means(time, signal, edges):
+    """Mean of signal over each whole period between consecutive edges.
+
+    Returns the period centres and the means. Edges must lie inside the record.
+    """
+    time, (signal,) = _waveform(time, signal)
+    edges = _edges(time, edges)
     area = _integral_at(time, signal, edges)
     means = np.diff(area) / np.diff(edges)
     centres = 0.5 * (edges[1:] + edges[:-1])
@@ -118,13 +124,7 @@ def period_ripple(time, signal, edges):
     so a slow drift does not count as ripple.
     """
     time, (signal,) = _waveform(time, signal)
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise MeasureError("fewer than two edges, so no whole period")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError("edges are not increasing")
-    if edges[0] < time[0] or edges[-1] > time[-1]:
-        raise MeasureError("an edge lies outside the record")
+    edges = _edges(time, edges)
     levels = np.interp(edges, time, signal)
     bounds = np.searchsorted(time, edges, side="right")
     ripples = np.empty(edges.size - 1)

@@ -12,6 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import hpf  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 NETWORK = """
 .subckt small a b c vdd vss
@@ -34,13 +35,13 @@ xm1 a a b b sg13_lv_pmos w=1u l=1u
 # ---------------------------------------------------------------------------
 
 def test_stack_found_in_order_both_ways():
-    devices = hpf.subcircuit_devices(NETWORK, "small")
+    devices = spice.subcircuit_devices(NETWORK, "small")
     assert hpf.stack_nodes(devices, "a", "b") == ["n1", "n2", "n3"]
     assert hpf.stack_nodes(devices, "b", "a") == ["n3", "n2", "n1"]
 
 
 def test_switch_and_other_subcircuit_ignored():
-    devices = hpf.subcircuit_devices(NETWORK, "small")
+    devices = spice.subcircuit_devices(NETWORK, "small")
     assert all(name != "xm1" or nodes[0] == "n1" for name, nodes, _ in devices)
     assert ("xsw", ["a", "vss", "b", "vss"], "sg13_lv_nmos") in devices
 
@@ -48,22 +49,22 @@ def test_switch_and_other_subcircuit_ignored():
 def test_branch_in_stack_fails():
     text = NETWORK.replace("xsw  a  vss b  vss sg13_lv_nmos",
                            "xbr  n2 n2 c  c  sg13_lv_pmos")
-    devices = hpf.subcircuit_devices(text, "small")
+    devices = spice.subcircuit_devices(text, "small")
     with pytest.raises(measure.MeasureError):
         hpf.stack_nodes(devices, "a", "b")
 
 
 def test_missing_subcircuit_or_end_fails():
     with pytest.raises(measure.MeasureError):
-        hpf.subcircuit_devices(NETWORK, "fbnet")
-    devices = hpf.subcircuit_devices(NETWORK, "small")
+        spice.subcircuit_devices(NETWORK, "fbnet")
+    devices = spice.subcircuit_devices(NETWORK, "small")
     with pytest.raises(measure.MeasureError):
         hpf.stack_nodes(devices, "a", "nowhere")
 
 
 def test_garbled_instance_fails():
     with pytest.raises(measure.MeasureError):
-        hpf.subcircuit_devices(".subckt small a b\nxbad\n.ends\n", "small")
+        spice.subcircuit_devices(".subckt small a b\nxbad\n.ends\n", "small")
 
 
 # ---------------------------------------------------------------------------
