@@ -307,23 +307,27 @@ def decay_wait(centres, means, start, stop, band, width=None, least=3, margin=1.
 # Start-up
 # ---------------------------------------------------------------------------
 
-def oscillation_start(time, supply, vcm, cycles=10, swing=0.2):
+def oscillation_start(time, supply, vcm, cycles=10, swing=0.2, spread=3.0):
     """Time of the first of `cycles` consecutive full-swing vcm cycles.
 
     A full swing reaches within `swing` of each rail, as a share of the
-    supply at that moment, so cycles during the supply ramp count too.
+    supply at that moment, so cycles during the supply ramp count too. The
+    longest of the cycles may be at most `spread` times the shortest, so a
+    blip during the ramp followed by a stuck vcm is no oscillation.
     """
     time, (supply, vcm) = _waveform(time, supply, vcm)
     ratio = vcm / np.maximum(supply, 1e-3)
     edges = crossings(time, ratio, 0.5, "rise")
-    run = 0
-    for index, (first, second) in enumerate(zip(edges[:-1], edges[1:])):
+    full = []
+    for first, second in zip(edges[:-1], edges[1:]):
         inside = (time >= first) & (time <= second)
-        full = ratio[inside].max() > 1 - swing and ratio[inside].min() < swing
-        run = run + 1 if full else 0
-        if run == cycles:
-            return float(edges[index - cycles + 1]), edges
-    raise MeasureError(f"no {cycles} full-swing vcm cycles in the record")
+        full.append(ratio[inside].max() > 1 - swing and ratio[inside].min() < swing)
+    lengths = np.diff(edges)
+    for index in range(len(full) - cycles + 1):
+        window = slice(index, index + cycles)
+        if all(full[window]) and lengths[window].max() <= spread * lengths[window].min():
+            return float(edges[index]), edges
+    raise MeasureError(f"no {cycles} full-swing vcm cycles of like length in the record")
 
 
 def settle_time(centres, offsets, band=10e-3):

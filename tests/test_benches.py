@@ -102,6 +102,18 @@ def test_oscillation_start_found():
     assert np.allclose(np.diff(edges), 10e-6, rtol=1e-2)
 
 
+def test_blip_then_stuck_vcm_is_no_start():
+    # one full swing at 20 us, vcm held high to 300 us, then a steady oscillation
+    time, supply, vcm = ramped_oscillation(start=300e-6, span=600e-6)
+    blip = (time >= 20e-6) & (time < 25e-6)
+    stuck = (time >= 30e-6) & (time < 300e-6)
+    vcm = np.where(blip, 0.0, vcm)
+    vcm = np.where(stuck, supply, vcm)
+    vcm = np.where((time >= 15e-6) & (time < 20e-6), supply, vcm)
+    found, _ = measure.oscillation_start(time, supply, vcm)
+    assert found == pytest.approx(300e-6, abs=12e-6)
+
+
 def test_oscillation_that_never_starts_fails():
     time, supply, _ = ramped_oscillation(start=1.0)
     small = 0.5 * supply + 0.01 * np.sin(2 * math.pi * 100e3 * time)
