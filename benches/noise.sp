@@ -65,6 +65,8 @@ lrn7 xfb.rn7 level 1e20
 lrn8 xfb.rn8 level 1e20
 lrn9 xfb.rn9 level 1e20
 lhold xfb.hold vdd 1e20
+lswp  xfb.swp level 1e20
+lswn  xfb.swn level 1e20
 
 * Held levels and noise
 * An E source that copies vmid onto the holds leaves Newton without a
