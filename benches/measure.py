@@ -94,14 +94,20 @@ def period_means(time, signal, edges):
     return centres, means
 
 
-def window_mean(centres, means, start, stop, least=3):
-    """Mean of the period means whose centres lie in [start, stop]."""
+def _window(centres, means, start, stop, least):
+    """Centres and means of the periods centred in [start, stop], at least `least` of them."""
     centres = np.asarray(centres, dtype=float)
     means = np.asarray(means, dtype=float)
     chosen = (centres >= start) & (centres <= stop)
     if np.count_nonzero(chosen) < least:
         raise MeasureError(f"fewer than {least} whole periods in the window")
-    return float(np.mean(means[chosen]))
+    return centres[chosen], means[chosen]
+
+
+def window_mean(centres, means, start, stop, least=3):
+    """Mean of the period means whose centres lie in [start, stop]."""
+    _, chosen = _window(centres, means, start, stop, least)
+    return float(np.mean(chosen))
 
 
 def duty_cycle(time, signal, level):
@@ -247,13 +253,9 @@ def open_loop_gain(output_swing, input_swing):
 
 def drift_and_ringing(centres, means, start, stop, least=3):
     """Straight-line change across [start, stop] and the peak-to-peak left by the line."""
-    centres = np.asarray(centres, dtype=float)
-    means = np.asarray(means, dtype=float)
-    chosen = (centres >= start) & (centres <= stop)
-    if np.count_nonzero(chosen) < least:
-        raise MeasureError(f"fewer than {least} whole periods in the window")
-    slope, offset = np.polyfit(centres[chosen] - start, means[chosen], 1)
-    residual = means[chosen] - (offset + slope * (centres[chosen] - start))
+    centres, means = _window(centres, means, start, stop, least)
+    slope, offset = np.polyfit(centres - start, means, 1)
+    residual = means - (offset + slope * (centres - start))
     return float(abs(slope) * (stop - start)), float(np.ptp(residual))
 
 
