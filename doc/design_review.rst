@@ -180,10 +180,11 @@ are listed in ``signoff/pending``.
      - Gate current shifted the summing nodes by 99, 118 and 20 mV while
        every bench started at vmid.
      - serious
-     - Balance the gate currents near the operating point and start the DC
-       search from the shifted point.
-     - open. The running gate current is not yet measured reliably, and the
-       search still starts at vmid.
+     - A PMOS with its terminals at vss on each summing node draws MP1's
+       gate current back out (``doc/notes/gate-current-balance.rst``).
+     - hpf bench (leak_offset_mv, a row at every corner): -2.3, -7.2 and
+       -2.8 mV on the schematic. The DC search of the mismatch samples is
+       listed under leakage_operating_point.
    * - D4
      - The step was read after 1.25 time constants at ff_0v55_70c and before
        the search had settled at ss_0v45_0c, and a negative open-loop gain
@@ -234,17 +235,21 @@ are listed in ``signoff/pending``.
    * - V3
      - One area ratio balances the gate currents at one corner only.
      - serious
-     - Input devices sized from gate current first.
-     - open, with D3
+     - The balance device is the same kind of device as MP1, so the width
+       that balances them is 0.227 to 0.237 um over the three corners.
+     - hpf bench at three corners, with D3
    * - V4
      - hpf held vcm, so it missed the gate-to-drain tunnelling that flows
        while the OTA runs.
      - serious
-     - Measure the gate current with the OTA running.
-     - open. A first running bench did not converge.
+     - Measure the gate current with the OTA running, from the devices'
+       own gate-current terminal over whole periods.
+     - hpf bench (ileak_reltol_change_pct, 0.04 % at tt for reltol ten
+       times tighter)
    * - V5
      - Gate shot noise at ff_0v55_70c, and no bench for o2 ripple or Rf at
        +/-100 mV.
      - minor
-     - o2 ripple printed by step. Rf at +/-100 mV is open with V4.
-     - step bench; open for Rf
+     - o2 ripple printed by step, Rf over +/-100 mV of out printed by hpf.
+     - step bench, hpf bench (rf_100mv_ratio). The ratio is over its budget
+       and listed as rf_swing.

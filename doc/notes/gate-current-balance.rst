@@ -1,0 +1,68 @@
+Gate-current balance of the summing nodes
+=========================================
+
+1 Failure
+---------
+
+With the OTA running, the gate current of the C-element inputs held sump
+about 100 mV and sumn about 129 mV above their returns at tt, and 153 mV at
+ss_0v45_0c, against the 20 mV of the leak_offset_mv row. The C-elements keep
+their gain only within about 40 mV of common-mode shift, so at these corners
+the amplifier lost its loop at its own DC point
+(``doc/notes/running-gate-current.rst``).
+
+2 Cause
+-------
+
+MP1 of each C-element drives its gate current into the summing node, and
+MN1 draws only a fifteenth of it back. The node has teraohms of Rf to its
+return, so it rises until the falling gate current meets the stack current.
+Sizing MP1 and MN1 against each other does not help, because MN1 draws
+only 8.8 fA per um at tt and would need about fourteen times its present
+width, which would move the C-element's trip.
+
+3 Fix
+-----
+
+Each summing node gets one more sg13_lv_pmos (xmcp, xmcn in cpair) whose
+source, drain and well are at vss. It is the same device as MP1 biased the
+other way, so its gate current leaves the node and tracks MP1's over the
+corners. The node settles where the two meet, at mid-supply, whatever Rf is.
+
+The width was set from DC operating points of single devices at each corner,
+with the gate at vdd/2. The table gives the gate current of MP1 less that of
+MN1, over the current that a 1 um PMOS with its terminals at vss draws.
+
+=============  =====================  ====================  ========
+Corner         MP1 less MN1           1 um PMOS at vss       Width
+=============  =====================  ====================  ========
+tt             37.9 fA                162 fA                0.234 um
+ss_0v45_0c     6.82 fA                30.0 fA               0.227 um
+ff_0v55_70c    226 fA                 952 fA                0.237 um
+=============  =====================  ====================  ========
+
+0.23 um was taken. The device adds a gate slope of its own, so the summing
+node's self-conductance grows from 0.15 to 0.49 fA/mV at tt. That
+conductance is the same on sump and sumn and cancels in the differential
+transfer (from the node equations of the two sides), so it does not set the high-pass corner.
+
+4 Result
+--------
+
+The hpf bench (``signoff sim signoff/lerbio.toml hpf --corner CORNER``,
+schematic, commit c772193) gives the figures below.
+
+=====================  ===========  ===========  ============
+Figure                 tt           ss_0v45_0c   ff_0v55_70c
+=====================  ===========  ===========  ============
+ileak_vmid_fa          2.00 fA      0.128 fA     14.7 fA
+leak_offset_mv         -2.3 mV      -7.2 mV      -2.8 mV
+gate_slope_fa_per_mv   -0.49        -0.10        -2.51
+loop_error_mv          0.10 mV      -0.15 mV     -0.17 mV
+gate_passes            1            3            2
+fhp_hz                 0.019 Hz     0.0010 Hz    1.32 Hz
+=====================  ===========  ===========  ============
+
+leak_offset_mv is met at every corner. The DC point moved off the
+power-up switch's leaky region, and at ff_0v55_70c the worse side is now
+sump, whose Rf+ of 134 Gohm with Cf+ of 0.90 pF gives 1.32 Hz.
