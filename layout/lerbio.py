@@ -44,7 +44,6 @@ TOP_VIA = 0.42
 TOP_WIDTH = 1.64        # TopMetal1
 MIM_SPACE = 2.5         # between MIM units
 WELL_MARGIN = 0.31
-BALANCE_GAP = 2.5       # NW.b1, 1.8 um of PWell between wells on different nets
 
 
 # ---------------------------------------------------------------------------
@@ -501,12 +500,6 @@ def draw_cpair(kit, devices):
     block.chain([f"xlp{'n'}{index}" for index in range(1, 8)])
     block.gap()
     block.tap("ntap1", "vdd")
-    block.well()
-    # balance devices in a well of their own on vss, NW.b1 from the vdd well
-    block.gap(BALANCE_GAP)
-    block.chain(["xmcp", "xmcn"])
-    block.gap(0.6)
-    block.tap("ntap1", "vss")
     block.well()
     block.cap("xcmp", 2.0, 0.0)
     block.cap("xcmn", 2.0 + devices["xcmp"].width + MIM_SPACE + 2.0, 0.0)
