@@ -182,9 +182,9 @@ are listed in ``signoff/pending``.
      - serious
      - A PMOS with its terminals at vss on each summing node draws MP1's
        gate current back out (``doc/notes/gate-current-balance.rst``).
-     - hpf bench (leak_offset_mv, a row at every corner): -2.3, -7.2 and
-       -2.8 mV on the schematic. The DC search of the mismatch samples is
-       listed under leakage_operating_point.
+     - open. With the balance device the hpf bench gave -2.3, -7.2 and
+       -2.8 mV on the schematic, but the step bench at tt then voided on a
+       negative open-loop gain at reltol 1e-4, so it was taken out again.
    * - D4
      - The step was read after 1.25 time constants at ff_0v55_70c and before
        the search had settled at ss_0v45_0c, and a negative open-loop gain
@@ -237,7 +237,7 @@ are listed in ``signoff/pending``.
      - serious
      - The balance device is the same kind of device as MP1, so the width
        that balances them is 0.227 to 0.237 um over the three corners.
-     - hpf bench at three corners, with D3
+     - open, with D3
    * - V4
      - hpf held vcm, so it missed the gate-to-drain tunnelling that flows
        while the OTA runs.

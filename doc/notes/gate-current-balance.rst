@@ -21,11 +21,11 @@ Sizing MP1 and MN1 against each other does not help, because MN1 draws
 only 8.8 fA per um at tt and would need about fourteen times its present
 width, which would move the C-element's trip.
 
-3 Fix
------
+3 Trial fix
+-----------
 
-Each summing node gets one more sg13_lv_pmos (xmcp, xmcn in cpair) whose
-source, drain and well are at vss. It is the same device as MP1 biased the
+In commit c772193 each summing node got one more sg13_lv_pmos (xmcp, xmcn in cpair) whose
+source, drain and well were at vss. It is the same device as MP1 biased the
 other way, so its gate current leaves the node and tracks MP1's over the
 corners. The node settles where the two meet, at mid-supply, whatever Rf is.
 
@@ -63,6 +63,19 @@ gate_passes            1            3            2
 fhp_hz                 0.019 Hz     0.0010 Hz    1.32 Hz
 =====================  ===========  ===========  ============
 
-leak_offset_mv is met at every corner. The DC point moved off the
-power-up switch's leaky region, and at ff_0v55_70c the worse side is now
-sump, whose Rf+ of 134 Gohm with Cf+ of 0.90 pF gives 1.32 Hz.
+leak_offset_mv was met at every corner. At ff_0v55_70c the worse side
+became sump, whose Rf+ of 134 Gohm with Cf+ of 0.90 pF gives 1.32 Hz.
+
+5 Why it was taken out
+----------------------
+
+With the balance device, the step bench at tt
+(``signoff sim signoff/lerbio.toml step --corner tt``, schematic, commit
+c772193) voided its run on a negative open-loop gain (-4474) at the CI
+reltol of 1e-4. The same bench at reltol 1e-6 gave 25.92 dB, 0.13 %
+overshoot and a positive 66.2 dB open-loop gain, in 1032 CPU s. The sign is
+read from about 20 uV between sump and sumn, which reltol 1e-4 does not
+resolve on this operating point. The device was taken out of the product
+again, because a whole CI run could not be made with it, and
+leak_offset_mv stays listed. It comes back together with an open-loop gain
+measurement that is stable at reltol 1e-4 (the reltol_check item).
