@@ -244,8 +244,8 @@ are listed in ``signoff/pending``.
      - serious
      - Measure the gate current with the OTA running, from the devices'
        own gate-current terminal over whole periods.
-     - hpf bench (ileak_reltol_change_pct, 0.04 % at tt for reltol ten
-       times tighter)
+     - hpf bench (ileak_reltol_change_pct, the change for reltol ten times
+       tighter)
    * - V5
      - Gate shot noise at ff_0v55_70c, and no bench for o2 ripple or Rf at
        +/-100 mV.
