@@ -180,8 +180,9 @@ are listed in ``signoff/pending``.
      - Gate current shifted the summing nodes by 99, 118 and 20 mV while
        every bench started at vmid.
      - serious
-     - A PMOS with its terminals at vss on each summing node draws MP1's
-       gate current back out (``doc/notes/gate-current-balance.rst``).
+     - Tried and taken out: a PMOS with its terminals at vss on each
+       summing node, drawing MP1's gate current back out
+       (``doc/notes/gate-current-balance.rst``).
      - open. With the balance device the hpf bench gave -2.3, -7.2 and
        -2.8 mV on the schematic, but the step bench at tt then voided on a
        negative open-loop gain at reltol 1e-4, so it was taken out again.
@@ -235,8 +236,9 @@ are listed in ``signoff/pending``.
    * - V3
      - One area ratio balances the gate currents at one corner only.
      - serious
-     - The balance device is the same kind of device as MP1, so the width
-       that balances them is 0.227 to 0.237 um over the three corners.
+     - The balance device tried under D3 is the same kind of device as
+       MP1, so the width that balances them is 0.227 to 0.237 um over the
+       three corners.
      - open, with D3
    * - V4
      - hpf held vcm, so it missed the gate-to-drain tunnelling that flows

@@ -24,12 +24,14 @@ width, which would move the C-element's trip.
 3 Trial fix
 -----------
 
-In commit c772193 each summing node got one more sg13_lv_pmos (xmcp, xmcn in cpair) whose
-source, drain and well were at vss. It is the same device as MP1 biased the
-other way, so its gate current leaves the node and tracks MP1's over the
-corners. The node settles where the two meet, at mid-supply, whatever Rf is.
+In commit c772193 each summing node got one more sg13_lv_pmos (xmcp, xmcn
+in cpair) whose source, drain and well were at vss. It is the same device
+as MP1 biased the other way, so its gate current leaves the node and tracks
+MP1's over the corners. The node settles where the two meet, at mid-supply,
+whatever Rf is.
 
-The width was set from DC operating points of single devices at each corner,
+The width was set from DC operating points of single devices at each corner
+(an exploration deck outside the project, schematic devices of the kit),
 with the gate at vdd/2. The table gives the gate current of MP1 less that of
 MN1, over the current that a 1 um PMOS with its terminals at vss draws.
 
@@ -41,16 +43,17 @@ ss_0v45_0c     6.82 fA                30.0 fA               0.227 um
 ff_0v55_70c    226 fA                 952 fA                0.237 um
 =============  =====================  ====================  ========
 
-0.23 um was taken. The device adds a gate slope of its own, so the summing
-node's self-conductance grows from 0.15 to 0.49 fA/mV at tt. That
+0.23 um was taken. The device added a gate slope of its own, so the
+summing node's self-conductance grew from 0.15 to 0.49 fA/mV at tt. That
 conductance is the same on sump and sumn and cancels in the differential
-transfer (from the node equations of the two sides), so it does not set the high-pass corner.
+transfer (from the node equations of the two sides), so it does not set
+the high-pass corner.
 
 4 Result
 --------
 
 The hpf bench (``signoff sim signoff/lerbio.toml hpf --corner CORNER``,
-schematic, commit c772193) gives the figures below.
+schematic, commit c772193, with the device in) gave the figures below.
 
 =====================  ===========  ===========  ============
 Figure                 tt           ss_0v45_0c   ff_0v55_70c
