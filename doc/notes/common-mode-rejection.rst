@@ -13,7 +13,8 @@ worst and 44.3 dB at best (mismatch bench, schematic, CI run of commit
 
 The vcm loop is the only common-mode feedback of the OTA, and it corrects a
 common-mode input by moving its duty. A closed-loop transient of lerbio at
-tt on the schematic of commit c772193, without mismatch, with a 20 mV
+tt on the schematic of commit c772193 (which still had the gate-current
+balance device that was later taken out), without mismatch, with a 20 mV
 common-mode step at both sources, gave the period means below (an
 exploration deck outside the project, read over whole vcm periods before
 the step and after it had settled).
@@ -31,12 +32,12 @@ out                249.5 mV    -2.18 mV
 
 The vcm loop holds o1 within 3 mV, but inv2 amplifies that residue, so the
 common mode of o2 moves by 47 mV. The D2S is not linear over such a swing.
-INV3B sits 51 mV below its trip and INV1A 45 mV above it, so their currents
-cancel only with 4.4 mV of differential drive on o2, which the loop supplies
-as 104 uV between sump and sumn. The output moves by 2.18 mV, a rejection of
+The input of INV3B (x) falls by 51 mV and that of INV1A (o2n) rises by
+45 mV, so their output currents cancel only with 4.4 mV of differential
+drive on o2, which the loop supplies as 104 uV between sump and sumn. The output moves by 2.18 mV, a rejection of
 45.3 dB without any mismatch. In the samples, the mismatch of the two
-C-elements adds a differential output in proportion to the 22-point move of
-the duty.
+C-elements is expected to add a differential output in proportion to the
+22-point move of the duty. That part was not separated in a run.
 
 3 Trial fix
 -----------
