@@ -13,6 +13,7 @@ xmp2p  o1p  vcm  mpp  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ MP2, equal to MP1
 xmn2p  o1p  vcm  mnp  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN2, equal to MN1
 xmn1p  mnp  inp  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN1, matches MP1 current at all corners
 xcmp   o1p  vss  cap_cmim  w=5u  l=5u                      $ C_M, 38 fF, sets the period
+xmcp   vss  inp  vss  vss  sg13_lv_pmos  w=0.23u  l=0.13u  $ gate-current balance, see below
 
 * ---------------------------------------------------------------------------
 * C-element on inn
@@ -23,6 +24,17 @@ xmp2n  o1n  vcm  mpn  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ MP2, equal to MP1
 xmn2n  o1n  vcm  mnn  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN2, equal to MN1
 xmn1n  mnn  inn  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN1, matches MP1 current at all corners
 xcmn   o1n  vss  cap_cmim  w=5u  l=5u                      $ C_M, 38 fF, sets the period
+xmcn   vss  inn  vss  vss  sg13_lv_pmos  w=0.23u  l=0.13u  $ gate-current balance, as xmcp
+
+* ---------------------------------------------------------------------------
+* Gate-current balance
+* ---------------------------------------------------------------------------
+* MP1 drives its gate current into the summing node (41 fA at tt), and the
+* node has teraohms to its return, so it would sit 100 mV high. xmcp/xmcn is
+* a PMOS in its own well at vss. It draws the same tunnelling current out of
+* the node, and the node settles where the two meet, at mid-supply. Within
+* 5 % over tt, ss and ff, its width is MP1's gate current less MN1's over
+* the current of a 1 um PMOS biased the other way.
 
 * ---------------------------------------------------------------------------
 * First-stage loads

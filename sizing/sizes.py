@@ -106,6 +106,8 @@ CHOSEN = [
     ("cpair", "xmp2n", 0.22, 0.13, "as xmp2p"),
     ("cpair", "xmn2n", 0.3, 0.13, "as xmn2p"),
     ("cpair", "xmn1n", 0.3, 0.13, "as xmn1p"),
+    ("cpair", "xmcp", 0.23, 0.13, "draws MP1's gate current less MN1's, so sump rests at mid-supply"),
+    ("cpair", "xmcn", 0.23, 0.13, "as xmcp"),
     ("inv2", "xmpp", 2.2, 0.13, "ten times MP1, so o1 turns early in its swing"),
     ("inv2", "xmnp", 3, 0.13, "ten times MN1, trip follows the C-element"),
     ("inv2", "xmpn", 2.2, 0.13, "as xmpp"),
