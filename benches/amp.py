@@ -41,6 +41,7 @@ STEP_COMMON       = 20e-3
 STEP_RANGE        = 50e-3       # common-mode level of the range check
 EXPECTED_GAIN     = 20.0
 QUIET_SHARE       = 0.02        # of the expected output step
+QUIET_SUMMING     = 1e-6        # sump - sumn, 0.8 % of its step at the 50 dB limit
 EDGE              = 1e-6        # stimulus rise time
 LEAD_TAUS         = 3.0         # search state to first step
 LEAD_PERIODS      = 30
@@ -255,12 +256,13 @@ wrdata {name}.dat {probes}
     # Stimuli
     # -----------------------------------------------------------------------
 
-    def sequence(self, state, name, levels, tail_taus, tail_periods, columns):
+    def sequence(self, state, name, levels, tail_taus, tail_periods, columns, summing=False):
         """Lead steps to each (p, n) of levels, one post span apart, then a tail.
 
-        The first step waits until the idle window before it is quiet, and the
-        post span grows until the first step reads FINAL_TAUS time constants
-        out. Both lengths are counted in time constants.
+        The first step waits until the idle window before it is quiet, in out
+        and, with summing, in sump - sumn too. The post span grows until the
+        first step reads FINAL_TAUS time constants out. Both lengths are
+        counted in time constants.
         """
         tau = state["tau"]
         lead = max(LEAD_TAUS * tau, LEAD_PERIODS * self.period)
@@ -281,6 +283,22 @@ wrdata {name}.dat {probes}
             reach = max(1.0, FINAL_TAUS * tau / width)
             drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
             calm = max(drift * reach, ringing) <= band
+
+            # The summing nodes settle on modes of their own that out hardly
+            # shows, and the open-loop reading carries their idle slope too.
+            if summing:
+                _, difference = self.means(table, "diff")
+                summing_drift, summing_ringing = measure.drift_and_ringing(
+                    centres, difference, quiet, lead - self.period)
+                if max(summing_drift * reach, summing_ringing) > QUIET_SUMMING:
+                    extra = measure.decay_wait(centres, difference, quiet, lead - self.period,
+                                               QUIET_SUMMING)
+                    extra = LEAD_TAUS * tau if extra is None else max(extra, tau)
+                    print(f"{name}{attempt}: sump - sumn drifts {summing_drift * 1e6:.3f} uV "
+                          f"and rings {summing_ringing * 1e6:.3f} uV in the idle window, "
+                          f"lead-in grows by {extra * 1e6:.4g} us", file=sys.stderr)
+                    lead += extra
+                    continue
 
             # A time constant read from a short record comes out low.
             try:
@@ -378,7 +396,7 @@ def bench_step(amp):
     levels = [(STEP_DIFF / 2, -STEP_DIFF / 2),
               (STEP_DIFF / 2 + STEP_COMMON, -STEP_DIFF / 2 + STEP_COMMON)]
     run = amp.sequence(state, "step", levels, 0.0, DUTY_LEAD_PERIODS + DUTY_PERIODS,
-                       STEP_COLUMNS)
+                       STEP_COLUMNS, summing=True)
     table, response = run["table"], run["response"]
     tau = response["tau"]
     step_time, common_time = run["times"]
