@@ -20,6 +20,20 @@ vinv2    vdd  vdd_inv2   0
 vcmx     vdd  vdd_cmx    0
 
 * ---------------------------------------------------------------------------
+* Input bias at the C-element trip point
+* ---------------------------------------------------------------------------
+* One copy of the C-element stack, gates on its own output, as each vmid copy
+* in fbnet. At sf the trip point sits near 276 mV against vdd/2 = 225 mV at
+* 0.45 V, outside the input window of the pair, so a bias at vdd/2 stopped
+* the oscillation there.
+
+xtripp1  tripp  trip  vdd    vdd  sg13_lv_pmos  w=0.22u  l=0.13u
+xtripp2  trip   0     tripp  vdd  sg13_lv_pmos  w=0.22u  l=0.13u
+xtripn2  trip   vdd   tripn  0    sg13_lv_nmos  w=0.3u   l=0.13u
+xtripn1  tripn  trip  0      0    sg13_lv_nmos  w=0.3u   l=0.13u
+ebias    bias   0     trip   0    1
+
+* ---------------------------------------------------------------------------
 * Differential input through 100 kohm and 1 pF
 * ---------------------------------------------------------------------------
 * The input is 0 until step1, +dvin until step2 and -dvin after that. The
@@ -27,8 +41,8 @@ vcmx     vdd  vdd_cmx    0
 * keeps the node smooth. A PWL step and a bare 100 kohm both stopped the
 * ss_0v45_0c run with 'timestep too small' at inp.
 
-bsrcp  srcp  0  v = {vdd/2} + dvin/4*(tanh((time - step1)/edge) - 2*tanh((time - step2)/edge) - 1)
-bsrcn  srcn  0  v = {vdd/2} - dvin/4*(tanh((time - step1)/edge) - 2*tanh((time - step2)/edge) - 1)
+bsrcp  srcp  0  v = v(bias) + dvin/4*(tanh((time - step1)/edge) - 2*tanh((time - step2)/edge) - 1)
+bsrcn  srcn  0  v = v(bias) - dvin/4*(tanh((time - step1)/edge) - 2*tanh((time - step2)/edge) - 1)
 xrinp  srcp  inp  0  rppd  w=0.5u  l=194u
 xrinn  srcn  inn  0  rppd  w=0.5u  l=194u
 xcinp  inp   0    cap_cmim  w=25.82u  l=25.82u
@@ -56,20 +70,20 @@ xcln  ln  0    cap_cmim  w=1.14u  l=1.14u
 * ---------------------------------------------------------------------------
 * Gate current, a second pair held at DC
 * ---------------------------------------------------------------------------
-* Its inputs and vcm sit at vdd/2, and each input is fed through its own
+* Its inputs and vcm sit at the trip point, and each input is fed through its own
 * 0 V probe, which carries the net MN1 plus MP1 gate current. Every run
 * starts with uic, because the operating point of the oscillating loop
 * fails at ss_0v45_0c and the gmin it leaves behind adds 0.4 pA here.
 
 vmid   mid   0     {vdd/2}
-vigp   mid   gatp  0
-vign   mid   gatn  0
-xgate  gatp  gatn  mid  gop  gon  vdd  0  cpair
+vigp   bias  gatp  0
+vign   bias  gatn  0
+xgate  gatp  gatn  bias  gop  gon  vdd  0  cpair
 
 .control
 set noaskquit
 
-save v(vcm) v(o1p) v(o1n) v(o2p) v(o2n) v(mid) i(vcpair) i(vinv2) i(vcmx) i(vigp) i(vign)
+save v(vcm) v(o1p) v(o1n) v(o2p) v(o2n) v(mid) v(bias) i(vcpair) i(vinv2) i(vcmx) i(vigp) i(vign)
 
 * ---------------------------------------------------------------------------
 * Period from a short free-running pass
@@ -152,6 +166,7 @@ meas tran o1p_mean avg v(o1p) from=$&a0 to=$&b0
 meas tran o2p_mean avg v(o2p) from=$&a0 to=$&b0
 meas tran o2n_mean avg v(o2n) from=$&a0 to=$&b0
 meas tran vcm_mean avg v(vcm) from=$&a0 to=$&b0
+meas tran bias_mean avg v(bias) from=$&a0 to=$&b0
 meas tran o2p_low min v(o2p) from=$&a0 to=$&b0
 meas tran o2p_high max v(o2p) from=$&a0 to=$&b0
 meas tran o1p_low min v(o1p) from=$&a0 to=$&b0
@@ -172,6 +187,7 @@ let i_front_na = i_cpair_na + i_inv2_na + i_cmx_na
 let o1p_mean_v = o1p_mean
 let o2p_mean_v = o2p_mean
 let o2_offset_mv = d0*1e3
+let bias_mv = bias_mean*1e3
 let o1p_swing_v = o1p_high - o1p_low
 let o2p_swing_v = o2p_high - o2p_low
 let gain12_db = 20*log10(abs(dp - dn)/(2*$dvin))
@@ -180,6 +196,7 @@ let periods = $tend/$period
 print ig_inp_pa ig_inn_pa
 print fosc_khz fosc_pos_khz i_cpair_na i_inv2_na i_cmx_na i_front_na
 print o1p_mean_v o2p_mean_v o1p_swing_v o2p_swing_v o2_offset_mv gain12_db periods
+print bias_mv
 .endc
 
 .end
