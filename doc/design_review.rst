@@ -82,8 +82,9 @@ that covers it. Rows marked open are listed in ``signoff/pending``.
      - minor
      - ol_gain_db uses the period-averaged difference of both summing nodes.
      - step bench and ``make reltol``. The run at reltol 1e-6 gave 58.0 dB
-       against 64.4 dB at 1e-4 (tt, schematic), so the figure is at its
-       resolution and the case stays open.
+       against 64.4 dB at 1e-4 (tt, schematic, first cut), and with the
+       balance device 66.2 dB against 62.4 dB, so the case stays open. The
+       step bench waits until sump - sumn is quiet before it steps.
    * - R9
      - A 300 mV electrode step takes about 75 s to recover through Rf.
      - minor
@@ -180,12 +181,13 @@ are listed in ``signoff/pending``.
      - Gate current shifted the summing nodes by 99, 118 and 20 mV while
        every bench started at vmid.
      - serious
-     - Tried and taken out: a PMOS with its terminals at vss on each
-       summing node, drawing MP1's gate current back out
-       (``doc/notes/gate-current-balance.rst``).
-     - open. With the balance device the hpf bench gave -2.3, -7.2 and
-       -2.8 mV on the schematic, but the step bench at tt then voided on a
-       negative open-loop gain at reltol 1e-4, so it was taken out again.
+     - A PMOS with its terminals at vss on each summing node draws MP1's
+       gate current back out (``doc/notes/gate-current-balance.rst``). It
+       was taken out once, while a void open-loop reading at tt was traced
+       to the step bench, and is back.
+     - hpf bench (leak_offset_mv): -2.3, -7.2 and -2.8 mV on the schematic
+       (commit c772193, the same circuit). The DC search still starts at
+       vmid, which the balance device makes the node's own level.
    * - D4
      - The step was read after 1.25 time constants at ff_0v55_70c and before
        the search had settled at ss_0v45_0c, and a negative open-loop gain
@@ -236,10 +238,11 @@ are listed in ``signoff/pending``.
    * - V3
      - One area ratio balances the gate currents at one corner only.
      - serious
-     - The balance device tried under D3 is the same kind of device as
-       MP1, so the width that balances them is 0.227 to 0.237 um over the
-       three corners.
-     - open, with D3
+     - The balance device of D3 is the same kind of device as MP1, so the
+       width that balances them is 0.227 to 0.237 um over the three
+       corners.
+     - hpf bench at three corners (leak_offset_mv); the mismatch samples
+       do not vary the balance yet (leakage_operating_point)
    * - V4
      - hpf held vcm, so it missed the gate-to-drain tunnelling that flows
        while the OTA runs.

@@ -69,16 +69,41 @@ fhp_hz                 0.019 Hz     0.0010 Hz    1.32 Hz
 leak_offset_mv was met at every corner. At ff_0v55_70c the worse side
 became sump, whose Rf+ of 134 Gohm with Cf+ of 0.90 pF gives 1.32 Hz.
 
-5 Why it was taken out
-----------------------
+5 Why it was taken out, and how it came back
+--------------------------------------------
 
 With the balance device, the step bench at tt
 (``signoff sim signoff/lerbio.toml step --corner tt``, schematic, commit
 c772193) voided its run on a negative open-loop gain (-4474) at the CI
 reltol of 1e-4. The same bench at reltol 1e-6 gave 25.92 dB, 0.13 %
-overshoot and a positive 66.2 dB open-loop gain, in 1032 CPU s. The sign is
-read from about 20 uV between sump and sumn, which reltol 1e-4 does not
-resolve on this operating point. The device was taken out of the product
-again, because a whole CI run could not be made with it, and
-leak_offset_mv stays listed. It comes back together with an open-loop gain
-measurement that is stable at reltol 1e-4 (the reltol_check item).
+overshoot and a positive 66.2 dB open-loop gain, in 1032 CPU s. The device
+was taken out (commit 0b5945c) while the reading was looked into.
+
+The period means of sump - sumn in that run were clean to about 0.1 uV,
+so reltol was not the cause. The bench waited until out was quiet before
+the step, but sump - sumn still settled from the DC search's starting
+point, rising from 11.5 to 20.0 uV across the idle window. The step
+reading removes the idle slope and carries it out to the final window,
+seven time constants later, and that extrapolated slope was larger than
+the 29 uV step itself. The step bench now also waits until sump - sumn
+drifts and rings by 1 uV at most over the idle window (commit 2687717),
+and the device is back (commit 83db69f).
+
+6 Result with both
+------------------
+
+The step bench (``signoff sim signoff/lerbio.toml step --corner CORNER``,
+schematic, reltol 1e-4, commit 2687717) gave the figures below.
+
+=====================  ===========  ===========  ============
+Figure                 tt           ss_0v45_0c   ff_0v55_70c
+=====================  ===========  ===========  ============
+gain_db                25.87 dB     25.90 dB     25.75 dB
+ol_gain_db             62.4 dB      64.6 dB      57.1 dB
+overshoot_pct          0.07 %       3.5 %        0.02 %
+ngspice runs           6            7            8
+cpu_s                  397 s        275 s        942 s
+=====================  ===========  ===========  ============
+
+ol_gain_db at tt is 3.8 dB under the 66.2 dB of reltol 1e-6, so the
+reltol_check item stays open.
