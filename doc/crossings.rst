@@ -1,0 +1,68 @@
+..
+   ---------------------------------------------------------------------------
+   crossings.rst   bench figures at the corner crossings
+   ---------------------------------------------------------------------------
+
+==========================
+lerbio at corner crossings
+==========================
+
+1 Corners
+=========
+
+The signed-off corners pair slow devices with a low supply and cold, and
+fast devices with a high supply and heat. The seven corners of
+``tools/crossings.toml`` cross them: fast devices at 0.45 V and 70 C, the
+skewed sf and fs models at 0.45 V and 0.55 V and 27 C, and the slow and
+fast corners with the opposite passive corner. No row is signed off here.
+The figures are from the schematic.
+
+2 Whole amplifier
+=================
+
+The step bench (``signoff sim tools/crossings.toml step --corner CORNER``)
+was run once at each crossing on commit c772193, whose circuit is the one
+of this commit. It met the gain, overshoot and open-loop gain limits at all
+seven. Power is judged at tt only, and ff_0v45_70c is the one crossing
+above 400 nW.
+
+=================  ========  ==========  ========  ========  =========  ========  =======
+Corner             Gain      Overshoot   OL gain   fosc      Bandwidth  Power     CPU
+=================  ========  ==========  ========  ========  =========  ========  =======
+ff_0v45_70c        25.71 dB  0.01 %      55.8 dB   3.02 MHz  33.3 kHz   508 nW    554 s
+sf_0v45_27c        25.82 dB  0.01 %      60.1 dB   33.8 kHz  3.23 kHz   23.3 nW   502 s
+sf_0v55_27c        25.89 dB  1.8 %       63.8 dB   205 kHz   15.6 kHz   120 nW    1582 s
+fs_0v45_27c        25.78 dB  0.05 %      58.3 dB   69.3 kHz  2.12 kHz   19.6 nW   1051 s
+fs_0v55_27c        25.91 dB  0.19 %      66.1 dB   249 kHz   10.8 kHz   105 nW    747 s
+ss_0v45_0c_bcs     25.89 dB  5.1 %       63.3 dB   3.72 kHz  103 Hz     0.89 nW   277 s
+ff_0v55_70c_wcs    25.76 dB  0.02 %      57.4 dB   7.49 MHz  73.9 kHz   1988 nW   823 s
+=================  ========  ==========  ========  ========  =========  ========  =======
+
+3 Blocks
+========
+
+The frontend, output and powerup benches were run once at each crossing on
+commit 36b4ec3 (``signoff sim tools/crossings.toml BENCH --corner
+CORNER``). The frontend bench biases its inputs at a copy of the C-element
+trip point. The output offset is that of the D2S stage alone, open loop,
+which the amplifier's loop takes up.
+
+=================  ==============  ===========  ==========  ============  =============  =============
+Corner             Front-end fosc  Front gain   D2S gain    D2S offset    Power-up fast  Power-up slow
+=================  ==============  ===========  ==========  ============  =============  =============
+ff_0v45_70c        2949 kHz        29.4 dB      28.7 dB     -9.7 mV       27 us          0 us
+sf_0v45_27c        138 kHz         32.1 dB      29.6 dB     59.9 mV       1000 us        1000 us
+sf_0v55_27c        524 kHz         33.4 dB      31.1 dB     52.3 mV       399 us         0 us
+fs_0v45_27c        113 kHz         30.8 dB      30.5 dB     -98.9 mV      63 us          0 us
+fs_0v55_27c        431 kHz         31.8 dB      32.0 dB     -101.9 mV     40 us          0 us
+ss_0v45_0c_bcs     3.57 kHz        33.7 dB      11.3 dB     -25.9 mV      1000 us        1000 us
+ff_0v55_70c_wcs    7133 kHz        30.5 dB      30.2 dB     -18.8 mV      33 us          0 us
+=================  ==============  ===========  ==========  ============  =============  =============
+
+The power-up path misses its 200 us at sf_0v45_27c, sf_0v55_27c and
+ss_0v45_0c_bcs, for the reason that it misses at ss_0v45_0c: the power-up
+switches barely conduct a mid-supply level when the NMOS is slow and the
+supply low (``doc/notes/startup-at-ss.rst``). A figure of 1000 us is the
+end of the run, a lower bound. The D2S gain at ss_0v45_0c_bcs is the same
+as at ss_0v45_0c (11.3 dB), where the amplifier still reads 64.6 dB of
+open-loop gain in closed loop.
