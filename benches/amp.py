@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -32,10 +33,16 @@ TRTOL             = 1           # 7 stopped every tracking-design run with times
 FIRST_PASS_US     = 100.0
 FIRST_PASS_TRIES  = 6
 LEAST_PERIODS     = 20
-WINDOW_PERIODS    = 30          # one settling window of the DC search
-SEARCH_PASSES     = 8
-SEARCH_TOLERANCE  = 0.2e-3      # out minus sumn, extrapolated
-FEEDBACK_RATIO    = 21.0        # (Cin + Cp) / Cf, the search slope
+FEEDBACK_CAP      = 1e-12       # Cf, for the search resistor only
+SERVO_PERIODS     = 10          # R Cf of the search resistor
+SEARCH_PERIODS    = 40          # one search run
+SEARCH_PASSES     = 6
+SEARCH_WINDOW     = 8           # periods, each of the last two windows
+LINEAR_RANGE      = 60e-3       # out minus sumn, out well inside its swing
+SEARCH_TOLERANCE  = 0.2e-3      # out minus sumn, idle window
+INPUT_RATIO       = 20.0        # Cin / Cf
+CENTRE_TRIES      = 3
+TAU_PERIODS       = 8.0         # first guess of the closed-loop time constant
 STEP_DIFF         = 2e-3
 STEP_COMMON       = 20e-3
 STEP_RANGE        = 50e-3       # common-mode level of the range check
@@ -43,18 +50,19 @@ EXPECTED_GAIN     = 20.0
 QUIET_SHARE       = 0.02        # of the expected output step
 QUIET_SUMMING     = 1e-6        # sump - sumn, 0.8 % of its step at the 50 dB limit
 EDGE              = 1e-6        # stimulus rise time
-LEAD_TAUS         = 3.0         # search state to first step
-LEAD_PERIODS      = 30
+STEP_DELAY        = 3           # periods from the start of a step run to its edge
 QUIET_TAUS        = 1.0         # idle window before the first step
 QUIET_PERIODS     = 20
+IDLE_TRIES        = 6
 FINAL_TAUS        = 7.0         # step to final window
-POST_TAUS         = 9.0         # step to next step
-STEP_TRIES        = 6
+FINAL_PERIODS     = 20          # final window
+EXTEND_TRIES      = 4
 DUTY_LEAD_PERIODS = 30          # common-mode step to duty window
 DUTY_PERIODS      = 30
 SINE_FREQUENCY    = 100.0
 SINE_AMPLITUDE    = 2e-3        # 4 mVpp differential
 SINE_LEAD_TAUS    = 6.0
+LEAD_PERIODS      = 30
 IDLE_SPAN         = 0.5e-3
 START_RAMP        = 10e-6
 START_SPAN        = 50e-6         # 440 periods at ff_0v55_70c
@@ -62,6 +70,7 @@ START_TRIES       = 6
 START_GIVE_UP     = 4e-3        # four times the start-up limit
 START_CONFIRM     = 20          # periods inside the band after settling
 IDLE_WINDOW       = 0.4         # last share of the idle run that is averaged
+STATE_CHUNK       = 8           # vectors on one print line of the state
 
 PROBES = {"out":  "v(out)",            "sump": "v(xdut.sump)",
           "sumn": "v(xdut.sumn)",      "vmid": "v(xdut.xfb.vmid)",
@@ -69,6 +78,9 @@ PROBES = {"out":  "v(out)",            "sump": "v(xdut.sump)",
           "srcp": "v(srcp)",           "srcn": "v(srcn)",
           "vdd":  "v(vdd)",            "o2p":  "v(xdut.xota.o2p)",
           "o2n":  "v(xdut.xota.o2n)",  "x":    "v(xdut.xota.xd2s.x)"}
+NODES = {"sump": "xdut.sump", "sumn": "xdut.sumn", "out": "out", "vmid": "xdut.xfb.vmid",
+         "inn": "inn"}
+DRIVEN = ("vdd", "srcp", "srcn")
 SEARCH_COLUMNS = ("out", "sumn", "vcm")
 STEP_COLUMNS   = ("out", "sump", "sumn", "vcm", "idd", "o2p", "o2n", "x")
 
@@ -91,21 +103,18 @@ class Amplifier:
         self.period = None
         self.cpu = 0.0
         self.periods = 0
+        self.state = None
+        cells = subcircuits("\n".join((self.netlist, (ROOT / "ip/digota.sp").read_text(),
+                                       (ROOT / "ip/lerbio.sp").read_text(),
+                                       ".subckt bench\n" + self.body(("0", "0")) + "\n.ends")))
+        nodes, self.inner_plates = [], []
+        flatten(cells, "bench", "", {}, nodes, self.inner_plates)
+        self.nodes = [node for node in dict.fromkeys(nodes) if node not in DRIVEN]
 
-    def deck(self, name, sources, initial, stop, step_ceiling, probes, ramp=EDGE):
-        ic = " ".join(f"v({node})={value:.9g}" for node, value in initial.items())
-        ic_line = f".ic {ic}" if initial else "* no initial conditions: the run starts from 0 V"
-        uic = " uic" if initial else ""
-        probes = " ".join(probes)
-        return f"""* lerbio {name}
-{self.header}
-{self.netlist}
-.include {ROOT}/ip/digota.sp
-.include {ROOT}/ip/lerbio.sp
-.options method=gear reltol={self.reltol} abstol={ABSTOL:g} trtol={TRTOL:g}
-
-* supply and leads
-vdd vdd 0 pwl(0 0 {ramp} {self.vdd})
+    def body(self, sources, ramp=EDGE, servo=None):
+        supply = f"pwl(0 0 {ramp} {self.vdd})" if ramp else f"{self.vdd}"
+        lines = f"""* supply and leads
+vdd vdd 0 {supply}
 vsp srcp 0 {sources[0]}
 vsn srcn 0 {sources[1]}
 * A bare 47 nF on the input node stopped ngspice with 'timestep too small'.
@@ -119,37 +128,86 @@ rsn cnin inn {ELECTRODE_RS}
 * amplifier and sampling load
 xdut inp inn out vdd 0 lerbio
 xload1 out 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
-xload2 out 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}
+xload2 out 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}"""
+        if servo:
+            lines += f"""
+
+* search resistor across Cf
+rservo out xdut.sumn {servo:.6g}"""
+        return lines
+
+    def deck(self, name, body, initial, stop, step_ceiling, probes, keep=True, uic=True):
+        ic = " ".join(f"v({node})={value:.10g}" for node, value in initial.items())
+        ic_line = f".ic {ic}" if initial else "* no initial conditions: the run starts from 0 V"
+        uic = " uic" if initial and uic else ""
+        nodes = self.nodes if keep else []
+        state = [f"v({node})[last]" for node in nodes]
+        prints = "\n".join(f"print {' '.join(state[index:index + STATE_CHUNK])} "
+                           f"{'>' if index == 0 else '>>'} {name}.state"
+                           for index in range(0, len(state), STATE_CHUNK))
+        saved = " ".join(dict.fromkeys(probes + [f"v({node})" for node in nodes]))
+        return f"""* lerbio {name}
+{self.header}
+{self.netlist}
+.include {ROOT}/ip/digota.sp
+.include {ROOT}/ip/lerbio.sp
+.options method=gear reltol={self.reltol} abstol={ABSTOL:g} trtol={TRTOL:g}
+
+{body}
 
 {ic_line}
 .control
 set wr_singlescale
 set wr_vecnames
-save {probes}
+save {saved}
 tran {step_ceiling / 4:.4g} {stop:.6g} 0 {step_ceiling:.4g}{uic}
-wrdata {name}.dat {probes}
+wrdata {name}.dat {" ".join(probes)}
+{"let last = length(time) - 1" if keep else ""}
+{prints}
 .endc
 .end
 """
 
     def simulate(self, name, sources, initial, stop, columns=SEARCH_COLUMNS,
-                 least=LEAST_PERIODS, ramp=EDGE):
+                 least=LEAST_PERIODS, ramp=EDGE, servo=None, keep=True):
+        """One run; with keep, the state of every node at its end becomes self.state.
+
+        A run from partial initial conditions starts with uic. A run on from a
+        whole state starts from an operating point with every node held,
+        because uic leaves the inner nodes of the kit's MOS models at 0 V and
+        the kick rings in out for some 20 periods.
+        """
         columns = tuple(dict.fromkeys(("vcm",) + tuple(columns)))
         ceiling = self.period / CEILING_SHARE if self.period else stop / 5000.0
         probes = [PROBES[column] for column in columns]
         self.runs += 1
         before = cpu_seconds()
-        spice.run(self.folder, name,
-                  self.deck(name, sources, initial, stop, ceiling, probes, ramp))
-        self.cpu += cpu_seconds() - before
+        whole = self.state is not None and set(self.nodes) <= set(initial)
+        spice.run(self.folder, name, self.deck(name, self.body(sources, ramp, servo), initial,
+                                               stop, ceiling, probes, keep, uic=not whole))
+        used = cpu_seconds() - before
+        self.cpu += used
         table = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
+        if keep:
+            self.state = read_state(self.folder / f"{name}.state", self.nodes)
         table["edges"] = measure.crossings(table["time"], table["vcm"], self.vdd / 2.0)
         self.periods += table["edges"].size
+        print(f"{name}: {table['edges'].size} periods, {used:.1f} CPU s", file=sys.stderr)
         if table["edges"].size < least:
             error = measure.MeasureError(f"{name}: only {table['edges'].size} vcm periods")
             error.edges = table["edges"].size
             raise error
         return table
+
+    def resume(self, **levels):
+        """Initial conditions from the state of the last run, with levels set by name."""
+        initial = dict(self.state)
+        for key, value in levels.items():
+            initial[NODES[key]] = value
+        for inner, plus in self.inner_plates:
+            if plus in initial:
+                initial[inner] = initial[plus]
+        return initial
 
     def means(self, table, column):
         values = table[column] if column != "diff" else table["sump"] - table["sumn"]
@@ -169,10 +227,10 @@ wrdata {name}.dat {probes}
     # DC search
     # -----------------------------------------------------------------------
 
-    def initial(self, vmid, sump, sumn, out, source_p=0.0, source_n=0.0):
+    def initial(self, vmid, sump, sumn, out):
         # The power-up detector starts released, as it is once the supply has settled.
         levels = {"sump": sump, "sumn": sumn, "out": out, "vmid": vmid, "hold": self.vdd}
-        initial = {"inp": source_p, "inn": source_n, "xdut.xfb.reset": 0.0, "out": out}
+        initial = {"inp": 0.0, "inn": 0.0, "xdut.xfb.reset": 0.0, "out": out}
         for node in ("sump", "sumn", "vmid", "hold"):
             initial[f"xdut.xfb.{node}" if node in ("vmid", "hold") else f"xdut.{node}"] = levels[node]
         # With uic a cap_cmim keeps its charge on the node behind its series
@@ -185,165 +243,254 @@ wrdata {name}.dat {probes}
         return initial
 
     def first_pass(self):
+        """vmid and the oscillation period, from mid-supply on every node. A run
+        with too few periods goes on from its end."""
         half = self.vdd / 2.0
         span = FIRST_PASS_US * 1e-6
-        for attempt in range(FIRST_PASS_TRIES):
-            try:
-                table = self.simulate(f"first{attempt}", ("0", "0"),
-                                      self.initial(half, half, half, half), span,
-                                      columns=SEARCH_COLUMNS + ("vmid",))
+        table = self.simulate("first0", ("0", "0"), self.initial(half, half, half, half), span,
+                              columns=SEARCH_COLUMNS + ("vmid",), least=0)
+        for attempt in range(1, FIRST_PASS_TRIES):
+            if table["edges"].size >= LEAST_PERIODS:
                 break
-            except measure.MeasureError as error:
-                if attempt == FIRST_PASS_TRIES - 1:
-                    raise
-                edges = getattr(error, "edges", None)
-                span *= 4.0 if edges is None or edges < 3 else 1.5 * LEAST_PERIODS / edges
-        self.period = float(np.median(np.diff(table["edges"])))
+            edges = table["edges"].size
+            span *= 4.0 if edges < 3 else max(0.5, 1.5 * LEAST_PERIODS / edges - 1.0)
+            table = join(table, self.simulate(f"first{attempt}", ("0", "0"), self.resume(), span,
+                                              columns=SEARCH_COLUMNS + ("vmid",), least=0,
+                                              ramp=None), self.vdd)
+        else:
+            raise measure.MeasureError(f"first pass: only {table['edges'].size} vcm periods")
+        self.period = float(np.median(np.diff(table["edges"][-LEAST_PERIODS:])))
         centres, vmid = self.means(table, "vmid")
         return measure.window_mean(centres, vmid, centres[len(centres) // 2], np.inf)
 
-    def settle(self, name, vmid, level):
-        """out minus sumn, fast loop settled, at the end of a pass from sumn = out = level,
-        and the decay time of the pass where it shows one."""
-        window = WINDOW_PERIODS * self.period
-        table = self.simulate(name, ("0", "0"), self.initial(vmid, vmid, level, level),
-                              5.0 * window)
-        centres, out = self.means(table, "out")
-        _, sumn = self.means(table, "sumn")
-        windows = [measure.window_mean(centres, out - sumn, k * window, (k + 1) * window)
-                   for k in (1, 2, 3, 4)]
-        error, _, ratio = measure.settled_with_drift(windows)
-        tau = window / math.log(1.0 / ratio) if 0.0 < ratio < 1.0 else None
-        return error, tau
-
     def search(self):
-        vmid = self.first_pass()
-        level = vmid
-        error, tau = self.settle("search0", vmid, level)
-        history, taus = [(level, error)], [tau]
-        print(f"search0: level {level * 1e3:.4f} mV, out - sumn {error * 1e3:.4f} mV",
-              file=sys.stderr)
-        for index in range(1, SEARCH_PASSES):
-            if abs(error) < SEARCH_TOLERANCE:
-                break
-            bracket = [(s, e) for s, e in history if e * error < 0]
-            slope = -FEEDBACK_RATIO
-            if bracket:
-                s_other, e_other = min(bracket, key=lambda pair: abs(pair[0] - level))
-                slope = (error - e_other) / (level - s_other)
-            elif len(history) > 1 and history[-2][0] != level:
-                secant = (error - history[-2][1]) / (level - history[-2][0])
-                slope = secant if secant < 0 else slope
-            level = level - float(np.clip(error / slope, -30e-3, 30e-3))
-            error, tau = self.settle(f"search{index}", vmid, level)
-            history.append((level, error))
-            taus.append(tau)
-            print(f"search{index}: level {level * 1e3:.4f} mV, out - sumn {error * 1e3:.4f} mV",
-                  file=sys.stderr)
-        if abs(error) >= SEARCH_TOLERANCE:
-            raise measure.MeasureError(f"DC search left out - sumn at {error * 1e3:.3f} mV")
+        """DC point with sumn at out.
 
-        # The first pass moves furthest, so its decay is the cleanest guess of
-        # the closed-loop time constant. A pass that shows no decay settled
-        # inside its first window. The step reading corrects either guess.
-        found = [tau for tau in taus if tau is not None]
-        tau = found[0] if found else WINDOW_PERIODS * self.period / 5.0
-        print(f"search: time constant {tau * 1e6:.4g} us, {tau / self.period:.1f} periods",
-              file=sys.stderr)
-        return {"vmid": vmid, "level": level, "tau": tau}
+        A resistor across Cf closes the loop at DC and pulls a railed output
+        into its range. Once out - sumn is small enough for the loop to hold
+        sumn, the charge of Cf is the only error left, and the figure runs
+        remove it by starting out at sumn. Each run goes on from the state of
+        the last one.
+        """
+        vmid = self.first_pass()
+        levels = {"sump": vmid}
+        window = SEARCH_WINDOW * self.period
+        for index in range(SEARCH_PASSES):
+            table = self.simulate(f"search{index}", ("0", "0"), self.resume(**levels),
+                                  SEARCH_PERIODS * self.period, ramp=None,
+                                  servo=SERVO_PERIODS * self.period / FEEDBACK_CAP)
+            levels = {}
+            self.period = float(np.median(np.diff(table["edges"][-LEAST_PERIODS:])))
+            centres, out = self.means(table, "out")
+            _, sumn = self.means(table, "sumn")
+            end = centres[-1]
+            errors = [measure.window_mean(centres, out - sumn, end - (k + 1) * window,
+                                          end - k * window) for k in (1, 0)]
+            print(f"search{index}: out - sumn {errors[0] * 1e3:.4f} mV, then "
+                  f"{errors[1] * 1e3:.4f} mV", file=sys.stderr)
+            if max(abs(error) for error in errors) < LINEAR_RANGE:
+                break
+        else:
+            raise measure.MeasureError(f"DC search left out - sumn at {errors[1] * 1e3:.3f} mV")
+        return {"vmid": vmid, "error": errors[1], "tau": TAU_PERIODS * self.period}
+
+    def centred(self, error):
+        """Initial conditions from the last state with inn moved so that out
+        settles error lower. inn relaxes onto its lead within ns, and its
+        charge through Cin- moves out by Cin/Cf times the move of inn."""
+        return self.resume(inn=self.state[NODES["inn"]] - error / INPUT_RATIO)
 
     # -----------------------------------------------------------------------
     # Stimuli
     # -----------------------------------------------------------------------
 
-    def sequence(self, state, name, levels, tail_taus, tail_periods, columns, summing=False):
-        """Lead steps to each (p, n) of levels, one post span apart, then a tail.
+    def go_on(self, record, name, sources, span, columns, initial=None):
+        """Run on from the last state, or from initial, and join the new run to record."""
+        initial = self.resume() if initial is None else initial
+        table = self.simulate(name, sources, initial, span, columns=columns, least=0,
+                              ramp=None)
+        return join(record, table, self.vdd)
 
-        The first step waits until the idle window before it is quiet, in out
-        and, with summing, in sump - sumn too. The post span grows until the
-        first step reads FINAL_TAUS time constants out. Both lengths are
-        counted in time constants.
+    def sequence(self, state, name, levels, columns, later, tail_periods=0, summing=False):
+        """Idle, then steps to each (p, n) of levels, each run on from the state before.
+
+        The idle record grows until it is quiet, in out and, with summing, in
+        sump - sumn too. Each step then runs until its final window, FINAL_TAUS
+        time constants on, keeps its band. The first step sets the time
+        constant. Each later step has its (input step, band) in later, or
+        None where it runs tail_periods only.
         """
+        period = self.period
         tau = state["tau"]
-        lead = max(LEAD_TAUS * tau, LEAD_PERIODS * self.period)
         band = QUIET_SHARE * EXPECTED_GAIN * STEP_DIFF
-        initial = self.initial(state["vmid"], state["vmid"], state["level"], state["level"])
-        for attempt in range(STEP_TRIES):
-            post = max(POST_TAUS * tau, 2 * LEAST_PERIODS * self.period)
-            times = [lead + index * post for index in range(len(levels))]
-            stop = times[-1] + max(tail_taus * tau, tail_periods * self.period)
-            table = self.simulate(f"{name}{attempt}", lead_sources(times, levels), initial,
-                                  stop, columns=columns)
-            quiet = lead - max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
-            centres, out = self.means(table, "out")
-            end = times[1] if len(times) > 1 else stop
-            # The step reading removes the idle slope, so that slope, carried
-            # out to the final window, must stay inside the band too.
-            width = lead - self.period - quiet
-            reach = max(1.0, FINAL_TAUS * tau / width)
-            drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - self.period)
-            calm = max(drift * reach, ringing) <= band
+        columns = tuple(dict.fromkeys(tuple(columns) + ("out", "sumn")))
+        idle = max(QUIET_TAUS * tau, QUIET_PERIODS * period)
+        record, runs, error, centring = None, 0, state["error"], 0
 
-            # The summing nodes settle on modes of their own that out hardly
-            # shows, and the open-loop reading carries their idle slope too.
+        # idle window
+        for attempt in range(IDLE_TRIES + CENTRE_TRIES):
+            initial = None
+            if error is not None:
+                initial, record, centring = self.centred(error), None, centring + 1
+            record = self.go_on(record, f"{name}{runs}", ("0", "0"), idle + 2 * period, columns,
+                                initial)
+            runs += 1
+            lead = record["time"][-1]
+            quiet = lead - idle - period
+            centres, out = self.means(record, "out")
+            _, sumn = self.means(record, "sumn")
+            drift, ringing = measure.drift_and_ringing(centres, out, quiet, lead - period)
+            reach = max(1.0, FINAL_TAUS * tau / idle)
+            problems = []
+            if max(drift * reach, ringing) > band:
+                problems.append(f"out drifts {drift * 1e3:.3f} mV and rings "
+                                f"{ringing * 1e3:.3f} mV")
             if summing:
-                _, difference = self.means(table, "diff")
+                _, difference = self.means(record, "diff")
                 summing_drift, summing_ringing = measure.drift_and_ringing(
-                    centres, difference, quiet, lead - self.period)
+                    centres, difference, quiet, lead - period)
                 if max(summing_drift * reach, summing_ringing) > QUIET_SUMMING:
-                    extra = measure.decay_wait(centres, difference, quiet, lead - self.period,
-                                               QUIET_SUMMING)
-                    extra = LEAD_TAUS * tau if extra is None else max(extra, tau)
-                    print(f"{name}{attempt}: sump - sumn drifts {summing_drift * 1e6:.3f} uV "
-                          f"and rings {summing_ringing * 1e6:.3f} uV in the idle window, "
-                          f"lead-in grows by {extra * 1e6:.4g} us", file=sys.stderr)
-                    lead += extra
-                    continue
+                    problems.append(f"sump - sumn drifts {summing_drift * 1e6:.3f} uV and "
+                                    f"rings {summing_ringing * 1e6:.3f} uV")
 
-            # A time constant read from a short record comes out low.
-            try:
-                response = measure.step_response(centres, out, STEP_DIFF, quiet, lead, end,
-                                                  taus=FINAL_TAUS)
-                found = response["tau"]
-            except measure.ShortSpan as error:
-                response, found = None, 1.25 * error.tau
-            except measure.MeasureError:
-                if calm:
-                    raise
-                response, found = None, tau
-
-            # idle window
-            if not calm:
-                tau = max(tau, found)
-                following = max(QUIET_TAUS * tau, QUIET_PERIODS * self.period)
-                limit = band * min(1.0, following / (FINAL_TAUS * tau))
-                extra = measure.decay_wait(centres, out, quiet, lead - self.period, limit,
-                                           following)
-                if extra is None:
-                    extra = LEAD_TAUS * tau
-                print(f"{name}{attempt}: idle window drifts {drift * 1e3:.3f} mV "
-                      f"({drift * reach * 1e3:.3f} mV carried to the final window) and rings "
-                      f"{ringing * 1e3:.3f} mV, lead-in grows by {extra * 1e6:.4g} us",
-                      file=sys.stderr)
-                lead += max(extra, tau)
+            # The centring kick must settle before its error is read.
+            if not problems:
+                error = measure.window_mean(centres, out - sumn, quiet, lead - period)
+                if abs(error) <= SEARCH_TOLERANCE:
+                    state["error"] = error
+                    break
+                if centring == CENTRE_TRIES:
+                    raise measure.MeasureError(f"{name}: out - sumn still {error * 1e3:.3f} mV "
+                                               f"after {CENTRE_TRIES} centring runs")
+                print(f"{name}: out - sumn {error * 1e3:.4f} mV in the idle window, "
+                      f"inn moves to take it off", file=sys.stderr)
                 continue
+            error = None
+            print(f"{name}: idle window not quiet ({', '.join(problems)}), it goes on",
+                  file=sys.stderr)
+        else:
+            raise measure.MeasureError(f"{name}: no quiet idle window after {runs} runs")
 
-            # post span
-            if response is None:
-                print(f"{name}{attempt}: step time constant {found * 1e6:.4g} us or more, "
-                      f"post span grows", file=sys.stderr)
-                tau = max(found, 1.5 * tau)
+        # steps
+        times, before = [], (0.0, 0.0)
+        response = None
+        for index, level in enumerate(levels):
+            start = record["time"][-1]
+            times.append(start + STEP_DELAY * period)
+            sources = lead_sources([STEP_DELAY * period], [level], before)
+            before = level
+            if index and later[index - 1] is None:
+                record = self.go_on(record, f"{name}{runs}", sources,
+                                    (STEP_DELAY + tail_periods) * period, columns)
+                runs += 1
                 continue
-            return {"table": table, "times": times, "quiet": quiet, "post": post,
-                    "stop": stop, "lead": lead, "response": response}
-        raise measure.MeasureError(f"{name}: no readable step after {STEP_TRIES} runs")
+            span = STEP_DELAY * period + FINAL_TAUS * tau + FINAL_PERIODS * period
+            for attempt in range(EXTEND_TRIES):
+                record = self.go_on(record, f"{name}{runs}", sources, span, columns)
+                runs += 1
+                sources = tuple(f"{value:.9g}" for value in level)
+                centres, out = self.means(record, "out")
+                stop = record["time"][-1]
+                try:
+                    if index == 0:
+                        response = measure.step_response(centres, out, STEP_DIFF, quiet,
+                                                         times[0], stop, taus=FINAL_TAUS)
+                        tau = response["tau"]
+                    else:
+                        step, step_band = later[index - 1]
+                        measure.step_response(centres, out, step,
+                                              times[index - 1] + FINAL_TAUS * tau,
+                                              times[index], stop, taus=FINAL_TAUS, tau=tau,
+                                              band=step_band)
+                    break
+                except measure.ShortSpan as error:
+                    # A time constant read from a short record comes out low.
+                    longer = max(tau, 1.25 * error.tau) if index == 0 else tau
+                    reached = stop - times[index]
+                    span = max(FINAL_TAUS * longer + FINAL_PERIODS * period - reached,
+                               FINAL_PERIODS * period)
+                    print(f"{name}: step {index} not settled ({error}), it goes on "
+                          f"{span * 1e6:.4g} us", file=sys.stderr)
+                    if index == 0:
+                        tau = longer
+            else:
+                raise measure.MeasureError(f"{name}: step {index} did not settle after "
+                                           f"{EXTEND_TRIES} runs")
+        return {"table": record, "times": times, "quiet": quiet, "lead": times[0],
+                "stop": record["time"][-1], "response": response, "tau": tau}
 
 
-def lead_sources(times, levels):
-    """PWL sources of both leads, stepping to each (p, n) of levels at times."""
+# ---------------------------------------------------------------------------
+# Netlist and records
+# ---------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Ports and element lines, split into words, of every subcircuit in text."""
+    cells, current = {}, None
+    for line in spice.logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = ([word for word in words[2:] if "=" not in word], [])
+            cells[words[1]] = current
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current[1].append(words)
+    return cells
+
+
+def flatten(cells, cell, prefix, ports, nodes, plates):
+    """Collect the node names of one instance of cell as ngspice spells them,
+    and (inner node, top plate) of each cap_cmim in it. Kit devices other
+    than cap_cmim add no node of their own."""
+    def full(node):
+        return None if node in ("0", "gnd") else ports.get(node, prefix + node)
+
+    for words in cells[cell][1]:
+        instance = words[0]
+        if instance.startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            model, connected = positional[-1], [full(node) for node in positional[:-1]]
+            if model in cells:
+                inner = dict(zip(cells[model][0], connected))
+                flatten(cells, model, f"{prefix}{instance}.", inner, nodes, plates)
+            elif model == "cap_cmim":
+                plates.append((f"{prefix}{instance}.1", connected[0]))
+        else:
+            connected = [full(node) for node in words[1:3]]
+        nodes.extend(node for node in connected if node)
+
+
+def read_state(path, nodes):
+    """Last value of every node, from the print lines of a run."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path.name} was not written")
+    pattern = re.compile(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", re.MULTILINE)
+    state = {node: float(value) for node, value in pattern.findall(path.read_text())}
+    missing = [node for node in nodes if node not in state]
+    if missing:
+        raise spice.SimulationError(f"{path.name} lacks {', '.join(missing[:5])}")
+    return state
+
+
+def join(record, table, vdd):
+    """Record followed by table, which starts where record ends, with the vcm edges
+    found again over the whole."""
+    if record is not None:
+        offset = record["time"][-1]
+        table = {column: np.concatenate((record[column], table[column][1:]
+                                         + (offset if column == "time" else 0.0)))
+                 for column in record if column != "edges"}
+    table["edges"] = measure.crossings(table["time"], table["vcm"], vdd / 2.0)
+    return table
+
+
+def lead_sources(times, levels, start=(0.0, 0.0)):
+    """PWL sources of both leads, from start stepping to each (p, n) of levels at times."""
     sources = []
     for lead in (0, 1):
-        points = [(0.0, 0.0)]
+        points = [(0.0, start[lead])]
         for time, level in zip(times, levels):
             points += smooth_edge(time, points[-1][1], level[lead])
         sources.append("pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")")
@@ -395,8 +542,8 @@ def bench_step(amp):
     state = amp.search()
     levels = [(STEP_DIFF / 2, -STEP_DIFF / 2),
               (STEP_DIFF / 2 + STEP_COMMON, -STEP_DIFF / 2 + STEP_COMMON)]
-    run = amp.sequence(state, "step", levels, 0.0, DUTY_LEAD_PERIODS + DUTY_PERIODS,
-                       STEP_COLUMNS, summing=True)
+    run = amp.sequence(state, "step", levels, STEP_COLUMNS, [None],
+                       DUTY_LEAD_PERIODS + DUTY_PERIODS, summing=True)
     table, response = run["table"], run["response"]
     tau = response["tau"]
     step_time, common_time = run["times"]
@@ -420,7 +567,7 @@ def bench_step(amp):
         "final_taus": (response["settle"] - step_time) / tau,
         "post_taus": (common_time - step_time) / tau,
         "post_periods": (common_time - step_time) / amp.period,
-        "lead_taus": step_time / tau,
+        "lead_taus": (step_time - run["quiet"]) / tau,
         "duty_pct": duty(amp, table, *idle),
         "o2p_mean_mv": amp.window(table, "o2p", *idle) * 1e3,
         "o2n_mean_mv": amp.window(table, "o2n", *idle) * 1e3,
@@ -431,6 +578,7 @@ def bench_step(amp):
         "duty_cm_pct": duty(amp, table, common_time + DUTY_LEAD_PERIODS * amp.period,
                             run["stop"]),
         "vmid_mv": state["vmid"] * 1e3,
+        "search_error_mv": state["error"] * 1e3,
         "cpu_per_period_ms": amp.cost(),
     }
     return figures
@@ -441,10 +589,11 @@ def bench_mismatch(amp):
     levels = [(STEP_DIFF / 2, -STEP_DIFF / 2),
               (STEP_DIFF / 2 + STEP_COMMON, -STEP_DIFF / 2 + STEP_COMMON),
               (STEP_DIFF / 2 + STEP_RANGE, -STEP_DIFF / 2 + STEP_RANGE)]
-    run = amp.sequence(state, "mismatch", levels, POST_TAUS, 2 * LEAST_PERIODS, ("out",))
+    band = QUIET_SHARE * EXPECTED_GAIN * STEP_DIFF
+    run = amp.sequence(state, "mismatch", levels, ("out",),
+                       [(STEP_COMMON, band), (STEP_RANGE - STEP_COMMON, np.inf)])
     table, differential = run["table"], run["response"]
     tau = differential["tau"]
-    band = QUIET_SHARE * EXPECTED_GAIN * STEP_DIFF
     common = follow(amp, run, "out", 1, STEP_COMMON, tau, band)
     wide = follow(amp, run, "out", 2, STEP_RANGE - STEP_COMMON, tau, np.inf)
     resolution = 5e-6 / STEP_COMMON
@@ -469,6 +618,7 @@ def bench_mismatch(amp):
         "cm50_shift_mv": (wide["final"] - common["initial"]) * 1e3,
         "tau_us": tau * 1e6,
         "vmid_mv": state["vmid"] * 1e3,
+        "search_error_mv": state["error"] * 1e3,
         "cpu_per_period_ms": amp.cost(),
     }
 
@@ -480,9 +630,8 @@ def bench_typ(amp):
     stop = lead + cycle + 3 * amp.period
     sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} 0)"
     sources = (sine.format(sign=""), sine.format(sign="-"))
-    table = amp.simulate("typ", sources, amp.initial(state["vmid"], state["vmid"],
-                                                     state["level"], state["level"]), stop,
-                         columns=("out", "srcp", "srcn"))
+    table = amp.simulate("typ", sources, amp.centred(state["error"]), stop,
+                         columns=("out", "srcp", "srcn"), ramp=None)
     centres, out = amp.means(table, "out")
     _, source_p = amp.means(table, "srcp")
     _, source_n = amp.means(table, "srcn")
@@ -506,7 +655,7 @@ def bench_typ(amp):
 def bench_idle(amp):
     half = amp.vdd / 2.0
     table = amp.simulate("idle", ("0", "0"), amp.initial(half, half, half, half), IDLE_SPAN,
-                         columns=("out", "idd"))
+                         columns=("out", "idd"), keep=False)
     amp.period = float(np.median(np.diff(table["edges"])))
     start = IDLE_SPAN * (1.0 - IDLE_WINDOW)
     return {"power_nw": power(amp, table, start, IDLE_SPAN) * 1e9,
@@ -538,7 +687,8 @@ def bench_startup(amp):
     for attempt in range(START_TRIES):
         last = attempt == START_TRIES - 1
         table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span,
-                             columns=("sump", "sumn", "vmid", "vdd"), least=0, ramp=START_RAMP)
+                             columns=("sump", "sumn", "vmid", "vdd"), least=0, ramp=START_RAMP,
+                             keep=False)
         try:
             start, period, settle = judge_startup(table)
         except measure.MeasureError as error:

@@ -259,52 +259,6 @@ def drift_and_ringing(centres, means, start, stop, least=3):
     return float(abs(slope) * (stop - start)), float(np.ptp(residual))
 
 
-def settled_with_drift(means):
-    """Fast-settled value at the last of four equal windows, and the drift.
-
-    The window means are taken as A + B k + C r**k: a linear drift (leakage
-    through the teraohm nodes) under one decaying exponential (the fast
-    loop). Returns (A + 3 B, B, r). Where the second differences show no
-    decay (already settled, or noise), r is 0 and the last mean stands.
-    """
-    if len(means) != 4:
-        raise MeasureError("four window means are needed")
-    m0, m1, m2, m3 = (float(value) for value in means)
-    d0, d1, d2 = m1 - m0, m2 - m1, m3 - m2
-    e0, e1 = d1 - d0, d2 - d1
-    if e0 == 0:
-        return m3, d2, 0.0
-    ratio = e1 / e0
-    if not 0.0 < ratio < 1.0:
-        return m3, d2, 0.0
-    amplitude = e0 / (ratio - 1.0) ** 2
-    drift = d0 - amplitude * (ratio - 1.0)
-    return m3 - amplitude * ratio ** 3, drift, ratio
-
-
-def decay_wait(centres, means, start, stop, band, width=None, least=3, margin=1.3):
-    """Further wait until a window of the given width, ending later, drifts and rings by band
-    at most.
-
-    The decay comes from the larger of drift and ringing in [start, stop]
-    against that of the window of equal length before it; width defaults to
-    the length of [start, stop]. Returns None where the two windows show no
-    clear decay, as under a steady drift.
-    """
-    length = stop - start
-    width = length if width is None else width
-    later = max(drift_and_ringing(centres, means, start, stop, least))
-    try:
-        earlier = max(drift_and_ringing(centres, means, start - length, start, least))
-    except MeasureError:
-        return None
-    if not 0.0 < later < 0.95 * earlier:
-        return None
-    decay = length / np.log(earlier / later)
-    growth = np.expm1(width / decay) / np.expm1(length / decay)
-    return float(max(0.0, margin * decay * np.log(later * growth / band)))
-
-
 # ---------------------------------------------------------------------------
 # Start-up
 # ---------------------------------------------------------------------------

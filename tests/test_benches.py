@@ -83,6 +83,67 @@ def test_smooth_edge_rises_and_falls():
     assert all(b < a for a, b in zip(falling, falling[1:]))
 
 
+
+def test_lead_sources_from_a_start_level():
+    positive, negative = amp.lead_sources([3e-6], [(21e-3, 19e-3)], (1e-3, -1e-3))
+    for text, start, final in ((positive, 1e-3, 21e-3), (negative, -1e-3, 19e-3)):
+        values = [float(word) for word in text[4:-1].split()]
+        assert values[:2] == [0.0, pytest.approx(start)]
+        assert values[2:4] == [pytest.approx(3e-6), pytest.approx(start)]
+        assert values[-1] == pytest.approx(final)
+
+
+# ---------------------------------------------------------------------------
+# Run state
+# ---------------------------------------------------------------------------
+
+HIERARCHY = """.subckt inner a b vdd
+xm1 a b mid vdd sg13_lv_pmos w=1u l=1u
+xc1 mid b cap_cmim w=1u l=1u
+cw  mid 0 2f
+.ends inner
+.subckt outer p q vdd vss
+xi1 p q vdd inner
+xi2 q p vdd inner
+r1  q vss 1k
+.ends outer
+.subckt bench
+vdd vdd 0 0.5
+xdut in out vdd 0 outer
+.ends
+"""
+
+
+def test_flatten_names_nodes_as_ngspice_does():
+    nodes, plates = [], []
+    amp.flatten(amp.subcircuits(HIERARCHY), "bench", "", {}, nodes, plates)
+    assert list(dict.fromkeys(nodes)) == ["vdd", "in", "out", "xdut.xi1.mid", "xdut.xi2.mid"]
+    assert plates == [("xdut.xi1.xc1.1", "xdut.xi1.mid"), ("xdut.xi2.xc1.1", "xdut.xi2.mid")]
+
+
+def test_read_state(tmp_path):
+    path = tmp_path / "run.state"
+    path.write_text("v(out)[last] = 2.5000000000e-01\nv(xdut.sumn)[last] = -1.2e-03\n")
+    assert amp.read_state(path, ["out", "xdut.sumn"]) == {"out": 0.25, "xdut.sumn": -1.2e-3}
+    with pytest.raises(spice.SimulationError):
+        amp.read_state(path, ["out", "xdut.sump"])
+    with pytest.raises(spice.SimulationError):
+        amp.read_state(tmp_path / "absent.state", ["out"])
+
+
+def test_join_runs_on_in_time_and_finds_edges_across():
+    period, vdd = 4e-6, 0.5
+    time = np.linspace(0.0, 10 * period, 1001)
+    first = {"time": time, "vcm": vdd / 2 + 0.2 * np.sin(2 * math.pi * time / period)}
+    shifted = time + time[-1]
+    second = {"time": time, "vcm": vdd / 2 + 0.2 * np.sin(2 * math.pi * shifted / period)}
+    record = amp.join(amp.join(None, first, vdd), second, vdd)
+    assert record["time"].size == 2001
+    assert np.all(np.diff(record["time"]) > 0)
+    assert record["time"][-1] == pytest.approx(20 * period)
+    assert np.allclose(np.diff(record["edges"]), period, rtol=1e-3)
+    assert record["edges"].size == 20
+
 # ---------------------------------------------------------------------------
 # Start-up figures
 # ---------------------------------------------------------------------------

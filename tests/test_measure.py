@@ -226,33 +226,6 @@ def test_drift_and_ringing():
         measure.drift_and_ringing(centres, line, 2e-3, 3e-3)
 
 
-def test_decay_wait_of_a_known_exponential():
-    centres = np.linspace(0.0, 400e-6, 401)
-    means = 0.25 + 20e-3 * np.exp(-centres / 100e-6)
-    wait = measure.decay_wait(centres, means, 100e-6, 150e-6, 0.8e-3, 80e-6, margin=1.0)
-    later = 150e-6 + wait
-    change = 20e-3 * (np.exp(-(later - 80e-6) / 100e-6) - np.exp(-later / 100e-6))
-    assert change == pytest.approx(0.8e-3, rel=0.02)
-    assert measure.decay_wait(centres, means, 100e-6, 150e-6, 0.8e-3, 80e-6) \
-        == pytest.approx(1.3 * wait)
-    rising = 0.25 - 20e-3 * np.exp(-centres / 100e-6)
-    assert measure.decay_wait(centres, rising, 100e-6, 150e-6, 0.8e-3, 80e-6, margin=1.0) \
-        == pytest.approx(wait, rel=1e-6)
-    assert measure.decay_wait(centres, 0.25 + 100.0 * centres, 100e-6, 150e-6, 0.8e-3) is None
-    assert measure.decay_wait(centres, means, 300e-6, 350e-6, 0.8e-3) == 0.0
-
-
-def test_decay_wait_of_a_ringing_window():
-    centres = np.linspace(0.0, 2e-3, 2001)
-    means = 0.25 + 5e-3 * np.exp(-centres / 100e-6) * np.sin(2 * math.pi * centres / 20e-6)
-    wait = measure.decay_wait(centres, means, 100e-6, 150e-6, 0.2e-3, 80e-6)
-    assert wait > 100e-6
-    later = 150e-6 + wait
-    assert max(measure.drift_and_ringing(centres, means, later - 80e-6, later)) <= 0.2e-3
-    short = 150e-6 + 0.5 * wait
-    assert max(measure.drift_and_ringing(centres, means, short - 80e-6, short)) > 0.2e-3
-
-
 # ---------------------------------------------------------------------------
 # Duty and ripple
 # ---------------------------------------------------------------------------
@@ -349,24 +322,6 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     good.write_text("time v(out)\n0 0.1\n1e-9 0.15\n2e-9 0.2\n")
     table = spice.read_table(good, ["time", "out"])
     assert table["out"][1] == pytest.approx(0.15)
-
-
-# ---------------------------------------------------------------------------
-# Settling under drift
-# ---------------------------------------------------------------------------
-
-def test_settled_with_drift_separates_line_and_decay():
-    means = [0.25 + 2e-4 * k + 0.03 * 0.5 ** k for k in range(4)]
-    value, drift, ratio = measure.settled_with_drift(means)
-    assert value == pytest.approx(0.25 + 6e-4, abs=1e-12)
-    assert drift == pytest.approx(2e-4, rel=1e-9)
-    assert ratio == pytest.approx(0.5)
-    value, drift, ratio = measure.settled_with_drift([0.1 + 0.01 * k for k in range(4)])
-    assert value == pytest.approx(0.13) and drift == pytest.approx(0.01) and ratio == 0.0
-    falling = [0.25 - 0.03 * 0.5 ** k for k in range(4)]
-    assert measure.settled_with_drift(falling)[0] == pytest.approx(0.25, abs=1e-12)
-    with pytest.raises(measure.MeasureError):
-        measure.settled_with_drift([0.1, 0.2, 0.3])
 
 
 def test_step_gain_under_drift():
