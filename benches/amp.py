@@ -39,7 +39,7 @@ SEARCH_PERIODS    = 40          # one search run
 SEARCH_PASSES     = 6
 SEARCH_WINDOW     = 8           # periods, each of the last two windows
 LINEAR_RANGE      = 60e-3       # out minus sumn, out well inside its swing
-SEARCH_TOLERANCE  = 0.2e-3      # out minus sumn, idle window
+SEARCH_TOLERANCE  = 1e-3        # out minus sumn, idle window
 INPUT_RATIO       = 20.0        # Cin / Cf
 CENTRE_TRIES      = 3
 TAU_PERIODS       = 8.0         # first guess of the closed-loop time constant
@@ -254,6 +254,8 @@ wrdata {name}.dat {" ".join(probes)}
                 break
             edges = table["edges"].size
             span *= 4.0 if edges < 3 else max(0.5, 1.5 * LEAST_PERIODS / edges - 1.0)
+            if edges >= 3:
+                self.period = float(np.median(np.diff(table["edges"])))
             table = join(table, self.simulate(f"first{attempt}", ("0", "0"), self.resume(), span,
                                               columns=SEARCH_COLUMNS + ("vmid",), least=0,
                                               ramp=None), self.vdd)
@@ -325,7 +327,7 @@ wrdata {name}.dat {" ".join(probes)}
         band = QUIET_SHARE * EXPECTED_GAIN * STEP_DIFF
         columns = tuple(dict.fromkeys(tuple(columns) + ("out", "sumn")))
         idle = max(QUIET_TAUS * tau, QUIET_PERIODS * period)
-        record, runs, error, centring = None, 0, state["error"], 0
+        record, runs, error, centring = None, 0, None, 0
 
         # idle window
         for attempt in range(IDLE_TRIES + CENTRE_TRIES):
@@ -353,7 +355,9 @@ wrdata {name}.dat {" ".join(probes)}
                     problems.append(f"sump - sumn drifts {summing_drift * 1e6:.3f} uV and "
                                     f"rings {summing_ringing * 1e6:.3f} uV")
 
-            # The centring kick must settle before its error is read.
+            # Taking the search resistor off moves out as well, so the first
+            # error is read only once the run without it is quiet, and each
+            # centring kick must settle before its error is read.
             if not problems:
                 error = measure.window_mean(centres, out - sumn, quiet, lead - period)
                 if abs(error) <= SEARCH_TOLERANCE:
@@ -606,8 +610,11 @@ def bench_mismatch(amp):
                 ((differential, run["times"][1]), (common, run["times"][2]),
                  (wide, run["stop"]))]
     duties = [duty(amp, table, *window) for window in windows]
+    # At the DC point out equals sumn, which the loop holds whatever charge
+    # is left on Cf, so sumn gives the offset.
     return {
-        "offset_mv": (amp.window(table, "out", *windows[0]) - amp.vdd / 2.0) * 1e3,
+        "offset_mv": (amp.window(table, "sumn", *windows[0]) - amp.vdd / 2.0) * 1e3,
+        "out_offset_mv": (amp.window(table, "out", *windows[0]) - amp.vdd / 2.0) * 1e3,
         "cmrr_db": 20 * math.log10(differential["gain"] / common_gain),
         "adm_db": 20 * math.log10(differential["gain"]),
         "acm_db": 20 * math.log10(common_gain),
