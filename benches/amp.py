@@ -30,16 +30,15 @@ LOAD_SIDE         = "57.7u"     # two 5.0 pF cap_cmim on out, under the 8 pF of 
 CEILING_SHARE     = 50          # timestep ceiling, periods
 ABSTOL            = 1e-14       # the summing nodes carry fA
 TRTOL             = 1           # 7 stopped every tracking-design run with timestep too small
-FIRST_PASS_US     = 100.0
-FIRST_PASS_TRIES  = 6
+FIRST_PASS_US     = 10.0
+FIRST_PASS_TRIES  = 10
 LEAST_PERIODS     = 20
 FEEDBACK_CAP      = 1e-12       # Cf, for the search resistor only
 SERVO_PERIODS     = 10          # R Cf of the search resistor
 SEARCH_PERIODS    = 40          # one search run
 SEARCH_PASSES     = 6
 SEARCH_WINDOW     = 8           # periods, each of the last two windows
-LINEAR_RANGE      = 60e-3       # out minus sumn, out well inside its swing
-SEARCH_TOLERANCE  = 1e-3        # out minus sumn, idle window
+SEARCH_TOLERANCE  = 1e-3        # out minus sumn, end of the search and idle window
 INPUT_RATIO       = 20.0        # Cin / Cf
 CENTRE_TRIES      = 3
 TAU_PERIODS       = 8.0         # first guess of the closed-loop time constant
@@ -53,7 +52,7 @@ EDGE              = 1e-6        # stimulus rise time
 STEP_DELAY        = 3           # periods from the start of a step run to its edge
 QUIET_TAUS        = 1.0         # idle window before the first step
 QUIET_PERIODS     = 20
-IDLE_TRIES        = 6
+IDLE_TRIES        = 8
 FINAL_TAUS        = 7.0         # step to final window
 FINAL_PERIODS     = 20          # final window
 EXTEND_TRIES      = 4
@@ -253,9 +252,11 @@ wrdata {name}.dat {" ".join(probes)}
             if table["edges"].size >= LEAST_PERIODS:
                 break
             edges = table["edges"].size
-            span *= 4.0 if edges < 3 else max(0.5, 1.5 * LEAST_PERIODS / edges - 1.0)
-            if edges >= 3:
+            if edges < 3:
+                span *= 4.0
+            else:
                 self.period = float(np.median(np.diff(table["edges"])))
+                span = (LEAST_PERIODS + 2 - edges) * self.period
             table = join(table, self.simulate(f"first{attempt}", ("0", "0"), self.resume(), span,
                                               columns=SEARCH_COLUMNS + ("vmid",), least=0,
                                               ramp=None), self.vdd)
@@ -269,10 +270,10 @@ wrdata {name}.dat {" ".join(probes)}
         """DC point with sumn at out.
 
         A resistor across Cf closes the loop at DC and pulls a railed output
-        into its range. Once out - sumn is small enough for the loop to hold
-        sumn, the charge of Cf is the only error left, and the figure runs
-        remove it by starting out at sumn. Each run goes on from the state of
-        the last one.
+        into its range. Each run goes on from the state of the last one, until
+        out - sumn is inside the tolerance in the last two windows. Taking the
+        resistor off while out still slews on it moves out by more than the
+        tolerance, hence the second window.
         """
         vmid = self.first_pass()
         levels = {"sump": vmid}
@@ -290,7 +291,7 @@ wrdata {name}.dat {" ".join(probes)}
                                           end - k * window) for k in (1, 0)]
             print(f"search{index}: out - sumn {errors[0] * 1e3:.4f} mV, then "
                   f"{errors[1] * 1e3:.4f} mV", file=sys.stderr)
-            if max(abs(error) for error in errors) < LINEAR_RANGE:
+            if max(abs(error) for error in errors) < SEARCH_TOLERANCE:
                 break
         else:
             raise measure.MeasureError(f"DC search left out - sumn at {errors[1] * 1e3:.3f} mV")
@@ -638,7 +639,7 @@ def bench_typ(amp):
     sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} 0)"
     sources = (sine.format(sign=""), sine.format(sign="-"))
     table = amp.simulate("typ", sources, amp.centred(state["error"]), stop,
-                         columns=("out", "srcp", "srcn"), ramp=None)
+                         columns=("out", "srcp", "srcn"), ramp=None, keep=False)
     centres, out = amp.means(table, "out")
     _, source_p = amp.means(table, "srcp")
     _, source_n = amp.means(table, "srcn")
