@@ -32,6 +32,7 @@ ABSTOL            = 1e-14       # the summing nodes carry fA
 TRTOL             = 1           # 7 stopped every tracking-design run with timestep too small
 FIRST_PASS_US     = 10.0
 FIRST_PASS_TRIES  = 10
+FIRST_CEILING     = 500         # timestep ceiling, share of a run before the period is known
 LEAST_PERIODS     = 20
 FEEDBACK_CAP      = 1e-12       # Cf, for the search resistor only
 SERVO_PERIODS     = 10          # R Cf of the search resistor
@@ -177,7 +178,7 @@ wrdata {name}.dat {" ".join(probes)}
         the kick rings in out for some 20 periods.
         """
         columns = tuple(dict.fromkeys(("vcm",) + tuple(columns)))
-        ceiling = self.period / CEILING_SHARE if self.period else stop / 5000.0
+        ceiling = self.period / CEILING_SHARE if self.period else stop / FIRST_CEILING
         probes = [PROBES[column] for column in columns]
         self.runs += 1
         before = cpu_seconds()
