@@ -422,8 +422,8 @@ wrdata {name}.dat {" ".join(probes)}
             else:
                 raise measure.MeasureError(f"{name}: step {index} did not settle after "
                                            f"{EXTEND_TRIES} runs")
-        return {"table": record, "times": times, "quiet": quiet, "lead": times[0],
-                "stop": record["time"][-1], "response": response, "tau": tau}
+        return {"table": record, "times": times, "quiet": quiet, "stop": record["time"][-1],
+                "response": response, "tau": tau}
 
 
 # ---------------------------------------------------------------------------
@@ -573,7 +573,7 @@ def bench_step(amp):
         "final_taus": (response["settle"] - step_time) / tau,
         "post_taus": (common_time - step_time) / tau,
         "post_periods": (common_time - step_time) / amp.period,
-        "lead_taus": (step_time - run["quiet"]) / tau,
+        "lead_taus": step_time / tau,
         "duty_pct": duty(amp, table, *idle),
         "o2p_mean_mv": amp.window(table, "o2p", *idle) * 1e3,
         "o2n_mean_mv": amp.window(table, "o2n", *idle) * 1e3,
