@@ -39,7 +39,11 @@ cep   inp 0 47n
 ren   inn 0 51k
 cen   inn 0 47n
 
-.option reltol=1e-4 method=gear
+* trtol 1 as in the whole-amplifier benches. At the default the slow ramp
+* at ff_0v55_70c stopped with timestep too small once the gate pump began
+* to run near a 0.25 V supply.
+
+.option reltol=1e-4 method=gear trtol=1
 
 .control
 save v(sump) v(sumn) v(out) v(xfb.vmid)

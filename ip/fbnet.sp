@@ -61,7 +61,8 @@ xcfn     sumn out  cap_cmim w=25.82u l=25.82u   $ one unit, Cin/Cf = 20
 * Pseudo-resistors
 * ---------------------------------------------------------------------------
 * Ten PMOS in back-to-back pairs, each gate tied to its drain and each well
-* to its source. At ff and 70 C the channel leaks about 90 times more than
+* to its source. The length was set while the power-up switches were thin
+* oxide. At ff and 70 C the channel leaks about 90 times more than
 * at tt, and the off power-up switch in parallel lowers Rf further, so the
 * length is set for a corner of 0.93 Hz there (189 Gohm, hpf bench).
 
@@ -147,37 +148,178 @@ xmidn1_10  midn10 vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
 * ---------------------------------------------------------------------------
 * Power-up path
 * ---------------------------------------------------------------------------
-* hold is charged from vdd by one off PMOS, so it lags a rising supply and
-* catches up only after the supply has stopped. The lag device leaks like the
-* pseudo-resistors, so the release time tracks their corner. reset stays at
-* vdd until hold passes the trip point of the detector.
+* While reset is high, thick-oxide NMOS switches tie sump and sumn to vmid
+* and sumn to out, with their gates on boost, which a charge pump holds near
+* 1 V. A thin-oxide switch off at ff_0v55_70c leaked twice as much as the
+* whole stack, and a thick-oxide gate at the supply does not pass
+* mid-supply at ss_0v45_0c, so the gates are pumped above the supply.
 *
-* The detector uses thick-oxide devices. A thin-oxide gate on hold leaks more
-* than the lag device supplies, and hold would never rise.
+* sumn sees vmid through the m=2 switch and out through ten of the same
+* devices in series, 20 times the resistance. The divider returns 1/21 of out
+* to sumn, as Cf and Cin do, so the amplifier settles in its own closed loop
+* while the path is on, and releases with Cf- holding the charge of its DC
+* point. A unity-gain connection of sumn to out rings at ss_0v45_0c.
 
-xlag     hold vdd  vdd  vdd  sg13_lv_pmos w=0.15u l=4u     $ 0.08 pA at tt, 8 pA at ff
-xchold   hold vss  cap_cmim w=25.82u l=25.82u      $ slew 8 V/s at ff, under a 10 ms ramp
-xdetp    reset hold vdd  vdd  sg13_hv_pmos w=0.3u  l=0.5u    $ trips near 0.28 V
-xdetn    reset hold vss  vss  sg13_hv_nmos w=0.3u  l=0.5u
+* ---------------------------------------------------------------------------
+* Supply slope detector
+* ---------------------------------------------------------------------------
+* A rising supply drives the slope capacitors through the diode xsd, and
+* the mirror copies that current 100 times into rise against the chain of
+* long pull-down devices. rise stays high for ramps of up to 25 ms at every
+* corner and falls 2 to 5 ms after the supply stops.
 
-* sumn is returned to out, not to vmid, so the amplifier settles as a
-* unity-gain buffer while reset is high and releases with out equal to sumn.
+xcs1    slope  vss  cap_cmim  w=25.82u l=25.82u   $ 2 pF in all, slope current of a 25 ms ramp
+xcs2    slope  vss  cap_cmim  w=25.82u l=25.82u
+xsd     slope  slope  vdd  vdd  sg13_lv_pmos  w=0.15u  l=4u         $ diode of the slope current
+xsm     rise   slope  vdd  vdd  sg13_lv_pmos  w=0.15u  l=4u  m=100  $ 100 copies of the diode, mirror gain
+xpd1  rise   vdd  drop1  vss  sg13_lv_nmos  w=0.15u  l=40u   $ twenty long devices, about 1.5 to 5 nA over the corners
+xpd2  drop1  vdd  drop2  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd3  drop2  vdd  drop3  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd4  drop3  vdd  drop4  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd5  drop4  vdd  drop5  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd6  drop5  vdd  drop6  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd7  drop6  vdd  drop7  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd8  drop7  vdd  drop8  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd9  drop8  vdd  drop9  vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd10 drop9  vdd  drop10 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd11 drop10 vdd  drop11 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd12 drop11 vdd  drop12 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd13 drop12 vdd  drop13 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd14 drop13 vdd  drop14 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd15 drop14 vdd  drop15 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd16 drop15 vdd  drop16 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd17 drop16 vdd  drop17 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd18 drop17 vdd  drop18 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd19 drop18 vdd  drop19 vss  sg13_lv_nmos  w=0.15u  l=40u
+xpd20 drop19 vdd  vss    vss  sg13_lv_nmos  w=0.15u  l=40u
 
-* Each switch is two devices in series. Off, their shared node rises and
-* back-biases the upper device, which cuts the leakage that set Rf- at
-* ff_0v55_70c once vmid moved down to the C-element balance point.
+* ---------------------------------------------------------------------------
+* Release lag and phase signals
+* ---------------------------------------------------------------------------
+* hold charges only while rise is low, so the path releases a few ms after
+* the supply has stopped rising, whatever the ramp. Benches that start from
+* initial conditions set hold to vdd and reset to 0, and nothing here pulls
+* hold down, so a supply ramp in those runs leaves the path off. reset
+* follows pumpon through a slow inverter, so the switches open before the
+* strong vmid copy turns off.
 
-xswp1    sump reset swp  vss  sg13_lv_nmos w=0.15u l=1u     $ narrow, stacked to keep the off leakage low
-xswp2    swp  reset vmid vss  sg13_lv_nmos w=0.15u l=1u
-xswn1    sumn reset swn  vss  sg13_lv_nmos w=0.15u l=1u
-xswn2    swn  reset out  vss  sg13_lv_nmos w=0.15u l=1u
+xlag    hold   rise   vdd    vdd  sg13_lv_pmos  w=0.15u  l=40u   $ lag current, 2.5 to 10 ms release over the corners
+xch1    hold   vss    cap_cmim  w=25.82u l=25.82u      $ 1 pF, release lag with xlag
+xsensep sense  hold   vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u    $ 1 um, small gate current on hold
+xsensen sense  hold   vss    vss  sg13_lv_nmos  w=0.15u  l=1u
+xoffp   pumpoff sense vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u    $ light loads, narrow
+xoffn   pumpoff sense vss    vss  sg13_lv_nmos  w=0.15u  l=1u
+xonp    pumpon pumpoff vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u
+xonn    pumpon pumpoff vss   vss  sg13_lv_nmos  w=0.15u  l=1u
+xlatep  resetb pumpon vdd    vdd  sg13_lv_pmos  w=0.15u  l=4u    $ long, delays the strong copy
+xlaten  resetb pumpon vss    vss  sg13_lv_nmos  w=0.15u  l=4u
+xclate  resetb vss    cap_cmim  w=8.17u  l=8.17u                 $ 100 fF of delay
+xresetp reset  resetb vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u    $ drives only the strong copy gates
+xresetn reset  resetb vss    vss  sg13_lv_nmos  w=0.15u  l=1u
+
+* ---------------------------------------------------------------------------
+* Pump clock
+* ---------------------------------------------------------------------------
+* A ring of a NAND and four inverters, run while pumpon and refill are high.
+* Each falling edge is set by a 40 um NMOS, whose current changes only
+* about 3.4 times over the corners, so the ring runs at 170 to 450 kHz.
+* A ring of minimum devices ran at 2 MHz at ff_0v55_70c, where a gear step
+* of 1 us held it at its balance point through a 10 ms ramp.
+
+xnandp1 ring0  pumpon  vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u     $ pull-up eight times the long NMOS
+xnandp2 ring0  refill  vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xnandp3 ring0  ring4   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xnandn1 ring0  pumpon  nand1  vss  sg13_lv_nmos  w=0.15u  l=1u     $ enable, short against xnandn3
+xnandn2 nand1  refill  nand2  vss  sg13_lv_nmos  w=0.15u  l=1u
+xnandn3 nand2  ring4   vss    vss  sg13_lv_nmos  w=0.15u  l=40u    $ sets the falling edge
+xring1p ring1  ring0   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u     $ as the NAND pull-up
+xring1n ring1  ring0   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
+xring2p ring2  ring1   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xring2n ring2  ring1   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
+xring3p ring3  ring2   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xring3n ring3  ring2   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
+xring4p ring4  ring3   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xring4n ring4  ring3   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
+xclockp  clock  ring2  vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  $ drives 100 fF in well under a half period
+xclockn  clock  ring2  vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
+xclockbp clockb clock  vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u
+xclockbn clockb clock  vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Gate pump
+* ---------------------------------------------------------------------------
+* Two cross-coupled doubler stages lift boost to three times the supply at
+* no load. L = 1 um devices conduct 24 times more than minimum-length ones
+* at ss_0v45_0c.
+
+xcfly1a fly1a  clock   cap_cmim  w=8.17u  l=8.17u               $ 100 fF, a few cycles to full swing
+xcfly1b fly1b  clockb  cap_cmim  w=8.17u  l=8.17u
+xpump1a fly1a  fly1b  vdd    vss    sg13_lv_nmos  w=1u  l=1u    $ 1 um long, conducts at ss_0v45_0c
+xpump1b fly1b  fly1a  vdd    vss    sg13_lv_nmos  w=1u  l=1u
+xpump1c fly1a  fly1b  pump1  pump1  sg13_lv_pmos  w=1u  l=1u
+xpump1d fly1b  fly1a  pump1  pump1  sg13_lv_pmos  w=1u  l=1u
+xcpump1 pump1  vss     cap_cmim  w=5.77u  l=5.77u               $ 50 fF reservoir for the second stage
+xcfly2a fly2a  clock   cap_cmim  w=8.17u  l=8.17u
+xcfly2b fly2b  clockb  cap_cmim  w=8.17u  l=8.17u
+xpump2a fly2a  fly2b  pump1  vss    sg13_lv_nmos  w=1u  l=1u
+xpump2b fly2b  fly2a  pump1  vss    sg13_lv_nmos  w=1u  l=1u
+xpump2c fly2a  fly2b  boost  boost  sg13_lv_pmos  w=1u  l=1u
+xpump2d fly2b  fly2a  boost  boost  sg13_lv_pmos  w=1u  l=1u
+
+* ---------------------------------------------------------------------------
+* Pump regulation and gate pull-down
+* ---------------------------------------------------------------------------
+* The follower is a device like the switches with its source near mid-supply,
+* so the clock stops once boost gives the switches a fixed conduction at every
+* corner, and runs again only as leakage lowers boost. Off, the pull-down
+* holds boost at 0 V.
+
+xfollow vdd    boost  follow  vss  sg13_hv_nmos  w=0.3u   l=0.5u   $ same device as the switches
+xfollowd follow vdd   vss     vss  sg13_lv_nmos  w=0.15u  l=10u    $ 100 to 400 nA the follower must carry
+xrefillp refill follow vdd    vdd  sg13_lv_pmos  w=0.6u   l=1u     $ trips above vdd/2, near vmid
+xrefilln refill follow vss    vss  sg13_lv_nmos  w=0.15u  l=1u
+xdown1  boost  vdd     down   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ cascode, splits the pumped level
+xdown2  down   pumpoff vss    vss  sg13_lv_nmos  w=0.15u  l=0.13u
+
+* ---------------------------------------------------------------------------
+* Power-up switches
+* ---------------------------------------------------------------------------
+
+xswp    sump   boost  vmid   vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ thick oxide, leaks far less than Rf
+xswn    sumn   boost  vmid   vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ equal to xswp
+xdiv1  sumn     boost  divide1  vss  sg13_hv_nmos  w=0.3u  l=0.5u   $ ten in series, 20 times the m=2 switch to vmid
+xdiv2  divide1  boost  divide2  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv3  divide2  boost  divide3  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv4  divide3  boost  divide4  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv5  divide4  boost  divide5  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv6  divide5  boost  divide6  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv7  divide6  boost  divide7  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv8  divide7  boost  divide8  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv9  divide8  boost  divide9  vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xdiv10 divide9  boost  out      vss  sg13_hv_nmos  w=0.3u  l=0.5u
+
+* ---------------------------------------------------------------------------
+* Strong vmid copy
+* ---------------------------------------------------------------------------
+* 1000 copies of the cpair stack, on while reset is high, bring the 42 pF
+* of the summing nodes and the 10 pF on out within 10 mV of vmid in about
+* 150 us at ss_0v45_0c, where the ten copies of vmid draw 0.15 nA. Near
+* vmid a diode stack only carries its idle current, so the settling time
+* follows the number of copies. The copy drives vmid through its own
+* switch, which opens with the others, before the copy turns off.
+
+xstrongp1 strongp strong  vdd     vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=1000 $ MP1 of cpair, 1000 copies
+xstrongp2 strong  resetb  strongp vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=1000 $ MP2, on while reset is high
+xstrongn2 strong  reset   strongn vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=1000 $ MN2, on while reset is high
+xstrongn1 strongn strong  vss     vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=1000 $ MN1 of cpair, 1000 copies
+xswv    strong  boost  vmid   vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=4   $ twice xswp, carries both summing nodes
 
 * ---------------------------------------------------------------------------
 * Wire estimates
 * ---------------------------------------------------------------------------
 * Estimated wire loads, replaced by extraction once the core is drawn.
 
-cwhold   hold  vss 2f
+cwboost  boost vss 10f
 cwvmid   vmid  vss 5f
 cwreset  reset vss 2f
 cwsump   sump  vss 20f

@@ -137,13 +137,60 @@ CHOSEN = [
         ("fbnet", f"xmidn1_{index}", 0.3, 0.13, "vmid copy of MN1"),
     )
 ] + [
-    ("fbnet", "xlag", 0.15, 4, "lag leakage of the power-up detector"),
-    ("fbnet", "xdetp", 0.3, 0.5, "thick oxide, negligible gate current on hold"),
-    ("fbnet", "xdetn", 0.3, 0.5, "thick oxide"),
-    ("fbnet", "xswp1", 0.15, 1, "narrow, two in series to keep the off leakage low"),
-    ("fbnet", "xswp2", 0.15, 1, "second device of the sump switch"),
-    ("fbnet", "xswn1", 0.15, 1, "narrow, two in series to keep the off leakage low"),
-    ("fbnet", "xswn2", 0.15, 1, "second device of the sumn switch"),
+    ("fbnet", "xsd", 0.15, 4, "diode of the supply slope current"),
+    ("fbnet", "xsm", 0.15, 4, "mirror of the slope diode, 100 copies"),
+] + [
+    ("fbnet", f"xpd{index}", 0.15, 40, "pull-down chain of rise, current nearly flat over the corners")
+    for index in range(1, 21)
+] + [
+    ("fbnet", "xlag", 0.15, 40, "lag current of hold, ms release over the corners"),
+    ("fbnet", "xsensep", 0.15, 1, "inverter on hold"),
+    ("fbnet", "xsensen", 0.15, 1, "inverter on hold"),
+    ("fbnet", "xoffp", 0.15, 1, "phase inverter"),
+    ("fbnet", "xoffn", 0.15, 1, "phase inverter"),
+    ("fbnet", "xonp", 0.15, 1, "phase inverter"),
+    ("fbnet", "xonn", 0.15, 1, "phase inverter"),
+    ("fbnet", "xlatep", 0.15, 4, "long, delays reset behind the pump"),
+    ("fbnet", "xlaten", 0.15, 4, "long, delays reset behind the pump"),
+    ("fbnet", "xresetp", 0.15, 1, "reset driver"),
+    ("fbnet", "xresetn", 0.15, 1, "reset driver"),
+    ("fbnet", "xnandp1", 1.2, 1, "ring pull-up, eight times the long NMOS"),
+    ("fbnet", "xnandp2", 1.2, 1, "ring pull-up"),
+    ("fbnet", "xnandp3", 1.2, 1, "ring pull-up"),
+    ("fbnet", "xnandn1", 0.15, 1, "ring gate"),
+    ("fbnet", "xnandn2", 0.15, 1, "ring gate"),
+    ("fbnet", "xnandn3", 0.15, 40, "long, sets the ring's falling edge"),
+] + [
+    row for index in range(1, 5) for row in (
+        ("fbnet", f"xring{index}p", 1.2, 1, "ring pull-up"),
+        ("fbnet", f"xring{index}n", 0.15, 40, "long, sets the ring's falling edge"),
+    )
+] + [
+    ("fbnet", "xclockp", 1, 0.13, "drives the flying capacitors"),
+    ("fbnet", "xclockn", 0.5, 0.13, "drives the flying capacitors"),
+    ("fbnet", "xclockbp", 1, 0.13, "drives the flying capacitors"),
+    ("fbnet", "xclockbn", 0.5, 0.13, "drives the flying capacitors"),
+] + [
+    ("fbnet", f"xpump{stage}{side}", 1, 1, "cross-coupled doubler, conducts at ss_0v45_0c")
+    for stage in (1, 2) for side in "abcd"
+] + [
+    ("fbnet", "xfollow", 0.3, 0.5, "same device as the switches, sets the pumped level"),
+    ("fbnet", "xfollowd", 0.15, 10, "load of the follower"),
+    ("fbnet", "xrefillp", 0.6, 1, "trips above vdd/2"),
+    ("fbnet", "xrefilln", 0.15, 1, "trips above vdd/2"),
+    ("fbnet", "xdown1", 0.15, 0.13, "cascode of the gate pull-down"),
+    ("fbnet", "xdown2", 0.15, 0.13, "gate pull-down"),
+    ("fbnet", "xswp", 0.3, 0.5, "thick oxide, leaks far less than Rf"),
+    ("fbnet", "xswn", 0.3, 0.5, "as xswp"),
+] + [
+    ("fbnet", f"xdiv{index}", 0.3, 0.5, "ten in series, returns 1/21 of out to sumn")
+    for index in range(1, 11)
+] + [
+    ("fbnet", "xstrongp1", 0.22, 0.13, "strong vmid copy of MP1"),
+    ("fbnet", "xstrongp2", 0.22, 0.13, "strong vmid copy of MP2, gated"),
+    ("fbnet", "xstrongn2", 0.3, 0.13, "strong vmid copy of MN2, gated"),
+    ("fbnet", "xstrongn1", 0.3, 0.13, "strong vmid copy of MN1"),
+    ("fbnet", "xswv", 0.3, 0.5, "switch of the strong copy"),
 ]
 
 

@@ -52,23 +52,25 @@ which is not ten times Rf. An on resistance low enough to settle 21 pF in
 need more gate swing than vdd, because the subthreshold slope alone gives an
 on to off ratio of about 3e6 at ss_0v45_0c.
 
-5 Not adopted
--------------
+5 Taken out and brought back
+----------------------------
 
-The slope detector was taken out again, and the lag detector on hold is
-back, with its release of seconds at tt listed as open. Two faults were
-found when the detector ran inside the whole amplifier (exploration step
-runs at tt, schematic, outside CI).
+The first slope detector was taken out because of two faults found when it
+ran inside the whole amplifier (exploration step runs at tt, schematic,
+outside CI).
 
 - Every whole-amplifier bench starts from initial conditions with uic. The
   device models' inner nodes start at 0 V, and the first 50 ps lifted rise
   to 0.33 to 0.41 V even with rise set to 0 V and 2 fF added on it. The
   path then stayed on for about 10 us.
-- While the path is on, sumn is tied to out and the amplifier runs as a
+- While the path is on, sumn was tied to out and the amplifier ran as a
   unity-gain buffer, whose loop crossover is 21 times that of the closed
   amplifier. The tracking design rings there (out moved from 165 mV to
   420 mV), so at release Cf- kept a wrong charge and out ran to the rail.
 
-The slope detector needs a release state that survives the start of a
-transient, and the power-up connection of sumn needs a loop that is stable
-at unity gain, before it can come back.
+The detector is back with both mended. rise now only stops hold from
+charging, and nothing pulls hold down, so a bench that starts with hold at
+vdd keeps the path off whatever rise does. sumn returns to vmid and, through
+a ten times longer chain, to out, which feeds back 1/21 of out as the
+capacitors do (powerup-switch-leakage.rst). The switch off resistance of
+section 4 is met by thick-oxide switches with a pumped gate.

@@ -36,7 +36,31 @@ times of each other in length (``measure.oscillation_start`` and its test).
 3 Fix
 -----
 
-Not mended. A power-up path that brings the summing nodes to mid-supply
-within a few hundred us at ss_0v45_0c needs a switch with more than the
-supply on its gate, or a charge path that does not pass a mid-supply level
-through an NMOS. The row stays on the pending list with its figure.
+The power-up switches are thick-oxide sg13_hv_nmos devices whose gates sit
+on boost, a node that a two-stage charge pump holds near 1 V while reset is
+high. A strong copy of the C-element stack, 1000 copies on while reset is
+high, drives vmid through a switch of its own. At ss_0v45_0c the diode
+stack carries only its idle current near vmid, so the last 30 mV of the
+approach set the settling time, and 100 copies were too few. In exploration
+runs of the whole amplifier at ss_0v45_0c (schematic), vmid reached 0.2183 V
+at 200 us with 1000 copies, against 0.1580 V with 100 and a final 0.2244 V.
+
+The first vcm edge still comes late at this corner, because o1 starts near
+0.30 V and slews at the C-element current. In an exploration run with 3000
+copies it came near 550 us, 350 us after the summing nodes had settled. The bench counts the first long cycle as a start,
+since it lies within three times the length of those that follow.
+
+The table gives the figures of the `signoff sim` runs of the startup and
+powerup benches on the schematic.
+
+=============  ============  ==========  ==================  ==================
+Corner         osc_start_us  settle_us   settle_us_fast      settle_us_slow
+=============  ============  ==========  ==================  ==================
+tt             25.7          34.0        24.0                0
+ss_0v45_0c     14.9          359         110                 0
+ff_0v55_70c    11.0          12.8        2.28                0
+=============  ============  ==========  ==================  ==================
+
+With 100 copies the startup bench gave 1037 us at ss_0v45_0c, over its
+limit, and 300 copies gave 184.5 us in the powerup bench there, too close
+to its limit.
