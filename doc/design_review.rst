@@ -47,8 +47,9 @@ that covers it. Rows marked open are listed in ``signoff/pending``.
      - serious
      - A power-up path in fbnet brings both summing nodes to vmid.
      - startup bench from 0 V with no initial conditions (osc_start_us,
-       settle_us) and the fbnet powerup bench. The path on sumn returns it
-       to out rather than vmid (``doc/notes/powerup-release.rst``).
+       settle_us) and the fbnet powerup bench. The path returns sumn to
+       vmid and out as a 1/21 divider, through thick-oxide switches with
+       pumped gates (``doc/notes/powerup-release.rst``).
    * - R4
      - Swapping the NOR and NAND outputs cannot fail start-up, because both
        gates agree whenever the extractor acts.
@@ -133,8 +134,8 @@ A second reading of the plan against the specification raised three cases.
      - The turn-off is set by the supply having stopped rising (hold lags
        the ramp through one off PMOS), and the powerup bench runs a 10 us
        and a 10 ms ramp.
-     - powerup bench; the release takes seconds at tt, which is open (D7
-       below)
+     - powerup bench; the release time is printed by no bench yet, which
+       is open (D7 below)
    * - S3
      - The output offset leaves out the difference of the leakage drops across
        mismatched Rf+ and Rf-, and hpf without samples cannot see it.
@@ -220,9 +221,11 @@ are listed in ``signoff/pending``.
    * - D7
      - The power-up path released only seconds after power-up at tt.
      - minor
-     - A slope detector was built and taken out again
+     - A slope detector releases the path a few ms after the supply
+       stops rising, and now only latches on, so benches that start from
+       initial conditions leave it released
        (``doc/notes/powerup-slope-detector.rst``).
-     - open
+     - open: no bench prints the release time (powerup_release)
    * - V1
      - A 48 mV step at the summing nodes saturates the duty even from a
        centred idle.
