@@ -44,6 +44,7 @@ TOP_VIA = 0.42
 TOP_WIDTH = 1.64        # TopMetal1
 MIM_SPACE = 2.5         # between MIM units
 WELL_MARGIN = 0.31
+BALANCE_GAP = 2.5       # NW.b1, 1.8 um of PWell between wells on different nets
 
 
 # ---------------------------------------------------------------------------
@@ -501,6 +502,12 @@ def draw_cpair(kit, devices):
     block.gap()
     block.tap("ntap1", "vdd")
     block.well()
+    # balance devices in a well of their own on vss, NW.b1 from the vdd well
+    block.gap(BALANCE_GAP)
+    block.chain(["xmcp", "xmcn"])
+    block.gap(0.6)
+    block.tap("ntap1", "vss")
+    block.well()
     block.cap("xcmp", 2.0, 0.0)
     block.cap("xcmn", 2.0 + devices["xcmp"].width + MIM_SPACE + 2.0, 0.0)
     block.wire()
@@ -604,7 +611,7 @@ BOTTOM_LINE = 0.6       # Metal4 bottom-plate lines
 
 def array_unit(devices):
     """Side of the array's unit, the one size of every Cin and Cf capacitor."""
-    names = [name for name in devices if name.startswith(("xcin", "xcf"))]
+    names = [name for name in devices if name.startswith("xcin") or name in ("xcfp", "xcfn")]
     sizes = {(devices[name].width, devices[name].length) for name in names}
     if len(names) != 42 or len(sizes) != 1:
         raise LayoutError(f"array: {len(names)} units of sizes {sorted(sizes)}")
@@ -791,6 +798,201 @@ def mid_copies(block, kind):
     block.chain(names)
 
 
+def copies(block, name, count, width):
+    """Parallel units of a multiplied device, merged again by LVS."""
+    device = block.devices[name]
+    names = []
+    for index in range(1, count + 1):
+        unit = f"{name}_{index}"
+        block.devices[unit] = Device(unit, device.nets, device.model, width, device.length)
+        for net in device.nets[:3]:
+            block.used[net] = block.used.get(net, 0) + 1
+        names.append(unit)
+    return names
+
+
+def stacked_copies(block, outer, inner, count, width, per_chain, tie):
+    """outer/inner series pairs of the strong copy, mirrored so they share
+    diffusion, in chains of per_chain pairs with a tie after each."""
+    outers = copies(block, outer, count, width)
+    inners = copies(block, inner, count, width)
+    for start in range(0, count, per_chain):
+        names = []
+        for index in range(start, min(start + per_chain, count)):
+            pair = [outers[index], inners[index]]
+            names += pair if (index - start) % 2 == 0 else pair[::-1]
+        block.chain(names)
+        block.gap(0.6)
+        block.tap(tie, "vdd" if tie == "ntap1" else "vss")
+        block.gap(0.6)
+
+
+# ---------------------------------------------------------------------------
+# Power-up rows
+# ---------------------------------------------------------------------------
+# The slope detector, pump clock and gate pump sit in rows under the main
+# row, each a cell of its own, joined on Metal4 trunks right of the array.
+# The 40 um devices leave no room for ties in their rows, so a long
+# substrate tie runs between every two rows (LU.b).
+
+UNIT_STRONG = 2.0       # width of one drawn unit of the m=1000 copy, NWell under 3 um (NBL.a)
+UNIT_MIRROR = 1.5       # width of one drawn unit of the m=100 mirror, NWell under 3 um (NBL.a)
+ROW_GAP = 1.2
+STRIP = 0.5
+
+
+def lag_well(block):
+    """Well ties along the 40 um xlag, whose middle is too far from the
+    ties at its ends (LU.a), in two halves clear of its gate landing."""
+    device = block.devices["xlag"]
+    activ = bounds(boxes(block.kit.device(device), "activ"))
+    start, end = block.x - (activ[2] - activ[0]), block.x
+    middle = (start + end) / 2
+    length = round((end - start) / 2 - 2.5, 2)
+    tie = block.kit.cell("ntap1", w=f"{length:g}u", l="1u")
+    tie_activ = bounds(boxes(tie, "activ"))
+    y = activ[3] + 0.6
+    for x in (start + 1.5, middle + 1.0):
+        block.cell.add(gdstk.Reference(tie, (x - tie_activ[0], y - tie_activ[1])))
+        block.nwells.append((x, y, x + length, y + tie_activ[3] - tie_activ[1]))
+        block.top_pins.append(("vdd", 2, x + 1.0, y + (tie_activ[3] - tie_activ[1]) / 2))
+    block.row_top = max(block.row_top, y + tie_activ[3] - tie_activ[1])
+
+
+def power_rows(kit, devices):
+    rows = []
+
+    def row(name):
+        block = Block(kit, name, [], devices)
+        rows.append(block)
+        return block
+
+    for index, names in enumerate(([f"xpd{i}" for i in range(1, 8)],
+                                   [f"xpd{i}" for i in range(8, 15)],
+                                   [f"xpd{i}" for i in range(15, 21)] + ["xnandn3"]), start=1):
+        block = row(f"fbnet_drop{index}")
+        block.chain(names)
+
+    block = row("fbnet_strong")
+    block.tap("ptap1", "vss")
+    block.gap(0.6)
+    stacked_copies(block, "xstrongn1", "xstrongn2", 150, UNIT_STRONG, 25, "ptap1")
+    block.gap(1.4)
+    block.tap("ntap1", "vdd")
+    block.gap(0.6)
+    stacked_copies(block, "xstrongp1", "xstrongp2", 110, UNIT_STRONG, 22, "ntap1")
+    block.well()
+
+    block = row("fbnet_ring")
+    block.chain(["xring1n", "xring2n"])
+    block.gap(1.5)
+    block.chain(["xring3n", "xring4n"])
+    block.gap(1.5)
+    block.chain(["xfollowd"])
+    block.gap(1.5)
+    block.tap("ntap1", "vdd")
+    block.gap(0.6)
+    block.chain(["xlag"])
+    lag_well(block)
+    block.gap(0.6)
+    block.tap("ntap1", "vdd")
+    block.well()
+
+    block = row("fbnet_logicn")
+    for chain in (["xsensen"], ["xoffn"], ["xonn"], ["xlaten"], ["xresetn"], ["xnandn1", "xnandn2"],
+                  ["xclockn"], ["xclockbn"], ["xrefilln"], ["xdown1", "xdown2"],
+                  ["xpump1a", "xpump1b"], ["xpump2a", "xpump2b"]):
+        block.chain(chain)
+        block.gap()
+    block.gap(2.0)
+    block.chain(["xfollow"])
+
+    block = row("fbnet_logicp")
+    block.tap("ntap1", "vdd")
+    block.gap(0.6)
+    block.chain(["xsd"])
+    block.gap()
+    mirror = copies(block, "xsm", 10, UNIT_MIRROR)
+    block.chain(mirror[:5])
+    block.gap(0.6)
+    block.tap("ntap1", "vdd")
+    block.gap(0.6)
+    block.chain(mirror[5:])
+    for chain in (["xsensep"], ["xoffp"], ["xonp"], ["xlatep"], ["xresetp"],
+                  ["xnandp1", "xnandp2", "xnandp3"], ["xring1p", "xring2p"], ["xring3p", "xring4p"],
+                  ["xclockp", "xclockbp"], ["xrefillp"]):
+        block.gap()
+        block.chain(chain)
+        if chain == ["xlatep"]:
+            block.gap(0.6)
+            block.tap("ntap1", "vdd")
+    block.gap(0.6)
+    block.tap("ntap1", "vdd")
+    block.well()
+    # the pump PMOS keep their wells on pump1 and boost
+    for chain, well in ((["xpump1c", "xpump1d"], "pump1"), (["xpump2c", "xpump2d"], "boost")):
+        block.gap(3.0)
+        block.tap("ntap1", well)
+        block.gap(0.6)
+        block.chain(chain)
+        block.well()
+
+    for block in rows:
+        block.wire()
+    return rows
+
+
+def join_rows(main, rows):
+    """Stack the power-up rows under the main row, with a substrate tie
+    between every two, and join shared nets on Metal4 trunks at the right."""
+    cell = main.cell
+    (x0, y0), (x1, _) = cell.bounding_box()
+    placed = [(main, 0.0, 0.0)]
+    strips, y = [], y0 - ROW_GAP
+    for block in rows:
+        strips.append(y - STRIP)
+        (bx0, by0), (_, by1) = block.cell.bounding_box()
+        top = y - STRIP - ROW_GAP
+        cell.add(gdstk.Reference(block.cell, (x0 - bx0 + 2.0, top - by1)))
+        placed.append((block, x0 - bx0 + 2.0, top - by1))
+        y = top - (by1 - by0) - ROW_GAP
+        x1 = max(x1, x0 + 2.0 + block.cell.bounding_box()[1][0] - bx0)
+    strips.append(y - STRIP)
+
+    counts = {}
+    for block, _, _ in placed:
+        for net in block.tracks:
+            counts[net] = counts.get(net, 0) + 1
+    shared = sorted(net for net, count in counts.items() if count > 1 or net == "vss")
+    trunks = {net: x1 + 2.0 + index * TRUNK_PITCH for index, net in enumerate(shared)}
+    spans = {}
+    for block, x, y in placed:
+        for net, (ty, _, high) in block.tracks.items():
+            if net not in trunks:
+                continue
+            trunk = trunks[net]
+            main.rect("metal3", x + high, y + ty - WIRE / 2, trunk + 0.25, y + ty + WIRE / 2)
+            main.square("via3", trunk, y + ty, VIA)
+            main.square("metal4", trunk, y + ty, 0.3)
+            spans.setdefault(net, []).append(y + ty)
+
+    tie_width = round(x1 - x0, 2)
+    tie = main.kit.cell("ptap1", w=f"{tie_width:g}u", l=f"{STRIP:g}u")
+    trunk = trunks["vss"]
+    for strip in strips:
+        cell.add(gdstk.Reference(tie, (x0, strip)))
+        middle = strip + STRIP / 2
+        main.rect("metal1", x0 + tie_width - 0.2, middle - 0.13, trunk + 0.15, middle + 0.13)
+        main.via_stack(trunk, middle, 1, 4)
+        # a lone via pad is under the Metal2 and Metal3 area rule (M2.d, 0.144 um2)
+        for layer in ("metal2", "metal3"):
+            main.square(layer, trunk, middle, 0.4)
+        spans["vss"].append(middle)
+    for net, trunk in trunks.items():
+        main.rect("metal4", trunk - TRUNK / 2, min(spans[net]) - 0.25, trunk + TRUNK / 2,
+                  max(spans[net]) + 0.25)
+
+
 def draw_fbnet(kit, devices):
     """The sump side on the left and the sumn side on the right, under the
     matching exits of the array, with the shared vmid copy in between."""
@@ -804,42 +1006,56 @@ def draw_fbnet(kit, devices):
     place_column(block, plus, False)
     block.gap(1.0)
     block.tap("ptap1", "vss")
-    block.gap()
-    block.chain(["xswp1", "xswp2"])
+    block.gap(1.5)
+    block.chain(copies(block, "xswp", 2, devices["xswp"].width))
+    block.gap(1.5)
+    block.tap("ptap1", "vss")
     block.gap(2.0)
     mid_copies(block, "n")
-    block.gap(1.5)
-    block.chain(["xdetn"])
     block.gap(1.5)
     block.tap("ptap1", "vss")
     block.gap(2.0)
     block.tap("ntap1", "vdd")
     block.gap(0.6)
     mid_copies(block, "p")
-    block.gap()
-    block.chain(["xlag"])
-    block.gap(1.5)
-    block.chain(["xdetp"])
-    block.gap()
+    block.gap(0.6)
     block.tap("ntap1", "vdd")
     block.well()
+    block.gap(2.0)
+    block.tap("ptap1", "vss")
+    block.gap(1.5)
+    block.chain(copies(block, "xswv", 4, devices["xswv"].width))
+    block.gap(1.5)
+    block.chain([f"xdiv{index}" for index in range(1, 11)])
+    block.gap(1.5)
+    block.tap("ptap1", "vss")
     # the sumn switch and column end under the right edge of the array, as the
     # sump ones start under its left edge
-    switch = bounds(boxes(kit.device(devices["xswn1"]), "activ"))
+    switch = bounds(boxes(kit.device(devices["xswn"]), "activ"))
     switch = (switch[0], switch[1], switch[2] + (switch[2] - switch[0]) / 2, switch[3])
     tie = bounds(boxes(kit.cell("ptap1"), "activ"))
-    tail = (switch[2] - switch[0]) + 1.0 + (tie[2] - tie[0]) + 1.0 + minus.x
-    block.gap(max(2.0, 2.0 + array_width + 1.5 - tail - block.x))
-    block.chain(["xswn1", "xswn2"])
-    block.gap()
+    tail = (switch[2] - switch[0]) + 1.5 + (tie[2] - tie[0]) + 1.0 + minus.x
+    block.gap(max(1.5, 2.0 + array_width + 1.5 - tail - block.x))
+    block.chain(copies(block, "xswn", 2, devices["xswn"].width))
+    block.gap(1.5)
     block.tap("ptap1", "vss")
     block.gap(1.0)
     place_column(block, minus, True)
-    block.cap("xchold", 2.0 + array_width + 8.0, 0.0)
+
+    # slope, lag and pump capacitors right of the array, each column stepped
+    # so the Metal4 drops of a capacitor pass beside those of the one below
+    right = 2.0 + array_width + 8.0
+    for index, name in enumerate(["xcs1", "xcs2", "xch1"]):
+        block.cap(name, right + 4.0 * index, index * (size + 7.0))
+    right += 8.0 + size + 8.0
+    small = devices["xclate"].width
+    for index, name in enumerate(["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]):
+        block.cap(name, right + 3.0 * index, index * (small + 6.0))
     block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
     block.upper_base = height + 4.0
     block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0, size)
     block.wire()
+    join_rows(block, power_rows(kit, devices))
     return block
 
 
