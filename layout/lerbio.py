@@ -811,14 +811,12 @@ def copies(block, name, count, width):
     return names
 
 
-def stacked_copies(block, outer, inner, count, width, per_chain, tie):
-    """outer/inner series pairs of the strong copy, mirrored so they share
-    diffusion, in chains of per_chain pairs with a tie after each."""
-    outers = copies(block, outer, count, width)
-    inners = copies(block, inner, count, width)
-    for start in range(0, count, per_chain):
+def stacked_copies(block, outers, inners, per_chain, tie):
+    """Series pairs of the strong copy, mirrored so they share diffusion, in
+    chains of per_chain pairs with a tie after each."""
+    for start in range(0, len(outers), per_chain):
         names = []
-        for index in range(start, min(start + per_chain, count)):
+        for index in range(start, min(start + per_chain, len(outers))):
             pair = [outers[index], inners[index]]
             names += pair if (index - start) % 2 == 0 else pair[::-1]
         block.chain(names)
@@ -830,13 +828,16 @@ def stacked_copies(block, outer, inner, count, width, per_chain, tie):
 # ---------------------------------------------------------------------------
 # Power-up rows
 # ---------------------------------------------------------------------------
-# The slope detector, pump clock and gate pump sit in rows under the main
-# row, each a cell of its own, joined on Metal4 trunks right of the array.
+# The slope detector, strong vmid copy, pump clock and gate pump sit in rows
+# under the main row, each a cell of its own, joined on Metal4 trunks right
+# of the array.
 # The 40 um devices leave no room for ties in their rows, so a long
 # substrate tie runs between every two rows (LU.b).
 
-UNIT_STRONG = 2.0       # width of one drawn unit of the m=1000 copy, NWell under 3 um (NBL.a)
-UNIT_MIRROR = 1.5       # width of one drawn unit of the m=100 mirror, NWell under 3 um (NBL.a)
+STRONG_ROWS = 5
+STRONG_CHAIN = 25       # pairs between ties, LU.a
+MIRROR_ROWS = 2
+MIRROR_CHAIN = 8        # LU.a, 20 um from P+ to a well tie
 ROW_GAP = 1.2
 STRIP = 0.5
 
@@ -859,8 +860,14 @@ def lag_well(block):
     block.row_top = max(block.row_top, y + tie_activ[3] - tie_activ[1])
 
 
+def multipliers(block):
+    """m of each instance of ip/BLOCK.sp, 1 where it has none."""
+    return {name: int(params.get("m", "1")) for name, _, _, params in read_subckt(block)}
+
+
 def power_rows(kit, devices):
     rows = []
+    count = multipliers("fbnet")
 
     def row(name):
         block = Block(kit, name, [], devices)
@@ -873,15 +880,39 @@ def power_rows(kit, devices):
         block = row(f"fbnet_drop{index}")
         block.chain(names)
 
-    block = row("fbnet_strong")
-    block.tap("ptap1", "vss")
-    block.gap(0.6)
-    stacked_copies(block, "xstrongn1", "xstrongn2", 150, UNIT_STRONG, 25, "ptap1")
-    block.gap(1.4)
-    block.tap("ntap1", "vdd")
-    block.gap(0.6)
-    stacked_copies(block, "xstrongp1", "xstrongp2", 110, UNIT_STRONG, 22, "ntap1")
-    block.well()
+    # the strong copy and the mirror in units of their schematic size, so
+    # the copy trips where cpair does
+    for kind, outer, inner, tie in (("n", "xstrongn1", "xstrongn2", "ptap1"),
+                                    ("p", "xstrongp1", "xstrongp2", "ntap1")):
+        outers = inners = None
+        if count[outer] != count[inner] or count[outer] % STRONG_ROWS:
+            raise LayoutError(f"{outer} and {inner}: m of {count[outer]} and {count[inner]}")
+        for part in range(STRONG_ROWS):
+            block = row(f"fbnet_strong{kind}{part + 1}")
+            if outers is None:
+                outers = copies(block, outer, count[outer], devices[outer].width)
+                inners = copies(block, inner, count[inner], devices[inner].width)
+            share = count[outer] // STRONG_ROWS
+            block.tap(tie, "vdd" if tie == "ntap1" else "vss")
+            block.gap(0.6)
+            stacked_copies(block, outers[part * share:(part + 1) * share],
+                           inners[part * share:(part + 1) * share], STRONG_CHAIN, tie)
+            block.well()
+
+    mirror = None
+    for part in range(MIRROR_ROWS):
+        block = row(f"fbnet_mirror{part + 1}")
+        if mirror is None:
+            mirror = copies(block, "xsm", count["xsm"], devices["xsm"].width)
+        share = mirror[part * len(mirror) // MIRROR_ROWS:(part + 1) * len(mirror) // MIRROR_ROWS]
+        block.tap("ntap1", "vdd")
+        block.gap(0.6)
+        for start in range(0, len(share), MIRROR_CHAIN):
+            block.chain(share[start:start + MIRROR_CHAIN])
+            block.gap(0.6)
+            block.tap("ntap1", "vdd")
+            block.gap(0.6)
+        block.well()
 
     block = row("fbnet_ring")
     block.chain(["xring1n", "xring2n"])
@@ -911,13 +942,6 @@ def power_rows(kit, devices):
     block.tap("ntap1", "vdd")
     block.gap(0.6)
     block.chain(["xsd"])
-    block.gap()
-    mirror = copies(block, "xsm", 10, UNIT_MIRROR)
-    block.chain(mirror[:5])
-    block.gap(0.6)
-    block.tap("ntap1", "vdd")
-    block.gap(0.6)
-    block.chain(mirror[5:])
     for chain in (["xsensep"], ["xoffp"], ["xonp"], ["xlatep"], ["xresetp"],
                   ["xnandp1", "xnandp2", "xnandp3"], ["xring1p", "xring2p"], ["xring3p", "xring4p"],
                   ["xclockp", "xclockbp"], ["xrefillp"]):
@@ -997,6 +1021,7 @@ def draw_fbnet(kit, devices):
     """The sump side on the left and the sumn side on the right, under the
     matching exits of the array, with the shared vmid copy in between."""
     block = Block(kit, "fbnet", ["inp", "inn", "sump", "sumn", "out", "vdd", "vss"], devices)
+    count = multipliers("fbnet")
     size = array_unit(devices)
     array_width = (ARRAY_COLUMNS + 2) * (size + UNIT_GAP) - UNIT_GAP
     block.array_centre = 2.0 + array_width / 2
@@ -1007,7 +1032,7 @@ def draw_fbnet(kit, devices):
     block.gap(1.0)
     block.tap("ptap1", "vss")
     block.gap(1.5)
-    block.chain(copies(block, "xswp", 2, devices["xswp"].width))
+    block.chain(copies(block, "xswp", count["xswp"], devices["xswp"].width))
     block.gap(1.5)
     block.tap("ptap1", "vss")
     block.gap(2.0)
@@ -1024,7 +1049,7 @@ def draw_fbnet(kit, devices):
     block.gap(2.0)
     block.tap("ptap1", "vss")
     block.gap(1.5)
-    block.chain(copies(block, "xswv", 4, devices["xswv"].width))
+    block.chain(copies(block, "xswv", count["xswv"], devices["xswv"].width))
     block.gap(1.5)
     block.chain([f"xdiv{index}" for index in range(1, 11)])
     block.gap(1.5)
@@ -1036,7 +1061,7 @@ def draw_fbnet(kit, devices):
     tie = bounds(boxes(kit.cell("ptap1"), "activ"))
     tail = (switch[2] - switch[0]) + 1.5 + (tie[2] - tie[0]) + 1.0 + minus.x
     block.gap(max(1.5, 2.0 + array_width + 1.5 - tail - block.x))
-    block.chain(copies(block, "xswn", 2, devices["xswn"].width))
+    block.chain(copies(block, "xswn", count["xswn"], devices["xswn"].width))
     block.gap(1.5)
     block.tap("ptap1", "vss")
     block.gap(1.0)
