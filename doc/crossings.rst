@@ -21,9 +21,9 @@ The figures are from the schematic.
 =================
 
 The step bench (``signoff sim tools/crossings.toml step --corner CORNER``)
-was run once at each crossing on commit c772193, whose circuit is the one
-of this commit. It met the gain, overshoot and open-loop gain limits at all
-seven. Power is judged at tt only, and ff_0v45_70c is the one crossing
+was run once at each crossing on commit c772193, before the pumped power-up
+path, and not since. It met the gain, overshoot and open-loop gain limits at
+all seven. Power is judged at tt only, and ff_0v45_70c is the one crossing
 above 400 nW.
 
 =================  ========  ==========  ========  ========  =========  ========  =======
@@ -59,10 +59,12 @@ ss_0v45_0c_bcs     3.57 kHz        33.7 dB      11.3 dB     -25.9 mV      1000 u
 ff_0v55_70c_wcs    7133 kHz        30.5 dB      30.2 dB     -18.8 mV      33 us          0 us
 =================  ==============  ===========  ==========  ============  =============  =============
 
-The power-up path misses its 200 us at sf_0v45_27c, sf_0v55_27c and
-ss_0v45_0c_bcs, for the reason that it misses at ss_0v45_0c: the power-up
-switches barely conduct a mid-supply level when the NMOS is slow and the
-supply low (``doc/notes/startup-at-ss.rst``). A figure of 1000 us is the
-end of the run, a lower bound. The D2S gain at ss_0v45_0c_bcs is the same
-as at ss_0v45_0c (11.3 dB), where the amplifier still reads 64.6 dB of
-open-loop gain in closed loop.
+The power-up columns come from the power-up path of the first cut. The
+pumped thick-oxide path that replaced it (commit 8c97cbb) was run at the
+three crossings where the old one missed (commit fb4ae67). It settles in
+95 us at ss_0v45_0c_bcs, but at sf_0v45_27c and sf_0v55_27c both ramps
+still read 1000 us, the end of the run and a lower bound, against 200 us.
+The other four crossings were not rerun with it.
+
+The D2S gain at ss_0v45_0c_bcs is the same as at ss_0v45_0c (11.3 dB),
+where the amplifier still reads 64.9 dB of open-loop gain in closed loop.
