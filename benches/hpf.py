@@ -57,7 +57,7 @@ RELTOL_CHECK      = 1e-5
 GATE_PASSES       = 5
 GATE_TOLERANCE    = 2e-3        # move of the DC point that ends the passes
 MAP_PLATEAUS      = 11
-MAP_BEHIND        = 2
+MAP_BEHIND        = 6           # plateaus behind the return level, 135 mV at 0.45 V
 MOVING            = {"sump": None, "sumn": ("out",)}
 
 # reltol follows the kit notes. The stack currents are fA, so abstol sits
