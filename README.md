@@ -133,13 +133,15 @@ runs.
 | Bench | tt | ss_0v45_0c | ff_0v55_70c | Run |
 |---|---|---|---|---|
 | step | 174 s | 205 s | 267 s | fb4ae67 |
-| typ | TYP_CPU | | | TYP_RUN |
+| typ | 1127 s | | | 86c9acf |
 | startup | 53 s | 129 s | 225 s | 8c97cbb |
 | hpf | 197 s | 1138 s | 200 s | 8c97cbb, commit 876b78c |
 | idle | 192 s | | | fb4ae67 |
 | mismatch, each of 24 samples | 129 to 247 s | | | 86c9acf |
 
-CI_LINE
+The last whole CI run, of commit 137fd0e (`bash .ci/run` in a clean clone,
+empty HOME), came before the continuing benches and took 71 minutes on 8
+cores.
 
 ## 3 Use
 
