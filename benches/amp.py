@@ -534,7 +534,9 @@ def follow(amp, run, column, index, input_step, tau, band):
     """Step figures of a later step of a sequence, read with the first step's time constant."""
     times = run["times"]
     before = times[index - 1] + FINAL_TAUS * tau if index else run["quiet"]
-    end = times[index + 1] if index + 1 < len(times) else run["stop"]
+    # Read up to the end of the step's own record, as the sequence judged it,
+    # not into the first periods of the next run.
+    end = times[index + 1] - STEP_DELAY * amp.period if index + 1 < len(times) else run["stop"]
     centres, means = amp.means(run["table"], column)
     return measure.step_response(centres, means, input_step, before, times[index], end,
                                  taus=FINAL_TAUS, tau=tau, band=band)
