@@ -187,8 +187,9 @@ are listed in ``signoff/pending``.
        was taken out once, while a void open-loop reading at tt was traced
        to the step bench, and is back.
      - hpf bench (leak_offset_mv): -2.3, -7.2 and -2.8 mV on the schematic
-       (commit c772193, the same circuit). The DC search still starts at
-       vmid, which the balance device makes the node's own level.
+       with the first-cut power-up path (commit c772193). With the pumped
+       path, -4.6 mV at tt and 2.9 mV at ff_0v55_70c, but -69.8 mV at
+       ss_0v45_0c, which is open.
    * - D4
      - The step was read after 1.25 time constants at ff_0v55_70c and before
        the search had settled at ss_0v45_0c, and a negative open-loop gain

@@ -107,3 +107,14 @@ cpu_s                  397 s        275 s        942 s
 
 ol_gain_db at tt is 3.8 dB under the 66.2 dB of reltol 1e-6, so the
 reltol_check item stays open.
+
+7 With the pumped power-up path
+-------------------------------
+
+The power-up path was rebuilt with thick-oxide switches whose gates are
+pumped (commit 8c97cbb). The hpf bench then gave -4.6 mV at tt and 2.9 mV
+at ff_0v55_70c (commit 8c97cbb), but -69.8 mV at ss_0v45_0c (commit
+876b78c). There the stack map of sumn reads -0.12 fA at its return level,
+where Rf- is about 500 Tohm, so a current that small moves the node by
+70 mV. The balance device leaves 0.13 fA of gate current at vmid, so the
+share of the new off divider on sumn has not been separated by a run.
