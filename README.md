@@ -60,28 +60,29 @@ strong vmid stack and 40 um long devices, take most of it.
 Every figure below is from the schematic. The core is drawn and passes DRC
 and LVS, but no block has its layout key in the sign-off configuration, so
 the rows meant for the extracted layout are still judged on the schematic
-(`signoff/pending`, extracted_rows). Each figure names the commit of its
-run, a `signoff sim` run of one bench at one corner. Commits 8c97cbb to
-this one share one circuit; the typ and mismatch runs of commit 86c9acf
-predate the pumped power-up path. A row that is missed, or has no figure, is listed with its
-reason in `signoff/pending`.
+(`signoff/pending`, extracted_rows). The figures come from one whole CI run
+of commit aff9ace (`bash .ci/run` in a clean clone, empty HOME), which took
+52 minutes on 8 cores and ended SIGNOFF FAIL on one item, the
+rf_gates_to_vss fault (below), which commit 158053f lists as pending. A row
+that is missed, or has no figure, is listed with its reason in
+`signoff/pending`.
 
 The table gives each locked row at the three corners.
 
 | Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run | State |
 |---|---|---|---|---|---|
-| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.87 dB | 25.91 dB | 25.76 dB | step, fb4ae67 | met |
-| overshoot_pct (at most 20 %) | 0.04 % | 3.5 % | 0.01 % | step, fb4ae67 | met |
-| ol_gain_db (at least 50 dB) | 62.7 dB | 64.9 dB | 57.3 dB | step, fb4ae67 | met |
-| typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 25.87 dB | | | typ, 86c9acf | met |
-| power_nw, step bench (at most 400 nW, tt) | 56.5 nW | 1.10 nW | 2099 nW | step, fb4ae67 | met |
-| power_schematic_nw, idle (at most 400 nW, tt) | 56.7 nW | | | idle, fb4ae67 | met |
-| osc_start_us (at most 1000 us) | 25.7 us | 14.9 us | 11.0 us | startup, 8c97cbb | met |
-| fhp_hz (at most 1 Hz) | 0.0049 Hz | 0.0005 Hz | 0.395 Hz | hpf, 8c97cbb and 876b78c | met |
-| offset_mv, 24 samples (within 80 mV) | -30.7 to +32.0 mV | | | mismatch, 86c9acf | met |
-| cmrr_db, 24 samples (at least 60 dB) | 11.7 to 47.8 dB | | | mismatch, 86c9acf | pending |
+| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.87 dB | 25.91 dB | 25.76 dB | step | met |
+| overshoot_pct (at most 20 %) | 0.04 % | 3.5 % | 0.01 % | step | met |
+| ol_gain_db (at least 50 dB) | 62.7 dB | 65.0 dB | 57.3 dB | step | met |
+| typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 25.87 dB | | | typ | met |
+| power_nw, step bench (at most 400 nW, tt) | 56.5 nW | 1.10 nW | 2099 nW | step | met |
+| power_schematic_nw, idle (at most 400 nW, tt) | 56.7 nW | | | idle | met |
+| osc_start_us (at most 1000 us) | 25.7 us | 14.9 us | 11.0 us | startup | met |
+| fhp_hz (at most 1 Hz) | 0.0049 Hz | 0.0005 Hz | 0.395 Hz | hpf | met |
+| offset_mv, 24 samples (within 80 mV) | -30.7 to +32.0 mV | | | mismatch | met |
+| cmrr_db, 24 samples (at least 60 dB) | 11.7 to 47.7 dB | | | mismatch | pending |
 | model_gain_error_db (at most 0.3 dB) | not built | | | | pending |
-| noise_uvrms, stretch (at most 8 uVrms) | 345 uVrms | no figure | 360 uVrms | noise, fb4ae67 | stretch, missed |
+| noise_uvrms, stretch (at most 8 uVrms) | 345 uVrms | no figure | 360 uVrms | noise | stretch, missed |
 | thd_pct, stretch (at most 0.5 %) | not built | | | | pending |
 
 The project's own rows follow. They are not locked and never ease a locked
@@ -89,14 +90,14 @@ one.
 
 | Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run | State |
 |---|---|---|---|---|---|
-| leak_offset_mv, running gate current (within 20 mV) | -4.6 mV | -69.8 mV | 2.9 mV | hpf, 8c97cbb and 876b78c | pending |
-| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 24 us | 110 us | 2.3 us | powerup, 8c97cbb | met |
-| powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 0 us | 0 us | powerup, 8c97cbb | met |
+| leak_offset_mv, running gate current (within 20 mV) | -4.6 mV | -69.8 mV | 2.9 mV | hpf | pending |
+| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 24 us | 110 us | 2.3 us | powerup | met |
+| powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 0 us | 0 us | powerup | met |
 
-The step bench prints the figures below, which no row judges (step runs of
-commit fb4ae67). They show the stages tracking: the oscillation and the
-closed-loop bandwidth move together, 87 and 74 times down to ss_0v45_0c
-and 32 and 13 times up to ff_0v55_70c.
+The step bench prints the figures below, which no row judges. They show the
+stages tracking: the oscillation and the closed-loop bandwidth move
+together, 87 and 74 times down to ss_0v45_0c and 32 and 13 times up to
+ff_0v55_70c.
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
@@ -112,36 +113,41 @@ and 32 and 13 times up to ff_0v55_70c.
 
 The hpf bench runs the whole OTA with sump held at its level and reads the
 gate current from the devices' own gate-current terminal, averaged over whole
-periods (commit 8c97cbb at tt and ff_0v55_70c, commit 876b78c at ss_0v45_0c).
+periods.
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
 | Rf, worse side | 32,374 Gohm | 437,450 Gohm | 446 Gohm |
 | change of Rf- over +/-100 mV of out | 1.03 times | 1.47 times | 1.01 times |
 
-The mismatch run (24 fixed-seed samples at tt, MOS and cap_cmim mismatch,
-commit 86c9acf) gave a value in every sample. Its differential gain spread
-from 25.48 to 26.11 dB.
+The mismatch run (24 fixed-seed samples at tt, MOS and cap_cmim mismatch)
+gave a value in every sample. The table gives the spread.
+
+| Figure | Least | Greatest |
+|---|---|---|
+| offset_mv | -30.7 mV | +32.0 mV |
+| cmrr_db | 11.7 dB | 47.7 dB |
+| differential gain | 25.53 dB | 26.09 dB |
+| vcm duty at idle | 32.4 % | 92.5 % |
+| vcm duty after the 20 mV common-mode step | 20.0 % | 75.9 % |
+| output shift after a 50 mV common-mode step (range) | -248 mV | +34 mV |
 
 The crossings of the signed-off corners are tabulated in
 `doc/crossings.rst`.
 
 The CPU time of each run, from the `cpu_s` figure of the command benches,
-is given below. One oscillation period costs 0.4 to 0.7 CPU s in the step
-runs.
+is given below. One oscillation period costs 0.5 to 0.8 CPU s, against
+about 0.4 s before the pumped power-up path.
 
-| Bench | tt | ss_0v45_0c | ff_0v55_70c | Run |
-|---|---|---|---|---|
-| step | 174 s | 205 s | 267 s | fb4ae67 |
-| typ | 1127 s | | | 86c9acf |
-| startup | 53 s | 129 s | 225 s | 8c97cbb |
-| hpf | 197 s | 1138 s | 200 s | 8c97cbb, commit 876b78c |
-| idle | 192 s | | | fb4ae67 |
-| mismatch, each of 24 samples | 129 to 247 s | | | 86c9acf |
+| Bench | tt | ss_0v45_0c | ff_0v55_70c |
+|---|---|---|---|
+| step | 154 s | 186 s | 264 s |
+| typ | 1754 s | | |
+| startup | 44 s | 162 s | 208 s |
+| hpf | 184 s | 1217 s | 188 s |
+| idle | 224 s | | |
+| mismatch, each of 24 samples | 180 to 496 s | | |
 
-The last whole CI run, of commit 137fd0e (`bash .ci/run` in a clean clone,
-empty HOME), came before the continuing benches and took 71 minutes on 8
-cores.
 
 ## 3 Use
 
@@ -189,13 +195,13 @@ step bench, in sump - sumn, and the final value is read seven closed-loop
 time constants after it. A negative open-loop gain voids the run. The
 start-up bench ramps the supply from 0 V with no initial conditions.
 
-Two faults are planted as patches in tests/faults/: every pseudo-resistor
-gate returned to vss (against fhp_hz, which then reads 11.37 Hz at tt) and
-the extractor's inverters left out (against osc_start_us, which then reads
-12,800 us at tt, no start). Both were run on a patched copy at tt (commit
-8c97cbb). Signoff counts a fault as caught only where its row passes
-without it. A third fault, one Cin+ unit wired to Cin-, against LVS of the
-drawn core, is not written yet.
+Two faults are planted as patches in tests/faults/. With every
+pseudo-resistor gate returned to vss, fhp_hz read 11.37 Hz at tt and 317 Hz
+at ff_0v55_70c in the CI run, but the patched hpf run at ss_0v45_0c gave no
+value, so signoff did not count the fault as caught and it is listed. With
+the extractor's inverters left out, osc_start_us read 12,800 us (no
+start) at all three corners, and signoff counted that fault as caught. A third fault, one Cin+
+unit wired to Cin-, against LVS of the drawn core, is not written yet.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints. The review of the plan and the
