@@ -40,12 +40,16 @@ crossings: setup
 	    done; \
 	done
 
-# ol_gain_db must agree with this run within 1 dB
+# Gated figures at the benches' reltol and ten times tighter, outside CI
 reltol: setup
-	signoff sim $(CONFIG) step --corner tt -D reltol=1e-6 --out build/reltol
+	signoff sim $(CONFIG) step typ --corner tt --out build/reltol/bench
+	signoff sim $(CONFIG) step typ --corner tt -D reltol=1e-4 --out build/reltol/tight
+	signoff sim $(CONFIG) mismatch --samples 2 --out build/reltol/mismatch
+	signoff sim $(CONFIG) mismatch --samples 2 -D mismatch_reltol=1e-5 \
+	    --out build/reltol/mismatch_tight
+	$(PYTHON) tools/reltol_table.py build/reltol/bench build/reltol/tight \
+	    build/reltol/mismatch build/reltol/mismatch_tight
 
-# Drawn core: GDS, LVS netlists and own rule figures in build/layout, the
-# picture in doc/, then the extracted netlists in build/extracted
 layout: setup build/tables/narrow.csv
 	$(PYTHON) layout/lerbio.py
 	signoff extract signoff/lerbio_core.toml

@@ -62,6 +62,7 @@ DUTY_PERIODS      = 30
 SINE_FREQUENCY    = 100.0
 SINE_AMPLITUDE    = 2e-3        # 4 mVpp differential
 SINE_LEAD_TAUS    = 6.0
+SINE_PIECES       = 4
 LEAD_PERIODS      = 30
 IDLE_SPAN         = 0.5e-3
 START_RAMP        = 10e-6
@@ -71,6 +72,11 @@ START_GIVE_UP     = 4e-3        # four times the start-up limit
 START_CONFIRM     = 20          # periods inside the band after settling
 IDLE_WINDOW       = 0.4         # last share of the idle run that is averaged
 STATE_CHUNK       = 8           # vectors on one print line of the state
+
+# A vcm edge that starts inside a step at the ceiling can stop a run with
+# 'timestep too small', most often in mismatch samples, so a stopped run
+# goes again first with a ceiling four times lower.
+RETRIES = (spice.finer_steps,) + spice.RETRY_OPTIONS
 
 PROBES = {"out":  "v(out)",            "sump": "v(xdut.sump)",
           "sumn": "v(xdut.sumn)",      "vmid": "v(xdut.xfb.vmid)",
@@ -184,7 +190,8 @@ wrdata {name}.dat {" ".join(probes)}
         before = cpu_seconds()
         whole = self.state is not None and set(self.nodes) <= set(initial)
         spice.run(self.folder, name, self.deck(name, self.body(sources, ramp, servo), initial,
-                                               stop, ceiling, probes, keep, uic=not whole))
+                                               stop, ceiling, probes, keep, uic=not whole),
+                  RETRIES)
         used = cpu_seconds() - before
         self.cpu += used
         table = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
@@ -639,10 +646,19 @@ def bench_typ(amp):
     lead = max(SINE_LEAD_TAUS * state["tau"], LEAD_PERIODS * amp.period)
     cycle = 1.0 / SINE_FREQUENCY
     stop = lead + cycle + 3 * amp.period
-    sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} 0)"
-    sources = (sine.format(sign=""), sine.format(sign="-"))
-    table = amp.simulate("typ", sources, amp.centred(state["error"]), stop,
-                         columns=("out", "srcp", "srcn"), ramp=None, keep=False)
+
+    # The cycle runs in pieces, each on from the state of the one before, so a
+    # run that stops costs one piece again, not the whole cycle.
+    piece = stop / SINE_PIECES
+    table, initial = None, amp.centred(state["error"])
+    for index in range(SINE_PIECES):
+        phase = (360.0 * SINE_FREQUENCY * index * piece) % 360.0
+        sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} 0 0 {phase:.9g})"
+        sources = (sine.format(sign=""), sine.format(sign="-"))
+        table = join(table, amp.simulate(f"typ{index}", sources, initial, piece,
+                                         columns=("out", "srcp", "srcn"), ramp=None, least=0),
+                     amp.vdd)
+        initial = amp.resume()
     centres, out = amp.means(table, "out")
     _, source_p = amp.means(table, "srcp")
     _, source_n = amp.means(table, "srcn")

@@ -125,24 +125,44 @@ def write_spiceinit(folder):
 # Options added, one at a time and by count, when a run stops with
 # 'timestep too small'. Each has let a run through that had stopped.
 RETRY_OPTIONS = (".options chgtol=1e-16", ".options reltol=1e-5")
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)(.*)$", re.MULTILINE)
 
 
-def run(folder, name, deck):
+def finer_steps(deck, factor=4):
+    """The deck with the step and the timestep ceiling of its tran line cut by factor."""
+    match = TRAN_LINE.search(deck)
+    if not match:
+        raise SimulationError("no 'tran STEP STOP 0 CEILING' line to refine")
+    step, stop, ceiling, rest = match.groups()
+    line = f"tran {float(step) / factor:.4g} {stop} 0 {float(ceiling) / factor:.4g}{rest}"
+    return deck[:match.start()] + line + deck[match.end():]
+
+
+def retried(deck, retry):
+    """The deck changed by one retry: an options line, or a function of the deck."""
+    if callable(retry):
+        return retry(deck)
+    return deck.replace("\n.control\n", f"\n{retry}\n.control\n", 1)
+
+
+def retry_name(retry):
+    return retry.__name__.replace("_", " ") if callable(retry) else f"'{retry}'"
+
+
+def run(folder, name, deck, retries=RETRY_OPTIONS):
     """Run one deck in folder; return its log text. Any error raises.
 
-    A run stopped by 'timestep too small' runs again with each line of
-    RETRY_OPTIONS in turn, and says so on stderr.
+    A run stopped by 'timestep too small' runs again with each of retries
+    in turn, and says so on stderr.
     """
-    for attempt in range(len(RETRY_OPTIONS) + 1):
-        text = deck
-        if attempt:
-            text = deck.replace("\n.control\n", f"\n{RETRY_OPTIONS[attempt - 1]}\n.control\n", 1)
+    for attempt in range(len(retries) + 1):
+        text = retried(deck, retries[attempt - 1]) if attempt else deck
         try:
             return run_once(folder, name, text)
         except SimulationError as error:
-            if not getattr(error, "stalled", False) or attempt == len(RETRY_OPTIONS):
+            if not getattr(error, "stalled", False) or attempt == len(retries):
                 raise
-            print(f"{name}: timestep too small, run again with '{RETRY_OPTIONS[attempt]}'",
+            print(f"{name}: timestep too small, run again with {retry_name(retries[attempt])}",
                   file=sys.stderr)
 
 

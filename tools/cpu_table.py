@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# cpu_table.py   CPU seconds of every bench run of a signoff run
+# cpu_table.py   CPU of every bench run of a signoff run
 # ---------------------------------------------------------------------------
 
 import re
@@ -8,6 +8,41 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^cpu_s = ([0-9.eE+-]+)$", re.MULTILINE)
+RUN = re.compile(r"^(\w+): (\d+) periods, ([0-9.]+) CPU s$", re.MULTILINE)
+MOS = re.compile(r"^x\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", re.IGNORECASE | re.MULTILINE)
+
+
+def time_points(folder, name):
+    """Rows of the run's data file, one a time point, or None without one."""
+    path = folder / f"{name}.dat"
+    if not path.is_file():
+        return None
+    with path.open() as stream:
+        return sum(1 for _ in stream) - 1
+
+
+def devices(folder):
+    """MOS devices of the bench's cells, each listed once in the whole amplifier."""
+    path = folder / "cells.spice"
+    return len(MOS.findall(path.read_text())) if path.is_file() else None
+
+
+def bench_rows(folder):
+    """One row a bench run: where, CPU, runs, periods, points and MOS."""
+    rows = []
+    for log in sorted(folder.glob("*/*/command.log")):
+        run_folder = log.parent
+        text = log.read_text(errors="replace")
+        found = FIGURE.findall(text)
+        runs = RUN.findall(text)
+        periods = sum(int(count) for _, count, _ in runs)
+        points = [time_points(run_folder, name) for name, _, _ in runs]
+        counted = sum(point for point in points if point is not None)
+        rows.append({"bench": run_folder.parent.name, "where": run_folder.name,
+                     "cpu": float(found[-1]) if found else None, "runs": len(runs),
+                     "periods": periods, "points": counted or None,
+                     "mos": devices(run_folder)})
+    return rows
 
 
 def main():
@@ -15,19 +50,29 @@ def main():
     if not folder.is_dir():
         print(f"cpu_table: no runs under {folder}", file=sys.stderr)
         return 1
-    rows = []
-    for log in sorted(folder.glob("*/*/command.log")):
-        bench, where = log.parent.parent.name, log.parent.name
-        found = FIGURE.findall(log.read_text(errors="replace"))
-        rows.append((bench, where, f"{float(found[-1]):.0f}" if found else "failed, not printed"))
+    rows = bench_rows(folder)
     if not rows:
         print(f"cpu_table: no command logs under {folder}", file=sys.stderr)
         return 1
-    print("| Bench | Corner or sample | CPU s |")
-    print("|---|---|---|")
-    for bench, where, cpu in rows:
-        print(f"| {bench} | {where} | {cpu} |")
-    return 0
+
+    def shown(value, form):
+        return "not printed" if value is None else format(value, form)
+
+    print("| Bench | Corner or sample | CPU s | Runs | Periods | Points a period "
+          "| CPU ms a point | MOS a point |")
+    print("|---|---|---|---|---|---|---|---|")
+    total = 0.0
+    for row in rows:
+        per_period = row["points"] / row["periods"] if row["points"] and row["periods"] else None
+        per_point = 1e3 * row["cpu"] / row["points"] if row["cpu"] and row["points"] else None
+        print(f"| {row['bench']} | {row['where']} | {shown(row['cpu'], '.0f')} | {row['runs']} "
+              f"| {row['periods']} | {shown(per_period, '.0f')} | {shown(per_point, '.1f')} "
+              f"| {shown(row['mos'], 'd')} |")
+        total += row["cpu"] or 0.0
+    missing = sum(1 for row in rows if row["cpu"] is None)
+    print(f"\nCPU of the printed runs: {total:.0f} s ({total / 60:.1f} min) over {len(rows)} "
+          f"runs; {missing} printed no cpu_s")
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

@@ -23,3 +23,39 @@ A 1 kohm lead resistance is placed in series with the 47 nF of each lead.
 The runs that had stopped then finished. At 100 Hz the extra resistance
 changes the source impedance by well under 1 %, and stimulus edges are
 raised-cosine ramps over 1 us.
+
+4 Second symptom, at reltol 1e-3
+--------------------------------
+
+With reltol raised from 1e-4 to 1e-3, runs of the whole amplifier stopped
+with "Timestep too small ... trouble with node inp" in most mismatch
+samples and in some runs at tt. Some mismatch samples stop at 1e-4 as well,
+which the chgtol retry had hidden at about three times the cost of the run.
+
+5 Cause
+-------
+
+At reltol 1e-3 most time points sit at the timestep ceiling (56 points a
+vcm period against a ceiling of a fiftieth of a period, step bench at tt).
+In a stopped run the last accepted points lie at the ceiling while the NAND
+output of the extractor falls 0.11 V within one step, and no smaller step
+converges after that. inp is named whatever else is changed: the stop stayed
+with the lead's 47 nF branch removed, with a 1 pF or 10 pF pad capacitor on
+each input (cap_cmim or ideal), with the body at mid-supply, with ideal
+capacitors for every cap_cmim, with the balance devices, the power-up path,
+the vmid copies or the Rf stacks left out, with KLU, with itl4 = 100 and
+with reltol 2e-4 to 5e-4. Only a smaller ceiling, chgtol = 1e-16 or first
+order gear got through. The node names the first node in the order of the
+convergence test, not the device that fails.
+
+6 Fix
+-----
+
+A stopped run goes again with the step and the ceiling four times lower
+(``spice.finer_steps``, first of the retries in ``benches/amp.py``), which
+got through every stopped deck of this note. On a stopped first-pass deck of
+a mismatch sample (13 periods, tt) that retry took 9.6 CPU s, against 16.9 s
+with chgtol = 1e-16 and 18.0 s with first order gear. chgtol = 1e-16 from the
+start would cost 2.6 times the run at tt (23.7 against 9.2 CPU s for 40
+periods), so the benches keep the retry instead. The pad capacitor and the
+body level were left as they were, since neither removed the stop.
