@@ -74,9 +74,12 @@ IDLE_WINDOW       = 0.4         # last share of the idle run that is averaged
 STATE_CHUNK       = 8           # vectors on one print line of the state
 
 # A vcm edge that starts inside a step at the ceiling can stop a run with
-# 'timestep too small', most often in mismatch samples, so a stopped run
-# goes again first with a ceiling four times lower.
-RETRIES = (spice.finer_steps,) + spice.RETRY_OPTIONS
+# 'timestep too small', most often in mismatch samples. A stopped run goes
+# on from its last point with a lower ceiling for a few periods, and a run
+# that cannot goes again, first with a ceiling four times lower.
+RETRIES         = (spice.finer_steps,) + spice.RETRY_OPTIONS
+BRIDGE_PERIODS  = 3
+FINER_CEILING   = 4
 
 PROBES = {"out":  "v(out)",            "sump": "v(xdut.sump)",
           "sumn": "v(xdut.sumn)",      "vmid": "v(xdut.xfb.vmid)",
@@ -188,15 +191,10 @@ wrdata {name}.dat {" ".join(probes)}
         probes = [PROBES[column] for column in columns]
         self.runs += 1
         before = cpu_seconds()
-        whole = self.state is not None and set(self.nodes) <= set(initial)
-        spice.run(self.folder, name, self.deck(name, self.body(sources, ramp, servo), initial,
-                                               stop, ceiling, probes, keep, uic=not whole),
-                  RETRIES)
+        table = self.run_on(name, sources, initial, stop, ceiling, probes, columns, ramp, servo,
+                            keep)
         used = cpu_seconds() - before
         self.cpu += used
-        table = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
-        if keep:
-            self.state = read_state(self.folder / f"{name}.state", self.nodes)
         table["edges"] = measure.crossings(table["time"], table["vcm"], self.vdd / 2.0)
         self.periods += table["edges"].size
         print(f"{name}: {table['edges'].size} periods, {used:.1f} CPU s", file=sys.stderr)
@@ -205,6 +203,70 @@ wrdata {name}.dat {" ".join(probes)}
             error.edges = table["edges"].size
             raise error
         return table
+
+    def run_on(self, name, sources, initial, stop, ceiling, probes, columns, ramp, servo, keep):
+        """Table of one run; with keep, its end state becomes self.state.
+
+        A run that stops with 'timestep too small' after its supply ramp goes
+        on from the state at the stop: BRIDGE_PERIODS with a ceiling
+        FINER_CEILING times lower, then the rest as before, so a stop costs a
+        few periods and not the run again. Other stops take the retries.
+        """
+        whole = self.state is not None and set(self.nodes) <= set(initial)
+        deck = self.deck(name, self.body(sources, ramp, servo), initial, stop, ceiling, probes,
+                         keep, uic=not whole)
+        try:
+            spice.run(self.folder, name, deck, ())
+            reached = None
+        except spice.SimulationError as error:
+            reached = self.stop_time(name, columns, error, keep, ramp)
+            if reached is None:
+                print(f"{name}: timestep too small, run again with "
+                      f"{spice.retry_name(RETRIES[0])}", file=sys.stderr)
+                spice.run(self.folder, name, spice.retried(deck, RETRIES[0]), RETRIES[1:])
+        table = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
+        if keep:
+            self.state = read_state(self.folder / f"{name}.state", self.nodes)
+        if reached is None:
+            return table
+
+        table = {column: values[table["time"] <= reached] for column, values in table.items()}
+        bridge = min(BRIDGE_PERIODS * self.period, stop - reached)
+        print(f"{name}: stopped at {reached * 1e6:.4g} us, goes on with a ceiling "
+              f"{FINER_CEILING} times lower for {bridge * 1e6:.4g} us", file=sys.stderr)
+        shifted = tuple(later_source(source, reached) for source in sources)
+        part = f"{name}_bridge"
+        spice.run(self.folder, part, self.deck(part, self.body(shifted, None, servo),
+                                               self.resume(), bridge, ceiling / FINER_CEILING,
+                                               probes, True, uic=False), RETRIES)
+        parts = [(reached, spice.read_table(self.folder / f"{part}.dat", ("time",) + columns))]
+        self.state = read_state(self.folder / f"{part}.state", self.nodes)
+        if stop - reached - bridge > ceiling:
+            start = reached + bridge
+            shifted = tuple(later_source(source, start) for source in sources)
+            parts.append((start, self.run_on(f"{name}_rest", shifted, self.resume(),
+                                             stop - start, ceiling, probes, columns, None,
+                                             servo, True)))
+        for start, following in parts:
+            table = {column: np.concatenate((table[column], following[column][1:]
+                                             + (start if column == "time" else 0.0)))
+                     for column in table}
+        return table
+
+    def stop_time(self, name, columns, error, keep, ramp):
+        """Time of the last point of a run that stopped, where it can go on
+        from there, else None."""
+        if not getattr(error, "stalled", False):
+            raise error
+        if not keep or self.period is None:
+            return None
+        try:
+            partial = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
+            read_state(self.folder / f"{name}.state", self.nodes)
+        except (spice.SimulationError, measure.MeasureError):
+            return None
+        reached = float(partial["time"][-1])
+        return reached if reached > (ramp or 0.0) else None
 
     def resume(self, **levels):
         """Initial conditions from the state of the last run, with levels set by name."""
@@ -497,6 +559,34 @@ def join(record, table, vdd):
                  for column in record if column != "edges"}
     table["edges"] = measure.crossings(table["time"], table["vcm"], vdd / 2.0)
     return table
+
+
+def later_source(source, start):
+    """The same source for a run that begins start seconds later: a PWL shifted
+    and opened with its level at start, a sine with its phase moved on, and a
+    constant as it is."""
+    text = source.strip()
+    if text.lower().startswith("pwl("):
+        values = [float(word) for word in text[4:-1].split()]
+        times, levels = np.array(values[0::2]), np.array(values[1::2])
+        if times.size == 0 or times.size != levels.size:
+            raise measure.MeasureError(f"unreadable source {source}")
+        points = [(0.0, float(np.interp(start, times, levels)))]
+        points += [(time - start, level) for time, level in zip(times, levels) if time > start]
+        return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+    if text.lower().startswith("sin("):
+        words = [float(word) for word in text[4:-1].split()]
+        if len(words) != 6 or words[3] != 0 or words[4] != 0:
+            raise measure.MeasureError(f"a sine needs all six values, no delay and no "
+                                       f"damping: {source}")
+        offset, amplitude, frequency, _, _, phase = words
+        phase = (phase + 360.0 * frequency * start) % 360.0
+        return f"sin({offset:.9g} {amplitude:.9g} {frequency:.9g} 0 0 {phase:.9g})"
+    try:
+        float(text)
+    except ValueError as error:
+        raise measure.MeasureError(f"unreadable source {source}") from error
+    return text
 
 
 def lead_sources(times, levels, start=(0.0, 0.0)):

@@ -268,3 +268,26 @@ def test_print_figures(capsys):
     assert any(line.startswith("cpu_s = ") for line in printed)
     assert spice.print_figures("step", {"gain_db": float("nan")}, 3) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_later_source_opens_a_pwl_at_its_level_then():
+    shifted = amp.later_source("pwl(0 0 1e-6 0 2e-6 1e-3 3e-6 1e-3)", 1.5e-6)
+    values = [float(word) for word in shifted[4:-1].split()]
+    assert values[:2] == [0.0, pytest.approx(0.5e-3)]
+    assert values[2:] == [pytest.approx(0.5e-6), 1e-3, pytest.approx(1.5e-6), 1e-3]
+    late = [float(word) for word in amp.later_source("pwl(0 0 1e-6 2e-3)", 5e-6)[4:-1].split()]
+    assert late == [0.0, 2e-3]
+
+
+def test_later_source_moves_a_sine_on_by_its_phase():
+    quarter = amp.later_source("sin(0 -0.001 100 0 0 90)", 2.5e-3)
+    assert [float(word) for word in quarter[4:-1].split()] == [0, -0.001, 100, 0, 0, 180]
+    assert amp.later_source("sin(0 0.001 100 0 0 0)", 1e-2).endswith(" 0)")
+    assert amp.later_source("0", 1e-3) == "0"
+
+
+def test_later_source_refuses_what_it_cannot_shift():
+    for source in ("sin(0 0.001 100 1e-3 0 0)", "sin(0 0.001 100)", "pulse(0 1 0 1n 1n 1u 2u)",
+                   "pwl()"):
+        with pytest.raises(measure.MeasureError):
+            amp.later_source(source, 1e-3)

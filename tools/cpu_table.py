@@ -13,12 +13,17 @@ MOS = re.compile(r"^x\S*\s.*\bsg13_(lv|hv)_(n|p)mos\b", re.IGNORECASE | re.MULTI
 
 
 def time_points(folder, name):
-    """Rows of the run's data file, one a time point, or None without one."""
-    path = folder / f"{name}.dat"
-    if not path.is_file():
+    """Rows of the run's data files, one a time point, with the parts that
+    went on after a stop (name_bridge, name_rest), or None without any."""
+    paths = [folder / f"{name}.dat"] + sorted(folder.glob(f"{name}_*.dat"))
+    paths = [path for path in paths if path.is_file()]
+    if not paths:
         return None
-    with path.open() as stream:
-        return sum(1 for _ in stream) - 1
+    rows = 0
+    for path in paths:
+        with path.open() as stream:
+            rows += sum(1 for _ in stream) - 1
+    return rows
 
 
 def devices(folder):
