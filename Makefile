@@ -42,13 +42,13 @@ crossings: setup
 
 # Gated figures at the benches' reltol and ten times tighter, outside CI
 reltol: setup
-	signoff sim $(CONFIG) step typ --corner tt --out build/reltol/bench
-	signoff sim $(CONFIG) step typ --corner tt -D reltol=1e-4 --out build/reltol/tight
-	signoff sim $(CONFIG) mismatch --samples 2 --out build/reltol/mismatch
-	signoff sim $(CONFIG) mismatch --samples 2 -D mismatch_reltol=1e-5 \
-	    --out build/reltol/mismatch_tight
+	signoff sim $(CONFIG) step mismatch --corner tt --samples 2 --out build/reltol/bench
+	signoff sim $(CONFIG) step mismatch --corner tt --samples 2 -D reltol=1e-5 \
+	    --out build/reltol/tight
+	signoff sim $(CONFIG) typ --corner tt --out build/reltol/typ
+	signoff sim $(CONFIG) typ --corner tt -D typ_reltol=1e-4 --out build/reltol/typ_tight
 	$(PYTHON) tools/reltol_table.py build/reltol/bench build/reltol/tight \
-	    build/reltol/mismatch build/reltol/mismatch_tight
+	    build/reltol/typ build/reltol/typ_tight
 
 layout: setup build/tables/narrow.csv
 	$(PYTHON) layout/lerbio.py

@@ -772,7 +772,7 @@ def bench_typ(amp):
 def bench_idle(amp):
     half = amp.vdd / 2.0
     table = amp.simulate("idle", ("0", "0"), amp.initial(half, half, half, half), IDLE_SPAN,
-                         columns=("out", "idd"), keep=False)
+                         columns=("out", "idd"))
     amp.period = float(np.median(np.diff(table["edges"])))
     start = IDLE_SPAN * (1.0 - IDLE_WINDOW)
     return {"power_nw": power(amp, table, start, IDLE_SPAN) * 1e9,
@@ -804,8 +804,7 @@ def bench_startup(amp):
     for attempt in range(START_TRIES):
         last = attempt == START_TRIES - 1
         table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span,
-                             columns=("sump", "sumn", "vmid", "vdd"), least=0, ramp=START_RAMP,
-                             keep=False)
+                             columns=("sump", "sumn", "vmid", "vdd"), least=0, ramp=START_RAMP)
         try:
             start, period, settle = judge_startup(table)
         except measure.MeasureError as error:
