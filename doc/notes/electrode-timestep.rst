@@ -51,11 +51,30 @@ convergence test, not the device that fails.
 6 Fix
 -----
 
-A stopped run goes again with the step and the ceiling four times lower
-(``spice.finer_steps``, first of the retries in ``benches/amp.py``), which
-got through every stopped deck of this note. On a stopped first-pass deck of
-a mismatch sample (13 periods, tt) that retry took 9.6 CPU s, against 16.9 s
-with chgtol = 1e-16 and 18.0 s with first order gear. chgtol = 1e-16 from the
-start would cost 2.6 times the run at tt (23.7 against 9.2 CPU s for 40
-periods), so the benches keep the retry instead. The pad capacitor and the
-body level were left as they were, since neither removed the stop.
+A stopped run is not run again from its start. ngspice still writes the
+record and the node state up to the last accepted point, so the run goes on
+from that state for three vcm periods with the step and the ceiling four
+times lower, then with the ceiling as before for the rest of its span. The
+lead sources are shifted to the new start (a PWL opened at its level there,
+a sine with its phase moved on). A run that stops before its state is
+known, such as a start-up run during its supply ramp, goes again with the
+lower ceiling (``spice.finer_steps``). On a stopped first-pass deck of a
+mismatch sample (13 periods, tt) the lower ceiling took 9.6 CPU s, against
+16.9 s with chgtol = 1e-16 and 18.0 s with first order gear. chgtol = 1e-16
+from the start would cost 2.6 times the run at tt (23.7 against 9.2 CPU s
+for 40 periods). The pad capacitor and the body level were left as they
+were, since neither removed the stop.
+
+7 Tolerance that each bench keeps
+---------------------------------
+
+With stops made cheap, reltol 1e-3 still did not serve the mismatch bench.
+Sample 1 (idle duty 32 %) rang 0.8 to 1.8 mV in the period means of out at
+1e-3, so its step never stayed inside the 0.8 mV settling band and the
+sample gave no value. At 1e-4 the same sample settles and gives the figures
+of earlier runs to the last digit. The step, mismatch, start-up and idle
+benches therefore stay at 1e-4. typ runs the centred amplifier at tt only,
+and there 1e-3 gave 25.8672 dB against 25.8668 dB at 1e-4, in 719 CPU s
+against 1147 s (``signoff sim`` at tt, schematic, before the smaller
+power-up path). ``make reltol`` compares every gated figure of these benches
+with a run ten times tighter.
