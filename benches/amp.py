@@ -770,9 +770,11 @@ def bench_typ(amp):
 
 
 def bench_idle(amp):
-    half = amp.vdd / 2.0
-    table = amp.simulate("idle", ("0", "0"), amp.initial(half, half, half, half), IDLE_SPAN,
-                         columns=("out", "idd"))
+    # The first pass gives the period, and with it the timestep ceiling of the
+    # idle run. Without it the run took three times the points a period.
+    amp.first_pass()
+    table = amp.simulate("idle", ("0", "0"), amp.resume(), IDLE_SPAN, columns=("out", "idd"),
+                         ramp=None)
     amp.period = float(np.median(np.diff(table["edges"])))
     start = IDLE_SPAN * (1.0 - IDLE_WINDOW)
     return {"power_nw": power(amp, table, start, IDLE_SPAN) * 1e9,
