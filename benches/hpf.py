@@ -5,6 +5,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -24,6 +25,7 @@ PROBE_TRIES       = 4
 PROBE_WINDOWS     = 40
 SETTLE_BAND       = 0.05        # of the mid-stack step, for the time constant only
 PLATEAU_TAUS      = 15.0
+LEAD_SPANS        = 1           # first sweep level held this much longer, unread
 EXTENSIONS        = 4
 WINDOW            = 0.1         # share of a plateau in each convergence window
 TOLERANCE         = 0.01        # of the step current
@@ -56,15 +58,38 @@ RELTOL            = 1e-4
 RELTOL_CHECK      = 1e-5
 GATE_PASSES       = 5
 GATE_TOLERANCE    = 2e-3        # move of the DC point that ends the passes
-MAP_PLATEAUS      = 11
-MAP_BEHIND        = 6           # plateaus behind the return level, 135 mV at 0.45 V
+MAP_PLATEAUS      = 6           # return level to half the supply, 45 mV apart at 0.45 V
+MAP_BEHIND        = 3           # 135 mV behind the return level at 0.45 V
+MAP_TAUS          = 7.5
 MOVING            = {"sump": None, "sumn": ("out",)}
 
 # reltol follows the kit notes. The stack currents are fA, so abstol sits
 # below them at 1e-16 A, otherwise Newton accepts an iterate whose fA
-# currents have not converged.
-OPTIONS = f".options method=gear reltol={RELTOL} abstol=1e-16"
+# currents have not converged. With the Rf gates at vss the clamped
+# operating point at ss_0v45_0c failed at itl1 = 400 and converged at 1000.
+# A failed one falls back to a transient operating point, which drops every
+# .ic and leaves the power-up path on.
+OPTIONS = f".options method=gear reltol={RELTOL} abstol=1e-16 itl1=1000"
 ROOT = Path.cwd()
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def clamped_start(name, log):
+    """Refuse a run whose operating point fell back to a transient one.
+
+    That fallback drops every .ic, so hold and the stack nodes start wherever
+    it leaves them and the power-up path may be on.
+    """
+    if "transient op started" in log.lower():
+        raise spice.SimulationError(f"{name}: the clamped operating point did not converge "
+                                    f"and ngspice fell back to a transient one")
 
 
 # ---------------------------------------------------------------------------
@@ -332,6 +357,25 @@ def change_pct(reference, values):
     return max(abs(other / value - 1.0) for value, other in pairs) * 100.0
 
 
+def plateau_moves(levels, span, edge, lead=0):
+    """(time, level) corners of a run of plateaus, the first held lead spans longer."""
+    if span <= 0 or not 0 < edge < span or lead < 0 or not levels:
+        raise measure.MeasureError("plateaus need levels, a span and an edge inside it")
+    moves = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        start = (index + lead) * span
+        moves += [(start, levels[index - 1]), (start + edge, levels[index])]
+    return moves
+
+
+def map_levels(top, plateaus=MAP_PLATEAUS, behind=MAP_BEHIND):
+    """Map levels from the return level out to top, then behind it at the same spacing."""
+    if top == 0 or plateaus < 2 or behind < 0:
+        raise measure.MeasureError("a map needs a direction and two plateaus")
+    levels = [float(level) for level in np.linspace(0.0, top, plateaus)]
+    return levels + [-index * levels[1] for index in range(1, behind + 1)]
+
+
 def settle_time(time, signal, step_time, stop, windows=PROBE_WINDOWS, band=SETTLE_BAND):
     """Time after the step from which every window stays within band of the end.
 
@@ -419,11 +463,17 @@ wrdata {name}.dat {saved}
 """
 
     def simulate(self, name, sources, initial, probes, columns, stop, ceiling, shift,
-                 driven=None, moves=None, moving=None):
+                 driven=None, moves=None, moving=None, count=None):
         self.runs += 1
-        spice.run(self.folder, name, self.deck(name, sources, initial, probes, stop, ceiling,
-                                               shift, driven, moves, moving))
-        return spice.read_table(self.folder / f"{name}.dat", ["time"] + columns)
+        before = cpu_seconds()
+        log = spice.run(self.folder, name, self.deck(name, sources, initial, probes, stop,
+                                                     ceiling, shift, driven, moves, moving))
+        used = cpu_seconds() - before
+        table = spice.read_table(self.folder / f"{name}.dat", ["time"] + columns)
+        counted = f"{count}, " if count else ""
+        print(f"{name}: {counted}{table['time'].size} points, {used:.1f} CPU s", file=sys.stderr)
+        clamped_start(name, log)
+        return table
 
     def initial(self, driven, level, shift, moving=None):
         """Released power-up detector and stack nodes on their straight line."""
@@ -458,19 +508,24 @@ wrdata {name}.dat {saved}
     # -----------------------------------------------------------------------
 
     def plateaus(self, name, driven, levels, span, shift, ceiling_share=CEILING_SHARE,
-                 middle=None):
-        """One run of consecutive plateaus of the driven node; returns the table."""
+                 middle=None, lead=0, grid=None):
+        """One run of consecutive plateaus of the driven node; returns the table.
+
+        The first level is held for lead spans before the plateaus, and the
+        table's time starts with the first plateau. The edges and the
+        timestep ceiling are shares of grid, by default the span.
+        """
         moving = MOVING[driven]
-        edge = EDGE_SHARE * span
-        moves = [(0.0, levels[0])]
-        for index in range(1, len(levels)):
-            moves += [(index * span, levels[index - 1]), (index * span + edge, levels[index])]
+        grid = grid or span
+        moves = plateau_moves(levels, span, EDGE_SHARE * grid, lead)
         probes, columns = [f"i(v{driven})"], ["current"]
         if middle:
             probes, columns = probes + [middle], columns + ["middle"]
-        return self.simulate(name, {}, self.initial(driven, levels[0], shift, moving), probes,
-                             columns, len(levels) * span, ceiling_share * span, shift,
-                             driven, moves, moving)
+        table = self.simulate(name, {}, self.initial(driven, levels[0], shift, moving), probes,
+                              columns, (len(levels) + lead) * span, ceiling_share * grid, shift,
+                              driven, moves, moving, f"{len(levels)} plateaus")
+        table["time"] = table["time"] - lead * span
+        return table
 
     def time_constant(self, driven):
         """Settling time constant of a +STEP on the driven node (count-limited).
@@ -502,11 +557,15 @@ wrdata {name}.dat {saved}
         """Stack current on each plateau of levels, every one converged.
 
         levels[1] and levels[2] are the centre +STEP and -STEP, whose
-        difference sets the tolerance of every plateau.
+        difference sets the tolerance of every plateau. The first level is
+        held LEAD_SPANS longer, because the stack starts on its straight line
+        and at ss_0v45_0c that plateau alone failed its check after 15 time
+        constants, which cost a rerun at twice the span.
         """
         span = PLATEAU_TAUS * tau
         for extension in range(EXTENSIONS + 1):
-            table = self.plateaus(f"{name}{extension}", driven, levels, span, shift)
+            table = self.plateaus(f"{name}{extension}", driven, levels, span, shift,
+                                  lead=LEAD_SPANS)
             time, current = table["time"], table["current"]
             ends = [time_mean(time, current, (k + 1 - WINDOW) * span, (k + 1) * span)
                     for k in (1, 2)]
@@ -527,15 +586,17 @@ wrdata {name}.dat {saved}
         half the supply, the way the gate current moves the node, and on
         MAP_BEHIND plateaus the other way.
 
-        The map only places the DC point, so its plateaus are not extended.
-        A stack that leaks more than the gates draw (a shorted Rf, for one)
-        puts the DC point behind the return level.
+        The map only places the DC point, which a sweep then reads about, so
+        its plateaus are half as long as a sweep's and are not extended. They
+        keep the edges and timestep ceiling of a sweep, because with both
+        halved a run at tt stopped with 'timestep too small' on vout. A stack
+        that leaks more than the gates draw (a shorted Rf, for one) puts the
+        DC point behind the return level.
         """
-        top = direction * self.vdd / 2
-        levels = list(np.linspace(0.0, top, MAP_PLATEAUS))
-        levels += [-index * levels[1] for index in range(1, MAP_BEHIND + 1)]
-        span = PLATEAU_TAUS * tau
-        table = self.plateaus(f"map_{driven}", driven, levels, span, shift)
+        levels = map_levels(direction * self.vdd / 2)
+        span = MAP_TAUS * tau
+        table = self.plateaus(f"map_{driven}", driven, levels, span, shift,
+                              grid=PLATEAU_TAUS * tau)
         currents = [time_mean(table["time"], table["current"], (k + 1 - WINDOW) * span,
                               (k + 1) * span) for k in range(len(levels))]
         return np.array(levels), np.array(currents)
@@ -603,13 +664,16 @@ wrdata {name}.dat {probes}
 
     def ota_run(self, name, source, start, stop, loop, reltol=RELTOL, ramp=SUPPLY_RAMP):
         self.runs += 1
+        before = cpu_seconds()
         spice.run(self.folder, name, self.ota_deck(name, source, start, stop, loop, reltol,
                                                    ramp))
+        used = cpu_seconds() - before
         columns = ["time", "vcm", "vsumn"] + [f"p{index}" for index in
                                              range(len(self.gates["sump"]))]
         columns += [f"n{index}" for index in range(len(self.gates["sumn"]))]
         table = spice.read_table(self.folder / f"{name}.dat", columns)
         table["edges"] = measure.crossings(table["time"], table["vcm"], self.vdd / 2, "rise")
+        print(f"{name}: {table['edges'].size} periods, {used:.1f} CPU s", file=sys.stderr)
         for side, prefix in (("sump", "p"), ("sumn", "n")):
             table[side] = sum(table[f"{prefix}{index}"] for index in
                               range(len(self.gates[side])))

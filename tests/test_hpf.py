@@ -68,6 +68,41 @@ def test_garbled_instance_fails():
 
 
 # ---------------------------------------------------------------------------
+# Start of a run
+# ---------------------------------------------------------------------------
+
+CLAMPED = """Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+"""
+
+FALLBACK = """Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_clamped_start_accepted():
+    hpf.clamped_start("probe_sump0", CLAMPED)
+    hpf.clamped_start("vmid", "Initial Transient Solution\n")
+
+
+def test_transient_op_start_fails():
+    with pytest.raises(spice.SimulationError, match="probe_sump0"):
+        hpf.clamped_start("probe_sump0", FALLBACK)
+    with pytest.raises(spice.SimulationError):
+        hpf.clamped_start("map_sump", FALLBACK.upper())
+
+
+# ---------------------------------------------------------------------------
 # Convergence
 # ---------------------------------------------------------------------------
 
@@ -112,6 +147,46 @@ def test_zero_step_current_fails():
 def test_window_with_too_few_points_fails():
     with pytest.raises(measure.MeasureError):
         hpf.time_mean([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.5, 1.5)
+
+
+def test_plateau_moves_known_corners():
+    moves = hpf.plateau_moves([0.0, 0.01, -0.01], 2.0, 0.002)
+    assert moves == [(0.0, 0.0), (2.0, 0.0), (2.002, 0.01), (4.0, 0.01), (4.002, -0.01)]
+
+
+def test_plateau_moves_lead_holds_first_level():
+    moves = hpf.plateau_moves([0.0, 0.01], 2.0, 0.002, lead=1)
+    assert moves == [(0.0, 0.0), (4.0, 0.0), (4.002, 0.01)]
+    # the lead delays every later edge by the same span
+    plain = hpf.plateau_moves([0.05, 0.06, 0.04], 1.0, 0.001)
+    led = hpf.plateau_moves([0.05, 0.06, 0.04], 1.0, 0.001, lead=2)
+    assert [time + 2.0 for time, _ in plain[1:]] == pytest.approx([time for time, _ in led[1:]])
+
+
+def test_plateau_moves_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        hpf.plateau_moves([], 1.0, 0.001)
+    with pytest.raises(measure.MeasureError):
+        hpf.plateau_moves([0.0, 0.01], 1.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        hpf.plateau_moves([0.0, 0.01], -1.0, 0.001)
+
+
+def test_map_levels_both_directions():
+    assert hpf.map_levels(0.225) == pytest.approx(
+        [0.0, 0.045, 0.09, 0.135, 0.18, 0.225, -0.045, -0.09, -0.135])
+    assert hpf.map_levels(-0.25) == pytest.approx(
+        [0.0, -0.05, -0.1, -0.15, -0.2, -0.25, 0.05, 0.1, 0.15])
+    assert hpf.map_levels(0.2, plateaus=3, behind=0) == pytest.approx([0.0, 0.1, 0.2])
+
+
+def test_map_levels_without_direction_fails():
+    with pytest.raises(measure.MeasureError):
+        hpf.map_levels(0.0)
+    with pytest.raises(measure.MeasureError):
+        hpf.map_levels(0.25, plateaus=1)
+    with pytest.raises(measure.MeasureError):
+        hpf.map_levels(0.25, behind=-1)
 
 
 def test_settle_time_of_exponential():
