@@ -68,7 +68,7 @@ MOVING            = {"sump": None, "sumn": ("out",)}
 # currents have not converged. With the Rf gates at vss the clamped
 # operating point at ss_0v45_0c failed at itl1 = 400 and converged at 1000.
 # A failed one falls back to a transient operating point, which drops every
-# .ic and leaves the power-up path on.
+# .ic and can leave the power-up path on.
 OPTIONS = f".options method=gear reltol={RELTOL} abstol=1e-16 itl1=1000"
 ROOT = Path.cwd()
 
