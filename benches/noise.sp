@@ -65,16 +65,7 @@ lrn7 xfb.rn7 level 1e20
 lrn8 xfb.rn8 level 1e20
 lrn9 xfb.rn9 level 1e20
 lhold xfb.hold vdd 1e20
-lstrong xfb.strong level 1e20
-ldiv1 xfb.divide1 level 1e20
-ldiv2 xfb.divide2 level 1e20
-ldiv3 xfb.divide3 level 1e20
-ldiv4 xfb.divide4 level 1e20
-ldiv5 xfb.divide5 level 1e20
-ldiv6 xfb.divide6 level 1e20
-ldiv7 xfb.divide7 level 1e20
-ldiv8 xfb.divide8 level 1e20
-ldiv9 xfb.divide9 level 1e20
+lstrong xfb.strong vdd 1e20
 
 * Held levels and noise
 * An E source that copies vmid onto the holds leaves Newton without a

@@ -91,59 +91,15 @@ xrfn10 rn9  rn9  out  out  sg13_lv_pmos w=0.15u l=48u
 * ---------------------------------------------------------------------------
 * Mid-supply copy of the C-element stack
 * ---------------------------------------------------------------------------
-* Ten copies of the cpair stack with the vcm devices held on, each diode
-* connected, so vmid sits on the trip point of the C-element at every
-* corner. The sizes must follow cpair exactly.
+* One cpair stack of m = 10 with the vcm devices held on, diode connected,
+* so vmid sits on the trip point of the C-element at every corner. The unit
+* sizes must follow cpair exactly. The kit's mismatch scales with
+* 1/sqrt(m w l), so m = 10 matches as ten separate copies would.
 
-xmidp1_1   midp1  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u   $ MP1 of cpair
-xmidp2_1   vmid   vss   midp1  vdd  sg13_lv_pmos w=0.22u l=0.13u   $ MP2, on
-xmidn2_1   vmid   vdd   midn1  vss  sg13_lv_nmos w=0.3u  l=0.13u   $ MN2, on
-xmidn1_1   midn1  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u   $ MN1 of cpair
-
-xmidp1_2   midp2  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_2   vmid   vss   midp2  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_2   vmid   vdd   midn2  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_2   midn2  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_3   midp3  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_3   vmid   vss   midp3  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_3   vmid   vdd   midn3  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_3   midn3  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_4   midp4  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_4   vmid   vss   midp4  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_4   vmid   vdd   midn4  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_4   midn4  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_5   midp5  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_5   vmid   vss   midp5  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_5   vmid   vdd   midn5  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_5   midn5  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_6   midp6  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_6   vmid   vss   midp6  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_6   vmid   vdd   midn6  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_6   midn6  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_7   midp7  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_7   vmid   vss   midp7  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_7   vmid   vdd   midn7  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_7   midn7  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_8   midp8  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_8   vmid   vss   midp8  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_8   vmid   vdd   midn8  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_8   midn8  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_9   midp9  vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_9   vmid   vss   midp9  vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_9   vmid   vdd   midn9  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_9   midn9  vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
-
-xmidp1_10  midp10 vmid  vdd    vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidp2_10  vmid   vss   midp10 vdd  sg13_lv_pmos w=0.22u l=0.13u
-xmidn2_10  vmid   vdd   midn10 vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmidn1_10  midn10 vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmidp1  midp  vmid  vdd   vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=10   $ MP1 of cpair
+xmidp2  vmid  vss   midp  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=10   $ MP2, on
+xmidn2  vmid  vdd   midn  vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=10   $ MN2, on
+xmidn1  midn  vmid  vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=10   $ MN1 of cpair
 
 * ---------------------------------------------------------------------------
 * Power-up path
@@ -154,44 +110,32 @@ xmidn1_10  midn10 vmid  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
 * whole stack, and a thick-oxide gate at the supply does not pass
 * mid-supply at ss_0v45_0c, so the gates are pumped above the supply.
 *
-* sumn sees vmid through the m=2 switch and out through ten of the same
-* devices in series, 20 times the resistance. The divider returns 1/21 of out
+* sumn sees vmid through the m=2 switch and out through one switch ten
+* times as long, 20 times the resistance. The divider returns 1/21 of out
 * to sumn, as Cf and Cin do, so the amplifier settles in its own closed loop
 * while the path is on, and releases with Cf- holding the charge of its DC
 * point. A unity-gain connection of sumn to out rings at ss_0v45_0c.
+*
+* After release every device here is static but still costs each time
+* point of every bench, so the path is kept to few instances. Long series
+* chains are single long devices and repeated stacks carry m.
 
 * ---------------------------------------------------------------------------
 * Supply slope detector
 * ---------------------------------------------------------------------------
 * A rising supply drives the slope capacitors through the diode xsd, and
-* the mirror copies that current 100 times into rise against the chain of
-* long pull-down devices. rise stays high for ramps of up to 25 ms at every
+* the mirror copies that current 100 times into rise against the long
+* pull-down devices. rise stays high for ramps of up to 25 ms at every
 * corner and falls 2 to 5 ms after the supply stops.
 
-xcs1    slope  vss  cap_cmim  w=25.82u l=25.82u   $ 2 pF in all, slope current of a 25 ms ramp
-xcs2    slope  vss  cap_cmim  w=25.82u l=25.82u
-xsd     slope  slope  vdd  vdd  sg13_lv_pmos  w=0.15u  l=4u         $ diode of the slope current
-xsm     rise   slope  vdd  vdd  sg13_lv_pmos  w=0.15u  l=4u  m=100  $ 100 copies of the diode, mirror gain
-xpd1  rise   vdd  drop1  vss  sg13_lv_nmos  w=0.15u  l=40u   $ twenty long devices, about 1.5 to 5 nA over the corners
-xpd2  drop1  vdd  drop2  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd3  drop2  vdd  drop3  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd4  drop3  vdd  drop4  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd5  drop4  vdd  drop5  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd6  drop5  vdd  drop6  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd7  drop6  vdd  drop7  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd8  drop7  vdd  drop8  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd9  drop8  vdd  drop9  vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd10 drop9  vdd  drop10 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd11 drop10 vdd  drop11 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd12 drop11 vdd  drop12 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd13 drop12 vdd  drop13 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd14 drop13 vdd  drop14 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd15 drop14 vdd  drop15 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd16 drop15 vdd  drop16 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd17 drop16 vdd  drop17 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd18 drop17 vdd  drop18 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd19 drop18 vdd  drop19 vss  sg13_lv_nmos  w=0.15u  l=40u
-xpd20 drop19 vdd  vss    vss  sg13_lv_nmos  w=0.15u  l=40u
+xcs1  slope  vss    cap_cmim  w=25.82u l=25.82u                      $ 2 pF in all, slope current of a 25 ms ramp
+xcs2  slope  vss    cap_cmim  w=25.82u l=25.82u
+xsd   slope  slope  vdd    vdd  sg13_lv_pmos  w=0.15u  l=4u          $ diode of the slope current
+xsm   rise   slope  vdd    vdd  sg13_lv_pmos  w=0.15u  l=4u   m=100  $ 100 copies of the diode, mirror gain
+xpd1  rise   vdd    drop1  vss  sg13_lv_nmos  w=0.15u  l=200u        $ 800 um in four, about 1.5 to 5 nA over the corners
+xpd2  drop1  vdd    drop2  vss  sg13_lv_nmos  w=0.15u  l=200u
+xpd3  drop2  vdd    drop3  vss  sg13_lv_nmos  w=0.15u  l=200u
+xpd4  drop3  vdd    vss    vss  sg13_lv_nmos  w=0.15u  l=200u
 
 * ---------------------------------------------------------------------------
 * Release lag and phase signals
@@ -200,57 +144,45 @@ xpd20 drop19 vdd  vss    vss  sg13_lv_nmos  w=0.15u  l=40u
 * the supply has stopped rising, whatever the ramp. Benches that start from
 * initial conditions set hold to vdd and reset to 0, and nothing here pulls
 * hold down, so a supply ramp in those runs leaves the path off. reset
-* follows pumpon through a slow inverter, so the switches open before the
+* follows pumpoff through a slow inverter, so the switches open before the
 * strong vmid copy turns off.
 
-xlag    hold   rise   vdd    vdd  sg13_lv_pmos  w=0.15u  l=40u   $ lag current, 2.5 to 10 ms release over the corners
-xch1    hold   vss    cap_cmim  w=25.82u l=25.82u      $ 1 pF, release lag with xlag
-xsensep sense  hold   vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u    $ 1 um, small gate current on hold
-xsensen sense  hold   vss    vss  sg13_lv_nmos  w=0.15u  l=1u
-xoffp   pumpoff sense vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u    $ light loads, narrow
-xoffn   pumpoff sense vss    vss  sg13_lv_nmos  w=0.15u  l=1u
-xonp    pumpon pumpoff vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u
-xonn    pumpon pumpoff vss   vss  sg13_lv_nmos  w=0.15u  l=1u
-xlatep  resetb pumpon vdd    vdd  sg13_lv_pmos  w=0.15u  l=4u    $ long, delays the strong copy
-xlaten  resetb pumpon vss    vss  sg13_lv_nmos  w=0.15u  l=4u
-xclate  resetb vss    cap_cmim  w=8.17u  l=8.17u                 $ 100 fF of delay
-xresetp reset  resetb vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u    $ drives only the strong copy gates
-xresetn reset  resetb vss    vss  sg13_lv_nmos  w=0.15u  l=1u
+xlag    hold     rise     vdd   vdd  sg13_lv_pmos  w=0.15u  l=40u  $ lag current, 2.5 to 10 ms release over the corners
+xch1    hold     vss      cap_cmim  w=25.82u l=25.82u              $ 1 pF, release lag with xlag
+xsensep pumpon   hold     vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ 1 um, small gate current on hold
+xsensen pumpon   hold     vss   vss  sg13_lv_nmos  w=0.15u  l=1u
+xoffp   pumpoff  pumpon   vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ light loads, narrow
+xoffn   pumpoff  pumpon   vss   vss  sg13_lv_nmos  w=0.15u  l=1u
+xlatep  reset    pumpoff  vdd   vdd  sg13_lv_pmos  w=0.15u  l=4u   $ long, delays the strong copy
+xlaten  reset    pumpoff  vss   vss  sg13_lv_nmos  w=0.15u  l=4u
+xclate  reset    vss      cap_cmim  w=8.17u  l=8.17u               $ 100 fF of delay
 
 * ---------------------------------------------------------------------------
 * Pump clock
 * ---------------------------------------------------------------------------
-* A ring of a NAND and four inverters, run while pumpon and refill are high.
-* Each falling edge is set by a 40 um NMOS, whose current changes only
-* about 3.4 times over the corners, so the ring runs at 170 to 450 kHz.
-* A ring of minimum devices ran at 2 MHz at ff_0v55_70c, where a gear step
-* of 1 us held it at its balance point through a 10 ms ramp.
+* A NAND and the two clock inverters form the ring, run while pumpon and
+* refill are high. ring swings slowly on 50 fF through the narrow NAND
+* devices, and the inverters square it into clock and clockb, so the ring
+* runs at about 200 kHz to 1 MHz over the corners.
 
-xnandp1 ring0  pumpon  vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u     $ pull-up eight times the long NMOS
-xnandp2 ring0  refill  vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
-xnandp3 ring0  ring4   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
-xnandn1 ring0  pumpon  nand1  vss  sg13_lv_nmos  w=0.15u  l=1u     $ enable, short against xnandn3
-xnandn2 nand1  refill  nand2  vss  sg13_lv_nmos  w=0.15u  l=1u
-xnandn3 nand2  ring4   vss    vss  sg13_lv_nmos  w=0.15u  l=40u    $ sets the falling edge
-xring1p ring1  ring0   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u     $ as the NAND pull-up
-xring1n ring1  ring0   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
-xring2p ring2  ring1   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
-xring2n ring2  ring1   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
-xring3p ring3  ring2   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
-xring3n ring3  ring2   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
-xring4p ring4  ring3   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
-xring4n ring4  ring3   vss    vss  sg13_lv_nmos  w=0.15u  l=40u
-xclockp  clock  ring2  vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  $ drives 100 fF in well under a half period
-xclockn  clock  ring2  vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
-xclockbp clockb clock  vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u
-xclockbn clockb clock  vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
+xnandp1  ring    pumpon  vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u     $ narrow, sets the rising edge
+xnandp2  ring    refill  vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u
+xnandp3  ring    clockb  vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u
+xnandn1  ring    pumpon  nand1  vss  sg13_lv_nmos  w=0.15u  l=1u
+xnandn2  nand1   refill  nand2  vss  sg13_lv_nmos  w=0.15u  l=1u
+xnandn3  nand2   clockb  vss    vss  sg13_lv_nmos  w=0.15u  l=20u    $ sets the falling edge
+xcring   ring    vss     cap_cmim  w=5.77u  l=5.77u                  $ 50 fF, ring period
+xclockp  clock   ring    vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  $ drives 100 fF in well under a half period
+xclockn  clock   ring    vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
+xclockbp clockb  clock   vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u
+xclockbn clockb  clock   vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
 
 * ---------------------------------------------------------------------------
 * Gate pump
 * ---------------------------------------------------------------------------
 * Two cross-coupled doubler stages lift boost to three times the supply at
 * no load. L = 1 um devices conduct 24 times more than minimum-length ones
-* at ss_0v45_0c.
+* at ss_0v45_0c. One stage reached only 0.71 V at tt.
 
 xcfly1a fly1a  clock   cap_cmim  w=8.17u  l=8.17u               $ 100 fF, a few cycles to full swing
 xcfly1b fly1b  clockb  cap_cmim  w=8.17u  l=8.17u
@@ -274,45 +206,37 @@ xpump2d fly2b  fly2a  boost  boost  sg13_lv_pmos  w=1u  l=1u
 * corner, and runs again only as leakage lowers boost. Off, the pull-down
 * holds boost at 0 V.
 
-xfollow vdd    boost  follow  vss  sg13_hv_nmos  w=0.3u   l=0.5u   $ same device as the switches
-xfollowd follow vdd   vss     vss  sg13_lv_nmos  w=0.15u  l=10u    $ 100 to 400 nA the follower must carry
-xrefillp refill follow vdd    vdd  sg13_lv_pmos  w=0.6u   l=1u     $ trips above vdd/2, near vmid
-xrefilln refill follow vss    vss  sg13_lv_nmos  w=0.15u  l=1u
-xdown1  boost  vdd     down   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ cascode, splits the pumped level
-xdown2  down   pumpoff vss    vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xfollow  vdd     boost    follow  vss  sg13_hv_nmos  w=0.3u   l=0.5u   $ same device as the switches
+xfollowd follow  vdd      vss     vss  sg13_lv_nmos  w=0.15u  l=10u    $ 100 to 400 nA the follower must carry
+xrefillp refill  follow   vdd     vdd  sg13_lv_pmos  w=0.6u   l=1u     $ trips above vdd/2, near vmid
+xrefilln refill  follow   vss     vss  sg13_lv_nmos  w=0.15u  l=1u
+xdown1   boost   vdd      down    vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ cascode, splits the pumped level
+xdown2   down    pumpoff  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
 
 * ---------------------------------------------------------------------------
 * Power-up switches
 * ---------------------------------------------------------------------------
 
-xswp    sump   boost  vmid   vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ thick oxide, leaks far less than Rf
-xswn    sumn   boost  vmid   vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ equal to xswp
-xdiv1  sumn     boost  divide1  vss  sg13_hv_nmos  w=0.3u  l=0.5u   $ ten in series, 20 times the m=2 switch to vmid
-xdiv2  divide1  boost  divide2  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv3  divide2  boost  divide3  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv4  divide3  boost  divide4  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv5  divide4  boost  divide5  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv6  divide5  boost  divide6  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv7  divide6  boost  divide7  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv8  divide7  boost  divide8  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv9  divide8  boost  divide9  vss  sg13_hv_nmos  w=0.3u  l=0.5u
-xdiv10 divide9  boost  out      vss  sg13_hv_nmos  w=0.3u  l=0.5u
+xswp  sump  boost  vmid  vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ thick oxide, leaks far less than Rf
+xswn  sumn  boost  vmid  vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ equal to xswp
+xdiv  sumn  boost  out   vss  sg13_hv_nmos  w=0.3u  l=5u          $ ten times as long, 20 times the m=2 switch to vmid
 
 * ---------------------------------------------------------------------------
 * Strong vmid copy
 * ---------------------------------------------------------------------------
 * 1000 copies of the cpair stack, on while reset is high, bring the 42 pF
 * of the summing nodes and the 10 pF on out within 10 mV of vmid in about
-* 150 us at ss_0v45_0c, where the ten copies of vmid draw 0.15 nA. Near
-* vmid a diode stack only carries its idle current, so the settling time
-* follows the number of copies. The copy drives vmid through its own
-* switch, which opens with the others, before the copy turns off.
+* 150 us at ss_0v45_0c, where the vmid copy draws 0.15 nA. Near vmid a
+* diode stack only carries its idle current, so the settling time follows
+* the number of copies. The copy drives vmid through its own switch, which
+* opens with the others, before reset turns the copy off. Off, the copy
+* draws no current because xstrongn2 alone breaks the stack.
 
 xstrongp1 strongp strong  vdd     vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=1000 $ MP1 of cpair, 1000 copies
-xstrongp2 strong  resetb  strongp vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=1000 $ MP2, on while reset is high
+xstrongp2 strong  vss     strongp vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=1000 $ MP2, held on
 xstrongn2 strong  reset   strongn vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=1000 $ MN2, on while reset is high
 xstrongn1 strongn strong  vss     vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=1000 $ MN1 of cpair, 1000 copies
-xswv    strong  boost  vmid   vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=4   $ twice xswp, carries both summing nodes
+xswv      strong  boost   vmid    vss  sg13_hv_nmos  w=0.3u   l=0.5u   m=4    $ twice xswp, carries both summing nodes
 
 * ---------------------------------------------------------------------------
 * Wire estimates

@@ -791,10 +791,13 @@ def place_column(block, column, mirror):
 
 
 def mid_copies(block, kind):
+    count = multipliers("fbnet")
+    outer, inner = f"xmid{kind}1", f"xmid{kind}2"
+    outers = copies(block, outer, count[outer], block.devices[outer].width)
+    inners = copies(block, inner, count[inner], block.devices[inner].width)
     names = []
-    for index in range(1, 11):
-        pair = [f"xmid{kind}1_{index}", f"xmid{kind}2_{index}"]
-        names += pair if index % 2 else pair[::-1]
+    for index, pair in enumerate(zip(outers, inners)):
+        names += list(pair) if index % 2 == 0 else list(pair[::-1])
     block.chain(names)
 
 
@@ -874,11 +877,9 @@ def power_rows(kit, devices):
         rows.append(block)
         return block
 
-    for index, names in enumerate(([f"xpd{i}" for i in range(1, 8)],
-                                   [f"xpd{i}" for i in range(8, 15)],
-                                   [f"xpd{i}" for i in range(15, 21)] + ["xnandn3"]), start=1):
+    for index in range(1, 5):
         block = row(f"fbnet_drop{index}")
-        block.chain(names)
+        block.chain([f"xpd{index}"])
 
     # the strong copy and the mirror in units of their schematic size, so
     # the copy trips where cpair does
@@ -915,9 +916,7 @@ def power_rows(kit, devices):
         block.well()
 
     block = row("fbnet_ring")
-    block.chain(["xring1n", "xring2n"])
-    block.gap(1.5)
-    block.chain(["xring3n", "xring4n"])
+    block.chain(["xnandn3"])
     block.gap(1.5)
     block.chain(["xfollowd"])
     block.gap(1.5)
@@ -930,7 +929,7 @@ def power_rows(kit, devices):
     block.well()
 
     block = row("fbnet_logicn")
-    for chain in (["xsensen"], ["xoffn"], ["xonn"], ["xlaten"], ["xresetn"], ["xnandn1", "xnandn2"],
+    for chain in (["xsensen"], ["xoffn"], ["xlaten"], ["xnandn1", "xnandn2"],
                   ["xclockn"], ["xclockbn"], ["xrefilln"], ["xdown1", "xdown2"],
                   ["xpump1a", "xpump1b"], ["xpump2a", "xpump2b"]):
         block.chain(chain)
@@ -942,8 +941,7 @@ def power_rows(kit, devices):
     block.tap("ntap1", "vdd")
     block.gap(0.6)
     block.chain(["xsd"])
-    for chain in (["xsensep"], ["xoffp"], ["xonp"], ["xlatep"], ["xresetp"],
-                  ["xnandp1", "xnandp2", "xnandp3"], ["xring1p", "xring2p"], ["xring3p", "xring4p"],
+    for chain in (["xsensep"], ["xoffp"], ["xlatep"], ["xnandp1", "xnandp2", "xnandp3"],
                   ["xclockp", "xclockbp"], ["xrefillp"]):
         block.gap()
         block.chain(chain)
@@ -1051,7 +1049,7 @@ def draw_fbnet(kit, devices):
     block.gap(1.5)
     block.chain(copies(block, "xswv", count["xswv"], devices["xswv"].width))
     block.gap(1.5)
-    block.chain([f"xdiv{index}" for index in range(1, 11)])
+    block.chain(["xdiv"])
     block.gap(1.5)
     block.tap("ptap1", "vss")
     # the sumn switch and column end under the right edge of the array, as the
@@ -1074,7 +1072,8 @@ def draw_fbnet(kit, devices):
         block.cap(name, right + 4.0 * index, index * (size + 7.0))
     right += 8.0 + size + 8.0
     small = devices["xclate"].width
-    for index, name in enumerate(["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]):
+    for index, name in enumerate(["xclate", "xcring", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b",
+                                     "xcpump1"]):
         block.cap(name, right + 3.0 * index, index * (small + 6.0))
     block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
     block.upper_base = height + 4.0

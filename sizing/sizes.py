@@ -130,42 +130,29 @@ CHOSEN = [
     ("fbnet", f"xrf{side}{index}", 0.15, 48, "pseudo-resistor stack, corner under 1 Hz at ff")
     for side in "pn" for index in range(1, 11)
 ] + [
-    row for index in range(1, 11) for row in (
-        ("fbnet", f"xmidp1_{index}", 0.22, 0.13, "vmid copy of MP1, so vmid sits on the C-element trip"),
-        ("fbnet", f"xmidp2_{index}", 0.22, 0.13, "vmid copy of MP2, held on"),
-        ("fbnet", f"xmidn2_{index}", 0.3, 0.13, "vmid copy of MN2, held on"),
-        ("fbnet", f"xmidn1_{index}", 0.3, 0.13, "vmid copy of MN1"),
-    )
-] + [
+    ("fbnet", "xmidp1", 0.22, 0.13, "vmid copy of MP1, m = 10, so vmid sits on the C-element trip"),
+    ("fbnet", "xmidp2", 0.22, 0.13, "vmid copy of MP2, held on"),
+    ("fbnet", "xmidn2", 0.3, 0.13, "vmid copy of MN2, held on"),
+    ("fbnet", "xmidn1", 0.3, 0.13, "vmid copy of MN1"),
     ("fbnet", "xsd", 0.15, 4, "diode of the supply slope current"),
     ("fbnet", "xsm", 0.15, 4, "mirror of the slope diode, 100 copies"),
 ] + [
-    ("fbnet", f"xpd{index}", 0.15, 40, "pull-down chain of rise, current nearly flat over the corners")
-    for index in range(1, 21)
+    ("fbnet", f"xpd{index}", 0.15, 200, "pull-down of rise, current nearly flat over the corners")
+    for index in range(1, 5)
 ] + [
     ("fbnet", "xlag", 0.15, 40, "lag current of hold, ms release over the corners"),
     ("fbnet", "xsensep", 0.15, 1, "inverter on hold"),
     ("fbnet", "xsensen", 0.15, 1, "inverter on hold"),
     ("fbnet", "xoffp", 0.15, 1, "phase inverter"),
     ("fbnet", "xoffn", 0.15, 1, "phase inverter"),
-    ("fbnet", "xonp", 0.15, 1, "phase inverter"),
-    ("fbnet", "xonn", 0.15, 1, "phase inverter"),
     ("fbnet", "xlatep", 0.15, 4, "long, delays reset behind the pump"),
     ("fbnet", "xlaten", 0.15, 4, "long, delays reset behind the pump"),
-    ("fbnet", "xresetp", 0.15, 1, "reset driver"),
-    ("fbnet", "xresetn", 0.15, 1, "reset driver"),
-    ("fbnet", "xnandp1", 1.2, 1, "ring pull-up, eight times the long NMOS"),
-    ("fbnet", "xnandp2", 1.2, 1, "ring pull-up"),
-    ("fbnet", "xnandp3", 1.2, 1, "ring pull-up"),
+    ("fbnet", "xnandp1", 0.15, 1, "ring gate"),
+    ("fbnet", "xnandp2", 0.15, 1, "ring gate"),
+    ("fbnet", "xnandp3", 0.15, 1, "narrow, sets the ring's rising edge"),
     ("fbnet", "xnandn1", 0.15, 1, "ring gate"),
     ("fbnet", "xnandn2", 0.15, 1, "ring gate"),
-    ("fbnet", "xnandn3", 0.15, 40, "long, sets the ring's falling edge"),
-] + [
-    row for index in range(1, 5) for row in (
-        ("fbnet", f"xring{index}p", 1.2, 1, "ring pull-up"),
-        ("fbnet", f"xring{index}n", 0.15, 40, "long, sets the ring's falling edge"),
-    )
-] + [
+    ("fbnet", "xnandn3", 0.15, 20, "long, sets the ring's falling edge"),
     ("fbnet", "xclockp", 1, 0.13, "drives the flying capacitors"),
     ("fbnet", "xclockn", 0.5, 0.13, "drives the flying capacitors"),
     ("fbnet", "xclockbp", 1, 0.13, "drives the flying capacitors"),
@@ -182,12 +169,9 @@ CHOSEN = [
     ("fbnet", "xdown2", 0.15, 0.13, "gate pull-down"),
     ("fbnet", "xswp", 0.3, 0.5, "thick oxide, leaks far less than Rf"),
     ("fbnet", "xswn", 0.3, 0.5, "as xswp"),
-] + [
-    ("fbnet", f"xdiv{index}", 0.3, 0.5, "ten in series, returns 1/21 of out to sumn")
-    for index in range(1, 11)
-] + [
+    ("fbnet", "xdiv", 0.3, 5, "ten times xswn's length, returns 1/21 of out to sumn"),
     ("fbnet", "xstrongp1", 0.22, 0.13, "strong vmid copy of MP1"),
-    ("fbnet", "xstrongp2", 0.22, 0.13, "strong vmid copy of MP2, gated"),
+    ("fbnet", "xstrongp2", 0.22, 0.13, "strong vmid copy of MP2, held on"),
     ("fbnet", "xstrongn2", 0.3, 0.13, "strong vmid copy of MN2, gated"),
     ("fbnet", "xstrongn1", 0.3, 0.13, "strong vmid copy of MN1"),
     ("fbnet", "xswv", 0.3, 0.5, "switch of the strong copy"),
