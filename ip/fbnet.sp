@@ -160,20 +160,27 @@ xclate  reset    vss      cap_cmim  w=8.17u  l=8.17u               $ 100 fF of d
 * ---------------------------------------------------------------------------
 * Pump clock
 * ---------------------------------------------------------------------------
-* A NAND and the two clock inverters form the ring, run while pumpon and
-* refill are high. ring swings slowly on 50 fF through the narrow NAND
-* devices, and the inverters square it into clock and clockb, so the ring
-* runs at about 200 kHz to 1 MHz over the corners.
+* A ring of a NAND and two inverters, run while pumpon and refill are high.
+* Each falling edge is set by a 52 um NMOS, whose current changes only
+* about 3.4 times over the corners. A ring of minimum devices ran at 2 MHz
+* at ff_0v55_70c, where a gear step of 1 us held it at its balance point
+* through a 10 ms ramp. A NAND swinging a capacitor alone, with the clock
+* inverters as the other two stages, sat on its trip point whenever refill
+* was half on, and the 10 ms ramp at ff_0v55_70c then took over 20 CPU
+* minutes.
 
-xnandp1  ring    pumpon  vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u     $ narrow, sets the rising edge
-xnandp2  ring    refill  vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u
-xnandp3  ring    clockb  vdd    vdd  sg13_lv_pmos  w=0.15u  l=1u
-xnandn1  ring    pumpon  nand1  vss  sg13_lv_nmos  w=0.15u  l=1u
+xnandp1  ring0   pumpon  vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u     $ pull-up eight times the long NMOS
+xnandp2  ring0   refill  vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xnandp3  ring0   ring2   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xnandn1  ring0   pumpon  nand1  vss  sg13_lv_nmos  w=0.15u  l=1u     $ enable, short against xnandn3
 xnandn2  nand1   refill  nand2  vss  sg13_lv_nmos  w=0.15u  l=1u
-xnandn3  nand2   clockb  vss    vss  sg13_lv_nmos  w=0.15u  l=20u    $ sets the falling edge
-xcring   ring    vss     cap_cmim  w=5.77u  l=5.77u                  $ 50 fF, ring period
-xclockp  clock   ring    vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  $ drives 100 fF in well under a half period
-xclockn  clock   ring    vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
+xnandn3  nand2   ring2   vss    vss  sg13_lv_nmos  w=0.15u  l=52u    $ sets the falling edge
+xring1p  ring1   ring0   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u     $ as the NAND pull-up
+xring1n  ring1   ring0   vss    vss  sg13_lv_nmos  w=0.15u  l=52u
+xring2p  ring2   ring1   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
+xring2n  ring2   ring1   vss    vss  sg13_lv_nmos  w=0.15u  l=52u
+xclockp  clock   ring1   vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  $ drives 100 fF in well under a half period
+xclockn  clock   ring1   vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
 xclockbp clockb  clock   vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u
 xclockbn clockb  clock   vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
 

@@ -918,6 +918,8 @@ def power_rows(kit, devices):
     block = row("fbnet_ring")
     block.chain(["xnandn3"])
     block.gap(1.5)
+    block.chain(["xring1n", "xring2n"])
+    block.gap(1.5)
     block.chain(["xfollowd"])
     block.gap(1.5)
     block.tap("ntap1", "vdd")
@@ -942,7 +944,7 @@ def power_rows(kit, devices):
     block.gap(0.6)
     block.chain(["xsd"])
     for chain in (["xsensep"], ["xoffp"], ["xlatep"], ["xnandp1", "xnandp2", "xnandp3"],
-                  ["xclockp", "xclockbp"], ["xrefillp"]):
+                  ["xring1p", "xring2p"], ["xclockp", "xclockbp"], ["xrefillp"]):
         block.gap()
         block.chain(chain)
         if chain == ["xlatep"]:
@@ -1072,8 +1074,7 @@ def draw_fbnet(kit, devices):
         block.cap(name, right + 4.0 * index, index * (size + 7.0))
     right += 8.0 + size + 8.0
     small = devices["xclate"].width
-    for index, name in enumerate(["xclate", "xcring", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b",
-                                     "xcpump1"]):
+    for index, name in enumerate(["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]):
         block.cap(name, right + 3.0 * index, index * (small + 6.0))
     block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
     block.upper_base = height + 4.0

@@ -147,12 +147,18 @@ CHOSEN = [
     ("fbnet", "xoffn", 0.15, 1, "phase inverter"),
     ("fbnet", "xlatep", 0.15, 4, "long, delays reset behind the pump"),
     ("fbnet", "xlaten", 0.15, 4, "long, delays reset behind the pump"),
-    ("fbnet", "xnandp1", 0.15, 1, "ring gate"),
-    ("fbnet", "xnandp2", 0.15, 1, "ring gate"),
-    ("fbnet", "xnandp3", 0.15, 1, "narrow, sets the ring's rising edge"),
+    ("fbnet", "xnandp1", 1.2, 1, "ring pull-up, eight times the long NMOS"),
+    ("fbnet", "xnandp2", 1.2, 1, "ring pull-up"),
+    ("fbnet", "xnandp3", 1.2, 1, "ring pull-up"),
     ("fbnet", "xnandn1", 0.15, 1, "ring gate"),
     ("fbnet", "xnandn2", 0.15, 1, "ring gate"),
-    ("fbnet", "xnandn3", 0.15, 20, "long, sets the ring's falling edge"),
+    ("fbnet", "xnandn3", 0.15, 52, "long, sets the ring's falling edge"),
+] + [
+    row for index in range(1, 3) for row in (
+        ("fbnet", f"xring{index}p", 1.2, 1, "ring pull-up"),
+        ("fbnet", f"xring{index}n", 0.15, 52, "long, sets the ring's falling edge"),
+    )
+] + [
     ("fbnet", "xclockp", 1, 0.13, "drives the flying capacitors"),
     ("fbnet", "xclockn", 0.5, 0.13, "drives the flying capacitors"),
     ("fbnet", "xclockbp", 1, 0.13, "drives the flying capacitors"),
