@@ -433,7 +433,12 @@ wrdata {name}.dat {saved}
 
         ends = {"sump": start("sump"), "sumn": start("sumn"), "out": start("out"),
                 "vmid": self.vmid - shift + (start("vss") if moving is None else 0.0)}
-        initial = {"xfb.hold": self.vdd - shift + start("vdd")}
+        # slope and rise start at their released levels too. A free operating
+        # point left the slope diode on at ss_0v45_0c, and the detector then
+        # pulled hold down during the probe runs.
+        initial = {"xfb.hold": self.vdd - shift + start("vdd"),
+                   "xfb.slope": self.vdd - shift + start("vdd"),
+                   "xfb.rise": -shift + start("vss")}
         for node, (return_node, inner) in self.stacks.items():
             for index, inner_node in enumerate(inner, 1):
                 share = index / (len(inner) + 1)

@@ -126,7 +126,7 @@ xmidn1  midn  vmid  vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=10   $ MN1 of c
 * A rising supply drives the slope capacitors through the diode xsd, and
 * the mirror copies that current 100 times into rise against the long
 * pull-down devices. rise stays high for ramps of up to 25 ms at every
-* corner and falls 2 to 5 ms after the supply stops.
+* corner and falls 2 to 3.5 ms after the supply stops.
 
 xcs1  slope  vss    cap_cmim  w=25.82u l=25.82u                      $ 2 pF in all, slope current of a 25 ms ramp
 xcs2  slope  vss    cap_cmim  w=25.82u l=25.82u
@@ -145,16 +145,19 @@ xpd4  drop3  vdd    vss    vss  sg13_lv_nmos  w=0.15u  l=200u
 * initial conditions set hold to vdd and reset to 0, and nothing here pulls
 * hold down, so a supply ramp in those runs leaves the path off. reset
 * follows pumpoff through a slow inverter, so the switches open before the
-* strong vmid copy turns off.
+* strong vmid copy turns off. boost must first discharge the pump through
+* its PMOS wells, which takes about 10 us at ss_0v45_0c, so xlaten is
+* 100 um long. At 4 um reset fell first, and a wider pull-down on boost
+* stopped the 10 ms ramp at ff_0v55_70c with timestep too small.
 
-xlag    hold     rise     vdd   vdd  sg13_lv_pmos  w=0.15u  l=40u  $ lag current, 2.5 to 10 ms release over the corners
+xlag    hold     rise     vdd   vdd  sg13_lv_pmos  w=0.15u  l=40u  $ lag current, 2 to 7.5 ms release over the corners
 xch1    hold     vss      cap_cmim  w=25.82u l=25.82u              $ 1 pF, release lag with xlag
 xsensep pumpon   hold     vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ 1 um, small gate current on hold
 xsensen pumpon   hold     vss   vss  sg13_lv_nmos  w=0.15u  l=1u
 xoffp   pumpoff  pumpon   vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ light loads, narrow
 xoffn   pumpoff  pumpon   vss   vss  sg13_lv_nmos  w=0.15u  l=1u
 xlatep  reset    pumpoff  vdd   vdd  sg13_lv_pmos  w=0.15u  l=4u   $ long, delays the strong copy
-xlaten  reset    pumpoff  vss   vss  sg13_lv_nmos  w=0.15u  l=4u
+xlaten  reset    pumpoff  vss   vss  sg13_lv_nmos  w=0.15u  l=100u $ slow fall, after boost
 xclate  reset    vss      cap_cmim  w=8.17u  l=8.17u               $ 100 fF of delay
 
 * ---------------------------------------------------------------------------

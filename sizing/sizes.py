@@ -146,7 +146,7 @@ CHOSEN = [
     ("fbnet", "xoffp", 0.15, 1, "phase inverter"),
     ("fbnet", "xoffn", 0.15, 1, "phase inverter"),
     ("fbnet", "xlatep", 0.15, 4, "long, delays reset behind the pump"),
-    ("fbnet", "xlaten", 0.15, 4, "long, delays reset behind the pump"),
+    ("fbnet", "xlaten", 0.15, 100, "long, reset falls after boost"),
     ("fbnet", "xnandp1", 1.2, 1, "ring pull-up, eight times the long NMOS"),
     ("fbnet", "xnandp2", 1.2, 1, "ring pull-up"),
     ("fbnet", "xnandp3", 1.2, 1, "ring pull-up"),
