@@ -40,15 +40,25 @@ crossings: setup
 	    done; \
 	done
 
-# Gated figures at the benches' reltol and ten times tighter, outside CI
-reltol: setup
-	signoff sim $(CONFIG) step mismatch --corner tt --samples 2 --out build/reltol/bench
-	signoff sim $(CONFIG) step mismatch --corner tt --samples 2 -D reltol=1e-5 \
-	    --out build/reltol/tight
-	signoff sim $(CONFIG) typ --corner tt --out build/reltol/typ
-	signoff sim $(CONFIG) typ --corner tt -D typ_reltol=1e-4 --out build/reltol/typ_tight
-	$(PYTHON) tools/reltol_table.py build/reltol/bench build/reltol/tight \
-	    build/reltol/typ build/reltol/typ_tight
+# Gated figures at each bench's reltol and ten times tighter, outside CI;
+# make -j6 reltol runs the six simulations side by side
+RELTOL_RUNS := step step_tight mismatch mismatch_tight typ typ_tight
+RELTOL_ARGS_step           := step --corner tt
+RELTOL_ARGS_step_tight     := step --corner tt -D reltol=1e-5
+RELTOL_ARGS_mismatch       := mismatch --samples 2
+RELTOL_ARGS_mismatch_tight := mismatch --samples 2 -D reltol=1e-5
+RELTOL_ARGS_typ            := typ --corner tt
+RELTOL_ARGS_typ_tight      := typ --corner tt -D typ_reltol=1e-4
+
+RELTOL_TARGETS := $(RELTOL_RUNS:%=reltol-%)
+.PHONY: $(RELTOL_TARGETS)
+
+reltol: $(RELTOL_TARGETS)
+	$(PYTHON) tools/reltol_table.py $(foreach run,step mismatch typ, \
+	    build/reltol/$(run) build/reltol/$(run)_tight)
+
+$(RELTOL_TARGETS): reltol-%: setup
+	signoff sim $(CONFIG) $(RELTOL_ARGS_$*) --out build/reltol/$*
 
 layout: setup build/tables/narrow.csv
 	$(PYTHON) layout/lerbio.py
