@@ -737,14 +737,14 @@ def bench_typ(amp):
     cycle = 1.0 / SINE_FREQUENCY
     stop = lead + cycle + 3 * amp.period
 
-    # The cycle runs in pieces, each on from the state of the one before, so a
-    # run that stops costs one piece again, not the whole cycle.
+    # The cycle runs in pieces, each on from the state of the one before, which
+    # bounds the cost of a run that has to go again from its start.
+    sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} 0 0 0)"
+    sine_sources = (sine.format(sign=""), sine.format(sign="-"))
     piece = stop / SINE_PIECES
     table, initial = None, amp.centred(state["error"])
     for index in range(SINE_PIECES):
-        phase = (360.0 * SINE_FREQUENCY * index * piece) % 360.0
-        sine = f"sin(0 {{sign}}{SINE_AMPLITUDE / 2:.6g} {SINE_FREQUENCY:g} 0 0 {phase:.9g})"
-        sources = (sine.format(sign=""), sine.format(sign="-"))
+        sources = tuple(later_source(source, index * piece) for source in sine_sources)
         table = join(table, amp.simulate(f"typ{index}", sources, initial, piece,
                                          columns=("out", "srcp", "srcn"), ramp=None, least=0),
                      amp.vdd)
