@@ -33,9 +33,12 @@ def devices(folder):
 
 
 def bench_rows(folder):
-    """One row a bench run: where, CPU, runs, periods, points and MOS."""
+    """One row a bench run of the spec stage and of each fault: where, CPU,
+    runs, periods, points and MOS."""
     rows = []
-    for log in sorted(folder.glob("*/*/command.log")):
+    logs = [(None, log) for log in sorted(folder.glob("spec/*/*/command.log"))]
+    logs += [(log.parts[-6], log) for log in sorted(folder.glob("faults/*/run/spec/*/*/command.log"))]
+    for fault, log in logs:
         run_folder = log.parent
         text = log.read_text(errors="replace")
         found = FIGURE.findall(text)
@@ -43,7 +46,8 @@ def bench_rows(folder):
         periods = sum(int(count) for _, count, _ in runs)
         points = [time_points(run_folder, name) for name, _, _ in runs]
         counted = sum(point for point in points if point is not None)
-        rows.append({"bench": run_folder.parent.name, "where": run_folder.name,
+        bench = run_folder.parent.name if fault is None else f"{run_folder.parent.name}, {fault}"
+        rows.append({"bench": bench, "where": run_folder.name,
                      "cpu": float(found[-1]) if found else None, "runs": len(runs),
                      "periods": periods, "points": counted or None,
                      "mos": devices(run_folder)})
@@ -51,8 +55,8 @@ def bench_rows(folder):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/lerbio") / "spec"
-    if not folder.is_dir():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/lerbio")
+    if not (folder / "spec").is_dir():
         print(f"cpu_table: no runs under {folder}", file=sys.stderr)
         return 1
     rows = bench_rows(folder)

@@ -61,26 +61,25 @@ Every figure below is from the schematic. The core is drawn and passes DRC
 and LVS, but no block has its layout key in the sign-off configuration, so
 the rows meant for the extracted layout are still judged on the schematic
 (`signoff/pending`, extracted_rows). The figures come from one whole CI run
-of commit aff9ace (`bash .ci/run` in a clean clone, empty HOME), which took
-52 minutes on 8 cores and ended SIGNOFF FAIL on one item, the
-rf_gates_to_vss fault (below), which commit 158053f lists as pending. A row
-that is missed, or has no figure, is listed with its reason in
-`signoff/pending`.
+of commit 79f64f6 (`bash .ci/run` in a clean clone, empty HOME, on the
+8-core AMD EPYC machine of the project), which ended SIGNOFF OPEN on both
+configurations with 107 tests passed. A row that is missed, or has no
+figure, is listed with its reason in `signoff/pending`.
 
 The table gives each locked row at the three corners.
 
 | Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run | State |
 |---|---|---|---|---|---|
-| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.87 dB | 25.91 dB | 25.76 dB | step | met |
-| overshoot_pct (at most 20 %) | 0.04 % | 3.5 % | 0.01 % | step | met |
-| ol_gain_db (at least 50 dB) | 62.7 dB | 65.0 dB | 57.3 dB | step | met |
+| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.87 dB | 25.91 dB | 25.75 dB | step | met |
+| overshoot_pct (at most 20 %) | 0.02 % | 3.5 % | 0.01 % | step | met |
+| ol_gain_db (at least 50 dB) | 62.7 dB | 65.2 dB | 57.1 dB | step | met |
 | typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 25.87 dB | | | typ | met |
-| power_nw, step bench (at most 400 nW, tt) | 56.5 nW | 1.10 nW | 2099 nW | step | met |
-| power_schematic_nw, idle (at most 400 nW, tt) | 56.7 nW | | | idle | met |
-| osc_start_us (at most 1000 us) | 25.7 us | 14.9 us | 11.0 us | startup | met |
+| power_nw, step bench (at most 400 nW, tt) | 57.0 nW | 1.12 nW | 2113 nW | step | met |
+| power_schematic_nw, idle (at most 400 nW, tt) | 57.1 nW | | | idle | met |
+| osc_start_us (at most 1000 us) | 22.2 us | 14.9 us | 10.5 us | startup | met |
 | fhp_hz (at most 1 Hz) | 0.0049 Hz | 0.0005 Hz | 0.395 Hz | hpf | met |
-| offset_mv, 24 samples (within 80 mV) | -30.7 to +32.0 mV | | | mismatch | met |
-| cmrr_db, 24 samples (at least 60 dB) | 11.7 to 47.7 dB | | | mismatch | pending |
+| offset_mv, 24 samples (within 80 mV) | -33.0 to +30.3 mV | | | mismatch | met |
+| cmrr_db, 24 samples (at least 60 dB) | 9.1 to 49.9 dB | | | mismatch | pending |
 | model_gain_error_db (at most 0.3 dB) | not built | | | | pending |
 | noise_uvrms, stretch (at most 8 uVrms) | 345 uVrms | no figure | 360 uVrms | noise | stretch, missed |
 | thd_pct, stretch (at most 0.5 %) | not built | | | | pending |
@@ -90,8 +89,8 @@ one.
 
 | Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run | State |
 |---|---|---|---|---|---|
-| leak_offset_mv, running gate current (within 20 mV) | -4.6 mV | -69.8 mV | 2.9 mV | hpf | pending |
-| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 24 us | 110 us | 2.3 us | powerup | met |
+| leak_offset_mv, running gate current (within 20 mV) | 3.6 mV | -8.3 mV | 2.9 mV | hpf | met |
+| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 9.4 us | 88 us | 3.0 us | powerup | met |
 | powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 0 us | 0 us | powerup | met |
 
 The step bench prints the figures below, which no row judges. They show the
@@ -117,37 +116,48 @@ periods.
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| Rf, worse side | 32,374 Gohm | 437,450 Gohm | 446 Gohm |
-| change of Rf- over +/-100 mV of out | 1.03 times | 1.47 times | 1.01 times |
+| Rf, worse side | 32,635 Gohm | 438,315 Gohm | 446 Gohm |
+| change of Rf- over +/-100 mV of out | 1.03 times | 1.44 times | 1.01 times |
 
 The mismatch run (24 fixed-seed samples at tt, MOS and cap_cmim mismatch)
-gave a value in every sample. The table gives the spread.
+gave a value in every sample. The table gives the spread. The samples are
+not the draws of earlier runs, because the vmid copy of the smaller
+power-up path is one device with m = 10 and takes fewer random draws.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| offset_mv | -30.7 mV | +32.0 mV |
-| cmrr_db | 11.7 dB | 47.7 dB |
-| differential gain | 25.53 dB | 26.09 dB |
-| vcm duty at idle | 32.4 % | 92.5 % |
-| vcm duty after the 20 mV common-mode step | 20.0 % | 75.9 % |
-| output shift after a 50 mV common-mode step (range) | -248 mV | +34 mV |
+| offset_mv | -33.0 mV | +30.3 mV |
+| cmrr_db | 9.1 dB | 49.9 dB |
+| differential gain | 25.54 dB | 26.18 dB |
+| vcm duty at idle | 28.8 % | 93.6 % |
+| vcm duty after the 20 mV common-mode step | 16.5 % | 78.2 % |
+| output shift after a 50 mV common-mode step (range) | -267 mV | +41 mV |
 
 The crossings of the signed-off corners are tabulated in
 `doc/crossings.rst`.
 
-The CPU time of each run, from the `cpu_s` figure of the command benches,
-is given below. One oscillation period costs 0.5 to 0.8 CPU s, against
-about 0.4 s before the pumped power-up path.
+The CI run took 17 minutes 41 seconds of wall time and 5,511 CPU s (91.8
+CPU minutes, user and system, from `/usr/bin/time` around `.ci/run`), which
+counts every bench, both faults, the tables, the layout, its checks and
+pytest. The table gives the CPU of each command bench run, as printed in its
+`cpu_s` (`python3 tools/cpu_table.py build/signoff/lerbio`). No run passed
+10 CPU minutes; typ at 398 s is the longest. These runs add up to 4,649 CPU
+s. The plain decks (powerup, noise) print no CPU figure and are counted in
+the total only. A time point of the whole amplifier evaluates 161 MOS
+devices and costs about 3.0 CPU ms at reltol 1e-4, so one oscillation
+period costs about 0.3 CPU s. `doc/cpu.rst` compares the benches before and
+after the changes that brought the CI run from 107 minutes down.
 
 | Bench | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| step | 154 s | 186 s | 264 s |
-| typ | 1754 s | | |
-| startup | 44 s | 162 s | 208 s |
-| hpf | 184 s | 1217 s | 188 s |
-| idle | 224 s | | |
-| mismatch, each of 24 samples | 180 to 496 s | | |
-
+| step | 85 s | 101 s | 134 s |
+| typ | 398 s | | |
+| startup | 20 s | 47 s | 89 s |
+| hpf | 117 s | 320 s | 116 s |
+| idle | 47 s | | |
+| mismatch, each of 24 samples | 87 to 232 s, 2,707 s in all | | |
+| hpf with the fault rf_gates_to_vss | 114 s | 134 s | 113 s |
+| startup with the fault cmx_no_inverters | 23 s | 27 s | 57 s |
 
 ## 3 Use
 
@@ -162,9 +172,10 @@ Other targets are `make tables` (gm/ID and inverter-delay tables under
 build/tables), `make layout` (the drawn core, its own rule figures and its
 extraction), `make corners` and `make mc` (the process, supply and temperature
 corners, and the 24-sample mismatch run), `make crossings` (each block's bench
-at the corner crossings, outside CI) and `make reltol` (the step bench at
-reltol 1e-6). `make model` and `make datasheet` are not built yet and fail
-with a message.
+at the corner crossings, outside CI) and `make -j6 reltol` (every gated
+figure of step, mismatch and typ at the bench's reltol and ten times
+tighter, outside CI). `make model` and `make datasheet` are not built yet
+and fail with a message.
 
 The project needs these tools on the machine.
 
@@ -195,13 +206,20 @@ step bench, in sump - sumn, and the final value is read seven closed-loop
 time constants after it. A negative open-loop gain voids the run. The
 start-up bench ramps the supply from 0 V with no initial conditions.
 
-Two faults are planted as patches in tests/faults/. With every
-pseudo-resistor gate returned to vss, fhp_hz read 11.37 Hz at tt and 317 Hz
-at ff_0v55_70c in the CI run, but the patched hpf run at ss_0v45_0c gave no
-value, so signoff did not count the fault as caught and it is listed. With
-the extractor's inverters left out, osc_start_us read 12,800 us (no
-start) at all three corners, and signoff counted that fault as caught. A third fault, one Cin+
-unit wired to Cin-, against LVS of the drawn core, is not written yet.
+The benches run at reltol 1e-4, and typ at 1e-3, where its gain moved by
+under 0.001 dB against 1e-4 (`doc/notes/electrode-timestep.rst`). A run that
+stops with 'timestep too small' goes on from its last accepted point, first
+for three periods with a ceiling four times lower, instead of starting
+again. Every run prints its periods and CPU seconds on stderr, which
+signoff keeps in the run's command.log.
+
+Two faults are planted as patches in tests/faults/, and signoff counted
+both as caught in the CI run. With every pseudo-resistor gate returned to
+vss, fhp_hz read 10.96 Hz at tt and 309 Hz at ff_0v55_70c. At ss_0v45_0c the
+patched run gave 0.127 Hz, which meets the row, because Rf there falls only
+about 380 times. With the extractor's inverters left out, osc_start_us read
+12,800 us (no start) at all three corners. A third fault, one Cin+ unit
+wired to Cin-, against LVS of the drawn core, is not written yet.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints. The review of the plan and the
