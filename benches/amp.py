@@ -7,7 +7,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -98,10 +97,6 @@ STEP_COLUMNS   = ("out", "sump", "sumn", "vcm", "idd", "o2p", "o2n", "x")
 # Deck
 # ---------------------------------------------------------------------------
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 class Amplifier:
     def __init__(self, folder, reltol):
         self.vdd, self.header, self.netlist = spice.corner()
@@ -190,10 +185,10 @@ wrdata {name}.dat {" ".join(probes)}
         ceiling = self.period / CEILING_SHARE if self.period else stop / FIRST_CEILING
         probes = [PROBES[column] for column in columns]
         self.runs += 1
-        before = cpu_seconds()
+        before = spice.cpu_seconds()
         table = self.run_on(name, sources, initial, stop, ceiling, probes, columns, ramp, servo,
                             keep)
-        used = cpu_seconds() - before
+        used = spice.cpu_seconds() - before
         self.cpu += used
         table["edges"] = measure.crossings(table["time"], table["vcm"], self.vdd / 2.0)
         self.periods += table["edges"].size
@@ -217,20 +212,20 @@ wrdata {name}.dat {" ".join(probes)}
                          keep, uic=not whole)
         try:
             spice.run(self.folder, name, deck, ())
-            reached = None
+            partial = None
         except spice.SimulationError as error:
-            reached = self.stop_time(name, columns, error, keep, ramp)
-            if reached is None:
+            partial = self.stopped_record(name, columns, error, keep, ramp)
+            if partial is None:
                 print(f"{name}: timestep too small, run again with "
                       f"{spice.retry_name(RETRIES[0])}", file=sys.stderr)
                 spice.run(self.folder, name, spice.retried(deck, RETRIES[0]), RETRIES[1:])
-        table = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
-        if keep:
-            self.state = read_state(self.folder / f"{name}.state", self.nodes)
-        if reached is None:
+        if partial is None:
+            table = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
+            if keep:
+                self.state = read_state(self.folder / f"{name}.state", self.nodes)
             return table
 
-        table = {column: values[table["time"] <= reached] for column, values in table.items()}
+        reached = float(partial["time"][-1])
         bridge = min(BRIDGE_PERIODS * self.period, stop - reached)
         print(f"{name}: stopped at {reached * 1e6:.4g} us, goes on with a ceiling "
               f"{FINER_CEILING} times lower for {bridge * 1e6:.4g} us", file=sys.stderr)
@@ -239,34 +234,32 @@ wrdata {name}.dat {" ".join(probes)}
         spice.run(self.folder, part, self.deck(part, self.body(shifted, None, servo),
                                                self.resume(), bridge, ceiling / FINER_CEILING,
                                                probes, True, uic=False), RETRIES)
-        parts = [(reached, spice.read_table(self.folder / f"{part}.dat", ("time",) + columns))]
+        table = join(partial, spice.read_table(self.folder / f"{part}.dat", ("time",) + columns),
+                     self.vdd)
         self.state = read_state(self.folder / f"{part}.state", self.nodes)
-        if stop - reached - bridge > ceiling:
-            start = reached + bridge
-            shifted = tuple(later_source(source, start) for source in sources)
-            parts.append((start, self.run_on(f"{name}_rest", shifted, self.resume(),
-                                             stop - start, ceiling, probes, columns, None,
-                                             servo, True)))
-        for start, following in parts:
-            table = {column: np.concatenate((table[column], following[column][1:]
-                                             + (start if column == "time" else 0.0)))
-                     for column in table}
+        rest = stop - reached - bridge
+        if rest > ceiling:
+            shifted = tuple(later_source(source, reached + bridge) for source in sources)
+            table = join(table, self.run_on(f"{name}_rest", shifted, self.resume(), rest, ceiling,
+                                            probes, columns, None, servo, True), self.vdd)
         return table
 
-    def stop_time(self, name, columns, error, keep, ramp):
-        """Time of the last point of a run that stopped, where it can go on
-        from there, else None."""
+    def stopped_record(self, name, columns, error, keep, ramp):
+        """Record and state up to the last point of a run that stopped, where
+        it can go on from there, else None."""
         if not getattr(error, "stalled", False):
             raise error
         if not keep or self.period is None:
             return None
         try:
             partial = spice.read_table(self.folder / f"{name}.dat", ("time",) + columns)
-            read_state(self.folder / f"{name}.state", self.nodes)
+            state = read_state(self.folder / f"{name}.state", self.nodes)
         except (spice.SimulationError, measure.MeasureError):
             return None
-        reached = float(partial["time"][-1])
-        return reached if reached > (ramp or 0.0) else None
+        if partial["time"][-1] <= (ramp or 0.0):
+            return None
+        self.state = state
+        return partial
 
     def resume(self, **levels):
         """Initial conditions from the state of the last run, with levels set by name."""

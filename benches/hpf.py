@@ -5,7 +5,6 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -76,10 +75,6 @@ ROOT = Path.cwd()
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
 
 def clamped_start(name, log):
     """Refuse a run whose operating point fell back to a transient one.
@@ -465,10 +460,10 @@ wrdata {name}.dat {saved}
     def simulate(self, name, sources, initial, probes, columns, stop, ceiling, shift,
                  driven=None, moves=None, moving=None, count=None):
         self.runs += 1
-        before = cpu_seconds()
+        before = spice.cpu_seconds()
         log = spice.run(self.folder, name, self.deck(name, sources, initial, probes, stop,
                                                      ceiling, shift, driven, moves, moving))
-        used = cpu_seconds() - before
+        used = spice.cpu_seconds() - before
         table = spice.read_table(self.folder / f"{name}.dat", ["time"] + columns)
         counted = f"{count}, " if count else ""
         print(f"{name}: {counted}{table['time'].size} points, {used:.1f} CPU s", file=sys.stderr)
@@ -669,10 +664,10 @@ wrdata {name}.dat {probes}
 
     def ota_run(self, name, source, start, stop, loop, reltol=RELTOL, ramp=SUPPLY_RAMP):
         self.runs += 1
-        before = cpu_seconds()
+        before = spice.cpu_seconds()
         spice.run(self.folder, name, self.ota_deck(name, source, start, stop, loop, reltol,
                                                    ramp))
-        used = cpu_seconds() - before
+        used = spice.cpu_seconds() - before
         columns = ["time", "vcm", "vsumn"] + [f"p{index}" for index in
                                              range(len(self.gates["sump"]))]
         columns += [f"n{index}" for index in range(len(self.gates["sumn"]))]

@@ -36,12 +36,17 @@ def corner():
     return vdd, header, netlist
 
 
+def cpu_seconds():
+    """User CPU of every ngspice run of this bench so far."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def print_figures(bench, figures, runs):
     """Print figures as signoff reads them, with the CPU time of the runs.
 
     A figure that is not finite prints nothing and returns 1.
     """
-    figures = dict(figures, cpu_s=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+    figures = dict(figures, cpu_s=cpu_seconds(),
                    runs=runs)
     for name, value in figures.items():
         if not np.isfinite(value):
