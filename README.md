@@ -51,7 +51,9 @@ them with their ports.
 
 The core is drawn by `layout/lerbio.py` (`make layout`) and its picture is
 `doc/lerbio_layout.png`. Every block passes the kit's DRC and matches its
-schematic in LVS. The drawn core measures 206,446 um2 (376.2 by 548.8 um).
+schematic in LVS. The drawn core measures 206,446 um2 (376.2 by 548.8 um,
+layout figure lerbio.area_um2 of the lerbio_core sign-off in the CI run of
+commit 79f64f6).
 The capacitor array and the power-up path of fbnet, with its 1000-copy
 strong vmid stack and its 52 um and 200 um long devices, take most of it.
 
