@@ -64,7 +64,8 @@ $(RELTOL_TARGETS): reltol-%: setup
 
 layout: setup build/tables/narrow.csv
 	$(PYTHON) layout/lerbio.py
-	signoff extract signoff/lerbio_core.toml
+	signoff extract layout/extract.toml
+	$(PYTHON) layout/routes.py
 
 build/tables/narrow.csv:
 	$(MAKE) tables

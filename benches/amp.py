@@ -28,7 +28,9 @@ ELECTRODE_RS      = "1k"        # lead resistance in series with the electrode c
 LOAD_SIDE         = "57.7u"     # two 5.0 pF cap_cmim on out, under the 8 pF of one PCell
 CEILING_SHARE     = 50          # timestep ceiling, periods
 ABSTOL            = 1e-14       # the summing nodes carry fA
-TRTOL             = 1           # 7 stopped every tracking-design run with timestep too small
+TRTOL             = 2           # 7 stopped every tracking-design run with timestep too small;
+                                # 2 against 1 (doc/cpu.rst): under 0.01 dB and 0.05 % in the
+                                # step rows, 24 to 35 % less CPU on the extraction
 FIRST_PASS_US     = 10.0
 FIRST_PASS_TRIES  = 10
 FIRST_CEILING     = 500         # timestep ceiling, share of a run before the period is known
@@ -442,6 +444,7 @@ wrdata {name}.dat {" ".join(probes)}
         # steps
         times, before = [], (0.0, 0.0)
         response = None
+        settle_taus = []   # of each step, time constants from its edge to its final window
         for index, level in enumerate(levels):
             start = record["time"][-1]
             times.append(start + STEP_DELAY * period)
@@ -451,8 +454,15 @@ wrdata {name}.dat {" ".join(probes)}
                 record = self.go_on(record, f"{name}{runs}", sources,
                                     (STEP_DELAY + tail_periods) * period, columns)
                 runs += 1
+                settle_taus.append(None)
                 continue
             span = STEP_DELAY * period + FINAL_TAUS * tau + FINAL_PERIODS * period
+            # A later step keeps the time constant of the first, so a longer
+            # record alone would keep the start of its final window, and with
+            # it a window that a slower settling left out of band. Each run on
+            # moves the window to the last FINAL_PERIODS periods instead,
+            # never sooner than FINAL_TAUS after the step.
+            step_taus = FINAL_TAUS
             for attempt in range(EXTEND_TRIES):
                 record = self.go_on(record, f"{name}{runs}", sources, span, columns)
                 runs += 1
@@ -468,7 +478,7 @@ wrdata {name}.dat {" ".join(probes)}
                         step, step_band = later[index - 1]
                         measure.step_response(centres, out, step,
                                               times[index - 1] + FINAL_TAUS * tau,
-                                              times[index], stop, taus=FINAL_TAUS, tau=tau,
+                                              times[index], stop, taus=step_taus, tau=tau,
                                               band=step_band)
                     break
                 except measure.ShortSpan as error:
@@ -477,6 +487,8 @@ wrdata {name}.dat {" ".join(probes)}
                     reached = stop - times[index]
                     span = max(FINAL_TAUS * longer + FINAL_PERIODS * period - reached,
                                FINAL_PERIODS * period)
+                    if index:
+                        step_taus = (reached + span - FINAL_PERIODS * period) / tau
                     print(f"{name}: step {index} not settled ({error}), it goes on "
                           f"{span * 1e6:.4g} us", file=sys.stderr)
                     if index == 0:
@@ -484,8 +496,9 @@ wrdata {name}.dat {" ".join(probes)}
             else:
                 raise measure.MeasureError(f"{name}: step {index} did not settle after "
                                            f"{EXTEND_TRIES} runs")
+            settle_taus.append(step_taus)
         return {"table": record, "times": times, "quiet": quiet, "stop": record["time"][-1],
-                "response": response, "tau": tau}
+                "response": response, "tau": tau, "settle_taus": settle_taus}
 
 
 # ---------------------------------------------------------------------------
@@ -621,7 +634,8 @@ def ripple(amp, table, column, start, stop):
 
 
 def follow(amp, run, column, index, input_step, tau, band):
-    """Step figures of a later step of a sequence, read with the first step's time constant."""
+    """Step figures of a later step of a sequence, read with the first step's time
+    constant and from the final window that the sequence judged."""
     times = run["times"]
     before = times[index - 1] + FINAL_TAUS * tau if index else run["quiet"]
     # Read up to the end of the step's own record, as the sequence judged it,
@@ -629,7 +643,7 @@ def follow(amp, run, column, index, input_step, tau, band):
     end = times[index + 1] - STEP_DELAY * amp.period if index + 1 < len(times) else run["stop"]
     centres, means = amp.means(run["table"], column)
     return measure.step_response(centres, means, input_step, before, times[index], end,
-                                 taus=FINAL_TAUS, tau=tau, band=band)
+                                 taus=run["settle_taus"][index], tau=tau, band=band)
 
 
 # ---------------------------------------------------------------------------
@@ -794,14 +808,23 @@ def judge_startup(table):
 
 def bench_startup(amp):
     """Supply ramp from 0 V with every node at 0 V. The span grows until the
-    oscillation start and the settling of the summing nodes are both decided."""
+    oscillation start and the settling of the summing nodes are both decided;
+    each longer span goes on from the end of the record so far, so no stretch
+    of the start-up is simulated twice."""
     span = START_SPAN
+    columns = ("sump", "sumn", "vmid", "vdd")
+    record = None
     for attempt in range(START_TRIES):
         last = attempt == START_TRIES - 1
-        table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span,
-                             columns=("sump", "sumn", "vmid", "vdd"), least=0, ramp=START_RAMP)
+        if record is None:
+            table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span, columns=columns,
+                                 least=0, ramp=START_RAMP)
+        else:
+            table = amp.simulate(f"startup{attempt}", ("0", "0"), amp.resume(),
+                                 span - record["time"][-1], columns=columns, least=0, ramp=None)
+        record = join(record, table, amp.vdd)
         try:
-            start, period, settle = judge_startup(table)
+            start, period, settle = judge_startup(record)
         except measure.MeasureError as error:
             # No start within four times the start-up limit is a figure,
             # not a failed run: the span is printed as a lower bound.

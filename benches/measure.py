@@ -263,13 +263,15 @@ def drift_and_ringing(centres, means, start, stop, least=3):
 # Start-up
 # ---------------------------------------------------------------------------
 
-def oscillation_start(time, supply, vcm, cycles=10, swing=0.2, spread=3.0):
+def oscillation_start(time, supply, vcm, cycles=10, swing=0.2, spread=1.5):
     """Time of the first of `cycles` consecutive full-swing vcm cycles.
 
     A full swing reaches within `swing` of each rail, as a share of the
-    supply at that moment, so cycles during the supply ramp count too. The
-    longest of the cycles may be at most `spread` times the shortest, so a
-    blip during the ramp followed by a stuck vcm is no oscillation.
+    supply at that moment, so cycles during the supply ramp count too. Every
+    cycle lies within `spread` times the median cycle of the window, either
+    way, so a blip during the ramp followed by a stuck vcm is no
+    oscillation. At 3 times the shortest, a vcm held high for two and a half
+    periods after the ramp counted as the first cycle.
     """
     time, (supply, vcm) = _waveform(time, supply, vcm)
     ratio = vcm / np.maximum(supply, 1e-3)
@@ -281,7 +283,9 @@ def oscillation_start(time, supply, vcm, cycles=10, swing=0.2, spread=3.0):
     lengths = np.diff(edges)
     for index in range(len(full) - cycles + 1):
         window = slice(index, index + cycles)
-        if all(full[window]) and lengths[window].max() <= spread * lengths[window].min():
+        median = np.median(lengths[window])
+        if all(full[window]) and np.all(lengths[window] <= spread * median) \
+                and np.all(lengths[window] >= median / spread):
             return float(edges[index]), edges
     raise MeasureError(f"no {cycles} full-swing vcm cycles of like length in the record")
 

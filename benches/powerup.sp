@@ -39,9 +39,9 @@ cep   inp 0 47n
 ren   inn 0 51k
 cen   inn 0 47n
 
-* trtol 1 as in the whole-amplifier benches. At the default the slow ramp
-* at ff_0v55_70c stopped with timestep too small once the gate pump began
-* to run near a 0.25 V supply.
+* trtol 1: at the default the slow ramp at ff_0v55_70c stopped with timestep
+* too small once the gate pump began to run near a 0.25 V supply. The
+* whole-amplifier benches run at 2, which this deck was not run with.
 
 .option reltol=1e-4 method=gear trtol=1
 

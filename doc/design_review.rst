@@ -55,7 +55,10 @@ that covers it. Rows marked open are listed in ``signoff/pending``.
        gates agree whenever the extractor acts.
      - serious
      - The planted fault leaves out the inverters after NOR and NAND.
-     - fault cmx_no_inverters, not built yet (open).
+     - fault cmx_no_inverters (``tests/faults/``): caught on the schematic at
+       all three corners (whole CI run of commit 79f64f6). On the drawing
+       signoff can judge no catch, since osc_start_us is missed at
+       ss_0v45_0c without the fault (open, ``signoff/pending``).
    * - R5
      - One shortened Rf device raised the high-pass corner by 1.29 times only,
        too little to be caught once margin is added.

@@ -40,14 +40,4 @@ xmdownn  down   nand  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u
 xmpcm  vcm  up    vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  $ MPCM, short for a fast edge
 xmncm  vcm  down  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ MNCM, short for a fast edge
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-* nor1 and nand1 are shared diffusion and get none.
-
-xcwnor   nor   vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-xcwnand  nand  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-xcwup    up    vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-xcwdown  down  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-
 .ends cmx

@@ -12,7 +12,7 @@ xmp1p  mpp  inp  vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ MP1, W bounded by g
 xmp2p  o1p  vcm  mpp  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ MP2, equal to MP1
 xmn2p  o1p  vcm  mnp  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN2, equal to MN1
 xmn1p  mnp  inp  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN1, matches MP1 current at all corners
-xcmp   o1p  vss  cap_cmim  w=5u  l=5u                      $ C_M, 38 fF, sets the period
+xcmp   o1p  vss  cap_cmim  w=3.5u  l=3.5u  $ C_M, 18.9 fF, with 33 fF of drawn wiring; larger lifts ss overshoot, smaller loses ff gain
 xmcp   vss  inp  vss  vss  sg13_lv_pmos  w=0.23u  l=0.13u  $ gate-current balance, see below
 
 * ---------------------------------------------------------------------------
@@ -23,7 +23,7 @@ xmp1n  mpn  inn  vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ MP1, W bounded by g
 xmp2n  o1n  vcm  mpn  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  $ MP2, equal to MP1
 xmn2n  o1n  vcm  mnn  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN2, equal to MN1
 xmn1n  mnn  inn  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ MN1, matches MP1 current at all corners
-xcmn   o1n  vss  cap_cmim  w=5u  l=5u                      $ C_M, 38 fF, sets the period
+xcmn   o1n  vss  cap_cmim  w=3.5u  l=3.5u  $ C_M, 18.9 fF, as xcmp
 xmcn   vss  inn  vss  vss  sg13_lv_pmos  w=0.23u  l=0.13u  $ gate-current balance, as xmcp
 
 * ---------------------------------------------------------------------------
@@ -74,13 +74,5 @@ xlnn4  lnn4  o1n  lnn3  vss  sg13_lv_nmos  w=0.15u  l=0.13u
 xlnn5  lnn5  o1n  lnn4  vss  sg13_lv_nmos  w=0.15u  l=0.13u
 xlnn6  lnn6  o1n  lnn5  vss  sg13_lv_nmos  w=0.15u  l=0.13u
 xlnn7  o1n   o1n  lnn6  vss  sg13_lv_nmos  w=0.15u  l=0.13u
-
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-* The stack nodes are shared diffusion and get none.
-
-xcwo1p  o1p  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-xcwo1n  o1n  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
 
 .ends cpair

@@ -59,11 +59,4 @@ xn1a2  n1a2  o2n  n1a1  vss  sg13_lv_nmos  w=1.3u   l=0.13u
 xn1a3  n1a3  o2n  n1a2  vss  sg13_lv_nmos  w=1.3u   l=0.13u
 xn1a4  out   o2n  n1a3  vss  sg13_lv_nmos  w=1.3u   l=0.13u
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-
-xcwx    x    vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-xcwout  out  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-
 .ends d2s

@@ -248,16 +248,4 @@ xstrongn2 strong  reset   strongn vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=1000 $ 
 xstrongn1 strongn strong  vss     vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=1000 $ MN1 of cpair, 1000 copies
 xswv      strong  boost   vmid    vss  sg13_hv_nmos  w=0.3u   l=0.5u   m=4    $ twice xswp, carries both summing nodes
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-* Estimated wire loads, replaced by extraction once the core is drawn.
-
-cwboost  boost vss 10f
-cwvmid   vmid  vss 5f
-cwreset  reset vss 2f
-cwsump   sump  vss 20f
-cwsumn   sumn  vss 20f
-cwout    out   vss 10f
-
 .ends

@@ -17,12 +17,10 @@ xmpn  o2n  o1n  vdd  vdd  sg13_lv_pmos  w=2.2u  l=0.13u  $ ten times MP1
 xmnn  o2n  o1n  vss  vss  sg13_lv_nmos  w=3u    l=0.13u  $ ten times MN1
 
 * ---------------------------------------------------------------------------
-* C_MUL and wire estimates
+* C_MUL
 * ---------------------------------------------------------------------------
 
 xcmulp  o2p  vss  cap_cmim  w=12u    l=12u     $ C_MUL, 216 fF, about six times C_M
 xcmuln  o2n  vss  cap_cmim  w=12u    l=12u     $ C_MUL, 216 fF, about six times C_M
-xcwo2p  o2p  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
-xcwo2n  o2n  vss  cap_cmim  w=1.14u  l=1.14u   $ wire estimate, 2 fF
 
 .ends inv2

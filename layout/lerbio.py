@@ -6,7 +6,9 @@
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -36,6 +38,7 @@ LAYER = {
 VIA = 0.19              # Via1 to Via4
 WIRE = 0.2              # Metal2 to Metal4 stubs and tracks
 PITCH = 0.5             # track and riser pitch
+SHIELD = "|"            # a vss line between two gate tracks
 PAD = 0.3               # poly and Metal1 landing around a contact
 SD_PIN = -0.45          # y of source and drain landings, below every Activ
 GATE_CLEAR = 0.45       # gate landings above the highest Activ
@@ -55,10 +58,6 @@ class LayoutError(RuntimeError):
     """A drawing that cannot follow its schematic or sizes."""
 
 
-def is_wire_estimate(name):
-    return name.lower().startswith(("xcw", "cw"))
-
-
 def read_subckt(block):
     """Instances of ip/BLOCK.sp as (name, nets, model, params)."""
     devices = []
@@ -71,18 +70,6 @@ def read_subckt(block):
         plain = [token for token in tokens if "=" not in token]
         devices.append((plain[0].lower(), plain[1:-1], plain[-1], params))
     return devices
-
-
-def lvs_schematic(block):
-    """Text of ip/BLOCK.sp without its wire-estimate capacitors."""
-    kept = [f"* {block}.sp for LVS, written by layout/lerbio.py from ip/{block}.sp",
-            "* with the wire-estimate capacitors (xcw..., cw...) left out"]
-    for line in (ROOT / "ip" / f"{block}.sp").read_text().splitlines():
-        tokens = line.split()
-        if tokens and not tokens[0].startswith(("*", ".")) and is_wire_estimate(tokens[0]):
-            continue
-        kept.append(line)
-    return "\n".join(kept) + "\n"
 
 
 def microns(text):
@@ -125,8 +112,6 @@ def block_devices(block, sizes):
     """Drawn devices of a block, MOS sizes from sizing/sizes.py."""
     devices = {}
     for name, nets, model, params in read_subckt(block):
-        if is_wire_estimate(name):
-            continue
         width, length = microns(params["w"]), microns(params["l"])
         if model.startswith("sg13_"):
             if (block, name) not in sizes:
@@ -156,7 +141,17 @@ class Kit:
         os.environ.setdefault("KLAYOUT_PATH", str(klayout_path))
         sys.path[:0] = [str(klayout_path / "python"),
                         str(klayout_path / "python" / "pycell4klayout-api" / "source" / "python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The kit's library writes each preprocessed PCell module to one fixed
+        # name in the temporary folder and deletes it, so two drawings at once
+        # (the planted-fault builds) took each other's file: each import gets
+        # a folder of its own.
+        private = tempfile.mkdtemp(prefix="lerbio-pycells-")
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
         self.db = db
         self.library = db.Library.library_by_name("SG13_dev")
         self.cells = {}
@@ -226,6 +221,9 @@ class Block:
         self.row_top = 0.0
         self.nwells = []
         self.upper, self.upper_nets, self.upper_base = None, [], 0.0
+        self.top_order = []     # gate tracks from the landings up; SHIELD is a vss line
+        self.pitch = PITCH      # of the tracks in both bands
+        self.bottom_order = []  # diffusion tracks from the landings down
         self.used = {}
         for device in devices.values():
             for net in device.nets[:3]:
@@ -351,8 +349,9 @@ class Block:
             # top plate: TopMetal1 strap down to a Metal5 island under the MIM
             landing = y - 0.6 - 0.3 - TOP_WIDTH / 2
             strap = x + TOP_WIDTH / 2 + 0.5
+            # up to 1 um onto the MIM: a small PCell insets its TopMetal1 by 0.52 um
             self.rect("topmetal1", strap - TOP_WIDTH / 2, landing - TOP_WIDTH / 2,
-                      strap + TOP_WIDTH / 2, y + 0.5)
+                      strap + TOP_WIDTH / 2, y + 1.0)
             self.square("topvia1", strap, landing, TOP_VIA)
             self.square("metal5", strap, landing, TOP_VIA + 0.3)
             self.via_stack(strap, landing, 4, 5)
@@ -367,9 +366,28 @@ class Block:
         upper = [device.nets[i] for device, _, _ in self.caps for i in (0, 1)] + self.upper_nets
         down = {net for net in upper if net in bottom_nets and net not in top_nets}
         top_nets += [net for net in dict.fromkeys(upper) if net not in top_nets and net not in down]
-        top_y = {net: gate_y + BAND_GAP + index * PITCH for index, net in enumerate(top_nets)}
-        bottom_y = {net: SD_PIN - BAND_GAP - index * PITCH for index, net in enumerate(bottom_nets)}
-        base = max(max(top_y.values(), default=gate_y) + 2.0, self.upper_base)
+        if self.top_order:
+            unknown = [net for net in self.top_order if net != SHIELD and net not in top_nets]
+            if unknown:
+                raise LayoutError(f"{self.name}: no gate track for {unknown}")
+            top_nets = self.top_order + [net for net in top_nets if net not in self.top_order]
+        top_y, shields = {}, []
+        for index, net in enumerate(top_nets):
+            y = gate_y + BAND_GAP + index * self.pitch
+            if net == SHIELD:
+                shields.append(y)
+            else:
+                top_y[net] = y
+        top_nets = [net for net in top_nets if net != SHIELD]
+        if self.bottom_order:
+            unknown = [net for net in self.bottom_order if net not in bottom_nets]
+            if unknown:
+                raise LayoutError(f"{self.name}: no diffusion track for {unknown}")
+            bottom_nets = self.bottom_order + [net for net in bottom_nets
+                                               if net not in self.bottom_order]
+        bottom_y = {net: SD_PIN - BAND_GAP - index * self.pitch
+                    for index, net in enumerate(bottom_nets)}
+        base = max(max(list(top_y.values()) + shields, default=gate_y) + 2.0, self.upper_base)
         if self.caps:
             self.caps = [(device, x, base + y) for device, x, y in self.caps]
             self.land_caps(base)
@@ -393,6 +411,18 @@ class Block:
         stubs = np.array([x for *_, layer, x, _ in self.top_pins + self.bottom_pins if layer == 2])
         grid = np.arange(stubs.min() - 5.0, stubs.max() + 5.0, 0.05)
         free = np.abs(grid[:, None] - stubs[None, :]).min(axis=1) >= 0.55
+        if shields:
+            # vss lines between gate tracks, fed by one riser left of every stub
+            x = float(grid[free][grid[free] <= stubs.min() - 0.55].max())
+            free &= np.abs(grid - x) >= PITCH
+            ty = bottom_y["vss"]
+            self.square("via2", x, ty, VIA)
+            self.rect("metal2", x - WIRE / 2, ty - 0.15, x + WIRE / 2, max(shields) + 0.15)
+            low, high = span.get(("vss", ty), (x, x))
+            span[("vss", ty)] = (min(low, x), max(high, x))
+            for y in shields:
+                self.square("via2", x, y, VIA)
+                self.rect("metal3", x - 0.15, y - WIRE / 2, stubs.max() + 0.15, y + WIRE / 2)
         both = [net for net in top_nets if net in bottom_y]
         right = stubs.max()
         for net in both:
@@ -510,6 +540,10 @@ def draw_cpair(kit, devices):
     block.well()
     block.cap("xcmp", 2.0, 0.0)
     block.cap("xcmn", 2.0 + devices["xcmp"].width + MIM_SPACE + 2.0, 0.0)
+    # vss lines between the gate tracks: vcm swings rail to rail every half
+    # period, and unshielded it coupled 2 fF into o1p and 3 fF into inp
+    # against 0.3 and 0.7 fF on the other side (doc/notes/extracted-core.rst)
+    block.top_order = ["inp", SHIELD, "o1p", SHIELD, "vcm", SHIELD, "o1n", SHIELD, "inn"]
     block.wire()
     return block
 
@@ -842,6 +876,7 @@ STRONG_CHAIN = 25       # pairs between ties, LU.a
 MIRROR_ROWS = 2
 MIRROR_CHAIN = 8        # LU.a, 20 um from P+ to a well tie
 ROW_GAP = 1.2
+CHANNEL = (-6.0, 8.0)   # about the array centre, kept for the routes down to digota
 STRIP = 0.5
 
 
@@ -960,6 +995,17 @@ def power_rows(kit, devices):
         block.gap(0.6)
         block.chain(chain)
         block.well()
+    # the delay and pump capacitors above this row, next to the devices they
+    # serve; drawn right of the array they put 300 um of parallel joins
+    # between the clock phases (65 fF from fly1a to fly1b)
+    step = devices["xcfly1a"].width + MIM_SPACE + 2.0
+    for index, name in enumerate(["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]):
+        block.cap(name, 2.0 + step * index, 0.0)
+
+    # the ring and the two logic rows hold the clocked nets: their tracks and
+    # joins twice as far apart, which halved the coupling between ring stages
+    for block in rows[-3:]:
+        block.pitch = 2 * PITCH
 
     for block in rows:
         block.wire()
@@ -983,12 +1029,26 @@ def join_rows(main, rows):
         x1 = max(x1, x0 + 2.0 + block.cell.bounding_box()[1][0] - bx0)
     strips.append(y - STRIP)
 
-    counts = {}
-    for block, _, _ in placed:
+    # a net that the main row holds has its trunk right of everything; any
+    # other, right of the rows that hold it, so its joins stay short
+    counts, reach = {}, {}
+    for block, x, _ in placed:
+        right = x + block.cell.bounding_box()[1][0]
         for net in block.tracks:
             counts[net] = counts.get(net, 0) + 1
-    shared = sorted(net for net, count in counts.items() if count > 1 or net == "vss")
-    trunks = {net: x1 + 2.0 + index * TRUNK_PITCH for index, net in enumerate(shared)}
+            reach[net] = max(reach.get(net, right), right)
+    # Trunks keep out of the channel under the array centre, where the lerbio
+    # level takes sump, sumn, out and the supplies up from digota on Metal4.
+    shared = [net for net, count in counts.items() if count > 1 or net == "vss"]
+    shared.sort(key=lambda net: (net in main.tracks, reach[net], net))
+    channel = (main.array_centre + CHANNEL[0], main.array_centre + CHANNEL[1])
+    trunks, last = {}, -math.inf
+    for net in shared:
+        base = x1 if net in main.tracks else reach[net]
+        x = max(base + 2.0, last + TRUNK_PITCH)
+        if channel[0] - TRUNK_PITCH < x < channel[1] + TRUNK_PITCH:
+            x = channel[1] + TRUNK_PITCH
+        trunks[net] = last = x
     spans = {}
     for block, x, y in placed:
         for net, (ty, _, high) in block.tracks.items():
@@ -1072,11 +1132,10 @@ def draw_fbnet(kit, devices):
     right = 2.0 + array_width + 8.0
     for index, name in enumerate(["xcs1", "xcs2", "xch1"]):
         block.cap(name, right + 4.0 * index, index * (size + 7.0))
-    right += 8.0 + size + 8.0
-    small = devices["xclate"].width
-    for index, name in enumerate(["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]):
-        block.cap(name, right + 3.0 * index, index * (small + 6.0))
     block.upper_nets = ["sump", "sumn", "inp", "inn", "vmid", "out", "vss"]
+    # each summing node between supplies: side by side over 170 um, the
+    # tracks of sumn and out added 17 fF to Cf-, 0.15 dB of gain
+    block.bottom_order = ["sump", "vss", "vmid", "midn", "midp", "strong", "out", "vdd", "sumn"]
     block.upper_base = height + 4.0
     block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0, size)
     block.wire()
@@ -1146,7 +1205,8 @@ def assemble_digota(blocks):
         level.place(blocks[name], -x0, y - y0)
         right = max(right, x1 - x0)
         y += y1 - y0 + LEVEL_GAP
-    nets = ["inp", "inn", "vcm", "o1p", "o1n", "o2p", "o2n", "out", "vdd", "vss"]
+    # mirrored about vcm, with the supplies between vcm and the inputs
+    nets = ["o2p", "o1p", "inp", "vdd", "vcm", "vss", "inn", "o1n", "o2n", "out"]
     level.trunks = {net: right + 2.0 + index * TRUNK_PITCH for index, net in enumerate(nets)}
     for block, x, y in level.placed:
         level.join(block, x, y)
@@ -1362,13 +1422,13 @@ def main(argv):
               ("digota" in names and name != "fbnet") or "lerbio" in names]
     blocks, clean = {}, True
     for name in leaves:
-        (BUILD / "lvs" / f"{name}.sp").write_text(lvs_schematic(name))
+        (BUILD / "lvs" / f"{name}.sp").write_text((ROOT / "ip" / f"{name}.sp").read_text())
         blocks[name] = DRAW[name](kit, block_devices(name, sizes))
         write_cell(blocks[name].cell, BUILD / f"{name}.gds")
         clean &= report(name, blocks[name].cell, figures)
     if "digota" in names or "lerbio" in names:
         digota = assemble_digota(blocks)
-        leaf_text = "".join(lvs_schematic(name) for name in LEAVES)
+        leaf_text = "".join((ROOT / "ip" / f"{name}.sp").read_text() for name in LEAVES)
         digota_text = (ROOT / "ip" / "digota.sp").read_text()
         (BUILD / "lvs" / "digota.sp").write_text(leaf_text + digota_text)
         write_cell(digota.cell, BUILD / "digota.gds")

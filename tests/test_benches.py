@@ -175,6 +175,30 @@ def test_blip_then_stuck_vcm_is_no_start():
     assert found == pytest.approx(300e-6, abs=12e-6)
 
 
+def test_vcm_stuck_for_a_few_periods_after_the_ramp_is_no_start():
+    # cycles during the ramp, vcm held high from 10 to 25 us, then a steady
+    # 10 us oscillation whose first rising edge is at 35 us: the cycle from
+    # 10 to 35 us lasts two and a half periods and is no start (the times sit
+    # between samples, 0.1 us apart, so no sample falls on an edge)
+    time, supply, vcm = ramped_oscillation(start=25.05e-6, span=400e-6)
+    vcm = np.where(time < 10e-6, 0.5 + 0.5 * np.sign(np.sin(2 * math.pi * 4e5 * time)), vcm)
+    vcm = np.where(time < 10e-6, vcm * supply, vcm)
+    vcm = np.where((time >= 10e-6) & (time < 25.05e-6), supply, vcm)
+    found, _ = measure.oscillation_start(time, supply, vcm)
+    assert found == pytest.approx(35.05e-6, abs=0.2e-6)
+
+
+def test_a_slowly_settling_period_still_starts():
+    # the period shrinks from 12 to 10 us over the first cycles, within 1.5 times
+    time = np.linspace(0.0, 400e-6, 40001)
+    supply = np.clip(time / 10e-6, 0.0, 1.0) * 0.5
+    phase = 2 * math.pi * (time - 50e-6) / (10e-6 * (1 + 0.2 * np.exp(-(time - 50e-6) / 30e-6)))
+    square = 0.5 + 0.5 * np.sign(np.sin(phase))
+    vcm = np.where(time >= 50e-6, square * supply, 0.02 * supply)
+    found, _ = measure.oscillation_start(time, supply, vcm)
+    assert found == pytest.approx(50e-6, abs=13e-6)
+
+
 def test_oscillation_that_never_starts_fails():
     time, supply, _ = ramped_oscillation(start=1.0)
     small = 0.5 * supply + 0.01 * np.sin(2 * math.pi * 100e3 * time)

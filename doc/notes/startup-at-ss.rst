@@ -47,8 +47,10 @@ at 200 us with 1000 copies, against 0.1580 V with 100 and a final 0.2244 V.
 
 The first vcm edge still comes late at this corner, because o1 starts near
 0.30 V and slews at the C-element current. In an exploration run with 3000
-copies it came near 550 us, 350 us after the summing nodes had settled. The bench counts the first long cycle as a start,
-since it lies within three times the length of those that follow.
+copies it came near 550 us, 350 us after the summing nodes had settled. The bench counted the first long cycle as a start,
+since it lay within three times the length of those that follow: the
+figure of 14.9 us at ss_0v45_0c in the table below is that fault of the
+measure, not a start (``doc/notes/start-measurement.rst``).
 
 The table gives the figures of the `signoff sim` runs of the startup and
 powerup benches on the schematic.
