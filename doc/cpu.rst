@@ -133,3 +133,77 @@ of the spec stage and of both faults printed 4,649 CPU s in all, 2,707 s of
 it in the 24 mismatch samples (87 to 232 s each). The longest run was typ,
 at 398 CPU s. The mismatch samples are new draws, since the vmid copy is
 one device with m = 10 and takes fewer random numbers.
+
+5 The drawn blocks
+==================
+
+On the extraction of the drawn blocks a period costs more than on the
+schematic: more points a period and more Newton iterations a point, since
+every device count is the same. One 57-period piece of the typ run at tt
+(extracted view, reltol 1e-3, run alone from its saved deck) took 23,016
+iterations for 4,477 points at trtol 1, and 19,002 for 3,776 at trtol 2.
+Device evaluation was 90 % of its CPU (ngspice ``rusage``). Dropping the
+diffusion areas, doubling the timestep ceiling or device bypass changed the
+CPU by under 5 %.
+
+The whole-amplifier benches therefore run at trtol 2. The table compares
+the step bench at both on the drawn blocks. The trtol 1 runs belong to one
+``signoff run`` of the working tree on 7 cores, the trtol 2 runs to
+``signoff sim`` runs with three others beside them, so their CPU is not
+taken under the same load.
+
+=============  ===========  ===========  ===========  ==========  ==========
+Figure         Corner       trtol 1      trtol 2      CPU 1       CPU 2
+=============  ===========  ===========  ===========  ==========  ==========
+gain_db        tt           25.8084 dB   25.809 dB    139 s       97 s
+gain_db        ss_0v45_0c   25.8734 dB   25.868 dB    166 s       126 s
+gain_db        ff_0v55_70c  25.4076 dB   25.403 dB    187 s       123 s
+overshoot_pct  tt           8.81 %       8.78 %
+overshoot_pct  ss_0v45_0c   19.90 %      19.93 %
+ol_gain_db     ff_0v55_70c  50.45 dB     50.37 dB
+=============  ===========  ===========  ===========  ==========  ==========
+
+The startup bench used to run each longer span again from 0 V. It now goes
+on from the end of its record (``doc/notes/benches-on-the-drawing.rst``),
+which took the slow corner from 705 to 457 CPU s.
+
+The table gives the whole CI run of commit 60190a8 (``bash .ci/run`` in a
+clean clone, empty HOME, same machine), printed by ``python3
+tools/cpu_table.py build/signoff/lerbio``. The 24 mismatch samples took
+127 to 196 CPU s each, 3,557 s in all.
+
+==========================  ===========  ======  ====  =======  ===========  ===========
+Bench                       Corner       CPU s   Runs  Periods  Points a     CPU ms a
+                                                                period       point
+==========================  ===========  ======  ====  =======  ===========  ===========
+step                        tt           131     7     245      109          4.9
+step                        ss_0v45_0c   159     11    269      126          4.7
+step                        ff_0v55_70c  154     8     381      92           4.4
+typ                         tt           622     7     2336     67           3.9
+idle                        tt           55      3     132      111          3.8
+startup                     tt           18      2     35       125          4.2
+startup                     ss_0v45_0c   351     5     31       2836         4.0
+startup                     ff_0v55_70c  76      1     216      85           4.1
+hpf                         tt           304     6     325      252          3.7
+hpf                         ss_0v45_0c   399     8     233      326          5.3
+hpf                         ff_0v55_70c  166     4     336      218          2.3
+hpf, rf_gates_to_vss        tt           164     6     316      251          2.1
+hpf, rf_gates_to_vss        ss_0v45_0c   183     9     309      296          2.0
+hpf, rf_gates_to_vss        ff_0v55_70c  143     4     332      214          2.0
+startup, cmx_no_inverters   tt           12      5     0
+startup, cmx_no_inverters   ss_0v45_0c   328     5     0
+startup, cmx_no_inverters   ff_0v55_70c  33      5     0
+==========================  ===========  ======  ====  =======  ===========  ===========
+
+The whole run took 36 minutes 16 seconds of wall time and 8,856 CPU s, and
+typ passed the 10 CPU minutes of one run. Two tolerances were then moved,
+each checked against the figures of that run:
+
+- typ runs at reltol 2e-3. A ``signoff sim`` run at tt gave 25.8081 dB for
+  typ_gain_db, against 25.8076 dB at 1e-3, and took 536 CPU s. At 3e-3 its
+  first piece stopped with 'timestep too small' seven times and took
+  150 CPU s against 128 s at 2e-3, so that run was stopped there.
+- The mismatch samples run at reltol 3e-4 (``mismatch_reltol``). Samples 1
+  and 2, in one ``signoff sim`` run of two samples, gave offset_mv -5.055 and 11.900 mV against -5.063 and
+  11.905 mV at 1e-4, and cmrr_db 8.63 and 38.10 dB against 8.52 and
+  38.14 dB, and took 108 and 112 CPU s each.

@@ -190,9 +190,10 @@ are listed in ``signoff/pending``.
        was taken out once, while a void open-loop reading at tt was traced
        to the step bench, and is back.
      - hpf bench (leak_offset_mv): -2.3, -7.2 and -2.8 mV on the schematic
-       with the first-cut power-up path (commit c772193). With the pumped
-       path, -4.6 mV at tt and 2.9 mV at ff_0v55_70c, but -69.8 mV at
-       ss_0v45_0c, which is open.
+       with the first-cut power-up path (commit c772193). On the drawn
+       blocks with the smaller pumped path, 3.9, -6.2 and 3.2 mV (whole CI
+       run of commit 60190a8), met. The DC search still starts at vmid
+       (open, leakage_operating_point).
    * - D4
      - The step was read after 1.25 time constants at ff_0v55_70c and before
        the search had settled at ss_0v45_0c, and a negative open-loop gain

@@ -2,7 +2,7 @@ Bench faults that the drawing brought out
 =========================================
 
 The first whole ``signoff run signoff/lerbio.toml`` on the extracted view
-(working tree before commit COMMIT, 7 cores) showed three faults of the
+(working tree before commit 60190a8, 7 cores) showed three faults of the
 benches and the build, none of them in the circuit.
 
 1 A later step that could not settle

@@ -76,7 +76,7 @@ Five separate effects, found one after the other:
 
 The table gives the step bench (extracted view) at each C_M that was run:
 9.0 fF and 25 fF in ``signoff sim signoff/lerbio.toml step`` runs of the
-working drawing, 18.9 fF in the whole CI run of commit COMMIT.
+working drawing, 18.9 fF in the whole CI run of commit 60190a8.
 
 ======================  =============  ==============  =============
 Figure                  tt             ss_0v45_0c      ff_0v55_70c
@@ -90,9 +90,9 @@ gain_db                 25.81 dB       not recorded    25.42 dB
 ol_gain_db              62.0 dB        not recorded    50.6 dB
 overshoot_pct           9.6 %          20.4 %          not recorded
 C_M 18.9 fF (3.5 um)
-gain_db                 25.81 dB       25.87 dB        25.41 dB
-ol_gain_db              61.9 dB        65.5 dB         50.45 dB
-overshoot_pct           8.8 %          19.9 %          0.02 %
+gain_db                 25.81 dB       25.87 dB        25.403 dB
+ol_gain_db              61.9 dB        65.5 dB         50.37 dB
+overshoot_pct           8.8 %          19.93 %         0.01 %
 o2p ripple              242 mV         197 mV          325 mV
 oscillation             221 kHz        2.52 kHz        6.84 MHz
 ======================  =============  ==============  =============
@@ -100,8 +100,8 @@ oscillation             221 kHz        2.52 kHz        6.84 MHz
 At 9.0 fF ff_0v55_70c missed gain_db and ol_gain_db by a small margin, and
 doubling the vcm drivers changed neither (49.6 dB). At 25 fF ss_0v45_0c
 overshot its limit. At 18.9 fF every row of the step bench is met at every
-corner, gain_db at ff_0v55_70c by 0.008 dB and overshoot_pct at ss_0v45_0c
-by 0.1 %.
+corner, gain_db at ff_0v55_70c by 0.003 dB and overshoot_pct at ss_0v45_0c
+by 0.07 %.
 
 4 Start-up and power-up at ss_0v45_0c
 -------------------------------------
@@ -109,11 +109,12 @@ by 0.1 %.
 Symptom. On the drawing the power-up path is slow at ss_0v45_0c: the
 summing nodes come within 10 mV of vmid 993 us after the 10 us supply ramp
 and 592 us after the 10 ms ramp (powerup bench, limit 200 us), and vcm
-starts at 1266 us (startup bench, limit 1000 us) and 1263 us on the flat
-core (core bench of the drawn-core configuration). On the schematic at that
+starts at 1261 us (startup bench, limit 1000 us) and 1263 us on the flat
+core (core bench of the drawn-core configuration), in the whole CI run of
+commit 60190a8. On the schematic at that
 corner the summing nodes settle 89 us after the 10 us ramp and 0 us after
 the 10 ms ramp, and vcm starts at 502 us (``signoff sim ... --schematic``
-runs of the powerup and startup benches on the sources of commit COMMIT,
+runs of the powerup and startup benches on the sources of commit 60190a8,
 made before the whole-amplifier benches moved from trtol 1 to 2). At tt and
 ff_0v55_70c both views meet the rows.
 

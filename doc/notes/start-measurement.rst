@@ -33,6 +33,6 @@ to 10 us over the first cycles still starts at its first cycle.
 
 With the corrected measure the schematic starts at 502 us at ss_0v45_0c
 (startup bench, ``signoff sim ... --schematic`` at trtol 1 on the sources
-of commit COMMIT), and the drawing at 1266 us (``doc/notes/extracted-core.rst``,
+of commit 60190a8), and the drawing at 1261 us (``doc/notes/extracted-core.rst``,
 section 4). The figures at tt and ff_0v55_70c were not run again on the
 schematic with it.

@@ -51,115 +51,139 @@ them with their ports.
 
 The core is drawn by `layout/lerbio.py` (`make layout`) and its picture is
 `doc/lerbio_layout.png`. Every block passes the kit's DRC and matches its
-schematic in LVS. The drawn core measures 206,446 um2 (376.2 by 548.8 um,
+schematic in LVS. The drawn core measures 196,041 um2 (329.8 by 594.5 um,
 layout figure lerbio.area_um2 of the lerbio_core sign-off in the CI run of
-commit 79f64f6).
-The capacitor array and the power-up path of fbnet, with its 1000-copy
-strong vmid stack and its 52 um and 200 um long devices, take most of it.
+commit 60190a8). The capacitor array and the power-up path of fbnet, with
+its 1000-copy strong vmid stack and its 52 um and 200 um long devices, take
+most of it.
 
 ## 2 Results
 
-Every figure below is from the schematic. The core is drawn and passes DRC
-and LVS, but no block has its layout key in the sign-off configuration, so
-the rows meant for the extracted layout are still judged on the schematic
-(`signoff/pending`, extracted_rows). The figures come from one whole CI run
-of commit 79f64f6 (`bash .ci/run` in a clean clone, empty HOME, on the
-8-core AMD EPYC machine of the project), which ended SIGNOFF OPEN on both
-configurations with 107 tests passed. A row that is missed, or has no
-figure, is listed with its reason in `signoff/pending`.
+The amplifier rows are judged on the drawn blocks. `signoff/lerbio.toml`
+simulates each block from its own extraction, with its share of the routes
+between blocks (`layout/routes.py`), and `signoff/lerbio_core.toml`
+simulates the flat extraction of the whole drawn core. signoff runs every row
+of a configuration that has a layout on the extraction, so the power row on
+the schematic blocks is judged again on ip/ alone by
+`signoff/lerbio_schematic.toml`. Unless a row says otherwise, the figures
+come from one whole CI run of commit 60190a8 (`bash .ci/run` in a clean
+clone, empty HOME, on the 8-core AMD EPYC machine of the project), which
+ended SIGNOFF OPEN on lerbio and lerbio_core with 115 tests passed. A row
+that is missed, or has no figure, is listed with its reason in
+`signoff/pending`.
 
-The table gives each locked row at the three corners.
+The table gives each locked row at the three corners, with its view.
 
-| Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run | State |
+| Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run, view | State |
 |---|---|---|---|---|---|
-| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.87 dB | 25.91 dB | 25.75 dB | step | met |
-| overshoot_pct (at most 20 %) | 0.02 % | 3.5 % | 0.01 % | step | met |
-| ol_gain_db (at least 50 dB) | 62.7 dB | 65.2 dB | 57.1 dB | step | met |
-| typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 25.87 dB | | | typ | met |
-| power_nw, step bench (at most 400 nW, tt) | 57.0 nW | 1.12 nW | 2113 nW | step | met |
-| power_schematic_nw, idle (at most 400 nW, tt) | 57.1 nW | | | idle | met |
-| osc_start_us (at most 1000 us) | 22.2 us | 14.9 us | 10.5 us | startup | met |
-| fhp_hz (at most 1 Hz) | 0.0049 Hz | 0.0005 Hz | 0.395 Hz | hpf | met |
-| offset_mv, 24 samples (within 80 mV) | -33.0 to +30.3 mV | | | mismatch | met |
-| cmrr_db, 24 samples (at least 60 dB) | 9.1 to 49.9 dB | | | mismatch | pending |
+| gain_db, 2 mV step (25.4 to 26.6 dB) | 25.81 dB | 25.87 dB | 25.403 dB | step, extracted | met |
+| overshoot_pct (at most 20 %) | 8.8 % | 19.93 % | 0.01 % | step, extracted | met |
+| ol_gain_db (at least 50 dB) | 61.9 dB | 65.5 dB | 50.37 dB | step, extracted | met |
+| typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 25.81 dB | | | typ, extracted | met |
+| power_nw, step bench (at most 400 nW, tt) | 65.9 nW | 1.03 nW | 2436 nW | step, extracted | met |
+| power_schematic_nw, idle (at most 400 nW, tt) | 66.4 nW (extracted), 57.1 nW (schematic) | | | idle | met |
+| osc_start_us (at most 1000 us) | 49.0 us | 1261 us | 17.1 us | startup, extracted | pending at ss_0v45_0c |
+| osc_start_us, drawn core (at most 1000 us) | 48.9 us | 1263 us | 17.1 us | core, flat extraction | pending at ss_0v45_0c |
+| fhp_hz (at most 1 Hz) | 0.0047 Hz | 0.0005 Hz | 0.393 Hz | hpf, extracted | met |
+| offset_mv, 24 samples (within 80 mV) | -49.6 to +23.5 mV | | | mismatch, extracted | met |
+| cmrr_db, 24 samples (at least 60 dB) | 2.9 to 45.3 dB | | | mismatch, extracted | pending |
 | model_gain_error_db (at most 0.3 dB) | not built | | | | pending |
-| noise_uvrms, stretch (at most 8 uVrms) | 345 uVrms | no figure | 360 uVrms | noise | stretch, missed |
+| noise_uvrms, stretch (at most 8 uVrms) | 353 uVrms | no figure | 369 uVrms | noise, extracted | stretch, missed |
 | thd_pct, stretch (at most 0.5 %) | not built | | | | pending |
+
+The schematic figure of power_schematic_nw comes from `signoff run
+signoff/lerbio_schematic.toml` on the sources of commit 60190a8 with that
+configuration added (SIGNOFF PASS), which CI runs from the next commit on.
+
+On the schematic the slow corner starts at 502 us and its power-up path
+settles in 89 us (`signoff sim ... --schematic` runs of the startup and
+powerup benches, trtol 1). On the drawing the wiring of the gate pump slows
+the power-up path at ss_0v45_0c, so the start and both power-up rows miss
+there (`doc/notes/extracted-core.rst`, section 4).
 
 The project's own rows follow. They are not locked and never ease a locked
 one.
 
-| Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run | State |
+| Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run, view | State |
 |---|---|---|---|---|---|
-| leak_offset_mv, running gate current (within 20 mV) | 3.6 mV | -8.3 mV | 2.9 mV | hpf | met |
-| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 9.4 us | 88 us | 3.0 us | powerup | met |
-| powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 0 us | 0 us | powerup | met |
+| leak_offset_mv, running gate current (within 20 mV) | 3.9 mV | -6.2 mV | 3.2 mV | hpf, extracted | met |
+| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 45.5 us | 993 us | 14.4 us | powerup, extracted | pending at ss_0v45_0c |
+| powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 592 us | 0 us | powerup, extracted | pending at ss_0v45_0c |
 
-The step bench prints the figures below, which no row judges. They show the
-stages tracking: the oscillation and the closed-loop bandwidth move
-together, 87 and 74 times down to ss_0v45_0c and 32 and 13 times up to
-ff_0v55_70c.
+The step bench prints the figures below (extracted view), which no row
+judges. The oscillation and the closed-loop bandwidth move together, 88
+and 73 times down to ss_0v45_0c and 31 and 10 times up to ff_0v55_70c.
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| oscillation frequency | 276 kHz | 3.17 kHz | 8.90 MHz |
-| closed-loop bandwidth (from the step's time constant) | 6.56 kHz | 89 Hz | 85.5 kHz |
-| oscillation periods in one time constant | 6.7 | 5.7 | 16.6 |
-| vcm duty at idle | 56.2 % | 61.1 % | 52.9 % |
-| vcm duty after a 20 mV common-mode step | 33.5 % | 33.7 % | 35.2 % |
-| o2p and o2n ripple, peak to peak | 168 mV | 130 mV | 222 mV |
-| x mean (D2S buffer node) | 235 mV | 216 mV | 238 mV |
-| out ripple at the oscillation frequency | 0.33 mV | 0.24 mV | 0.51 mV |
+| oscillation frequency | 221 kHz | 2.52 kHz | 6.84 MHz |
+| closed-loop bandwidth (from the step's time constant) | 8.34 kHz | 115 Hz | 84.5 kHz |
+| oscillation periods in one time constant | 4.2 | 3.5 | 12.9 |
+| vcm duty at idle | 56.4 % | 60.3 % | 53.1 % |
+| vcm duty after a 20 mV common-mode step | 34.5 % | 34.3 % | 37.5 % |
+| o2p and o2n ripple, peak to peak | 242 mV | 197 mV | 325 mV |
+| x mean (D2S buffer node) | 234 mV | 222 mV | 228 mV |
+| out ripple at the oscillation frequency | 0.49 mV | 0.32 mV | 1.09 mV |
 | vmid | 249.3 mV | 224.4 mV | 280.4 mV |
 
 The hpf bench runs the whole OTA with sump held at its level and reads the
 gate current from the devices' own gate-current terminal, averaged over whole
-periods.
+periods (extracted view).
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| Rf, worse side | 32,635 Gohm | 438,315 Gohm | 446 Gohm |
-| change of Rf- over +/-100 mV of out | 1.03 times | 1.44 times | 1.01 times |
+| Rf, worse side | 34,000 Gohm | 398,555 Gohm | 448 Gohm |
+| Cf, worse side | 1.004 pF | 0.813 pF | 0.904 pF |
+| change of Rf- over +/-100 mV of out | 1.03 times | 1.58 times | 1.01 times |
 
-The mismatch run (24 fixed-seed samples at tt, MOS and cap_cmim mismatch)
-gave a value in every sample. The table gives the spread. The samples are
-not the draws of earlier runs, because the vmid copy of the smaller
-power-up path is one device with m = 10 and takes fewer random draws.
+The mismatch run (24 fixed-seed samples at tt, MOS and cap_cmim mismatch,
+extracted view) gave a value in every sample. The table gives the spread.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| offset_mv | -33.0 mV | +30.3 mV |
-| cmrr_db | 9.1 dB | 49.9 dB |
-| differential gain | 25.54 dB | 26.18 dB |
-| vcm duty at idle | 28.8 % | 93.6 % |
-| vcm duty after the 20 mV common-mode step | 16.5 % | 78.2 % |
-| output shift after a 50 mV common-mode step (range) | -267 mV | +41 mV |
+| offset_mv | -49.6 mV | +23.5 mV |
+| cmrr_db | 2.9 dB | 45.3 dB |
+| differential gain | 21.59 dB | 26.24 dB |
+| vcm duty at idle | 27.9 % | 81.7 % |
+| vcm duty after the 20 mV common-mode step | 19.0 % | 63.9 % |
+| output shift after a 50 mV common-mode step (range) | -259 mV | +35 mV |
+
+The differential gain falls to 21.6 dB in sample 11, whose idle duty is
+28 %, near the edge of the C-elements' window. No row judges the gain of a
+mismatch sample, and the centring of the duty is listed in
+`signoff/pending`.
 
 The crossings of the signed-off corners are tabulated in
 `doc/crossings.rst`.
 
-The CI run took 17 minutes 41 seconds of wall time and 5,511 CPU s (91.8
-CPU minutes, user and system, from `/usr/bin/time` around `.ci/run`), which
-counts every bench, both faults, the tables, the layout, its checks and
-pytest. The table gives the CPU of each command bench run, as printed in its
-`cpu_s` (`python3 tools/cpu_table.py build/signoff/lerbio`). No run passed
-10 CPU minutes; typ at 398 s is the longest. These runs add up to 4,649 CPU
-s. The plain decks (powerup, noise) print no CPU figure and are counted in
-the total only. A time point of the whole amplifier evaluates 161 MOS
-devices and costs about 3.0 CPU ms at reltol 1e-4, so one oscillation
-period costs about 0.3 CPU s. `doc/cpu.rst` compares the benches before and
-after the changes that brought the CI run from 107 minutes down.
+The CI run of commit 60190a8 took 36 minutes 16 seconds of wall time and
+8,856 CPU s (147.6 CPU minutes, user and system, from `/usr/bin/time`
+around `.ci/run`), which counts every bench, both faults, the tables, the
+layout, its extraction and checks, the drawn-core configuration and pytest.
+The table gives the CPU of each command bench run, as printed in its `cpu_s`
+(`python3 tools/cpu_table.py build/signoff/lerbio`). These runs add up to
+6,857 CPU s. The plain decks (powerup, noise, core) print no CPU figure and
+are counted in the total only; the core deck at ss_0v45_0c took 357 CPU s
+alone (`/usr/bin/time` around its ngspice run). On the extraction a time
+point of the whole amplifier costs about 4 to 5 CPU ms and a period 0.4 to
+0.6 CPU s, against 3.0 ms and 0.3 s on the schematic, because the error
+control takes more points and Newton iterations in each period.
 
 | Bench | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| step | 85 s | 101 s | 134 s |
-| typ | 398 s | | |
-| startup | 20 s | 47 s | 89 s |
-| hpf | 117 s | 320 s | 116 s |
-| idle | 47 s | | |
-| mismatch, each of 24 samples | 87 to 232 s, 2,707 s in all | | |
-| hpf with the fault rf_gates_to_vss | 114 s | 134 s | 113 s |
-| startup with the fault cmx_no_inverters | 23 s | 27 s | 57 s |
+| step | 131 s | 159 s | 154 s |
+| typ | 622 s | | |
+| startup | 18 s | 351 s | 76 s |
+| hpf | 304 s | 399 s | 166 s |
+| idle | 55 s | | |
+| mismatch, each of 24 samples | 127 to 196 s, 3,557 s in all | | |
+| hpf with the fault rf_gates_to_vss | 164 s | 183 s | 143 s |
+| startup with the fault cmx_no_inverters | 12 s | 328 s | 33 s |
+
+typ passed the 10 CPU minutes of one run there. Since that run typ goes at
+reltol 2e-3 and the mismatch samples at 3e-4, which moved the gated
+figures by under 0.001 dB and 0.12 dB and took 536 CPU s and 108 to 112 CPU s
+a sample alone (`doc/cpu.rst`, section 5).
 
 ## 3 Use
 
@@ -208,20 +232,34 @@ step bench, in sump - sumn, and the final value is read seven closed-loop
 time constants after it. A negative open-loop gain voids the run. The
 start-up bench ramps the supply from 0 V with no initial conditions.
 
-The benches run at reltol 1e-4, and typ at 1e-3, where its gain moved by
-under 0.001 dB against 1e-4 (`doc/notes/electrode-timestep.rst`). A run that
+The benches run at reltol 1e-4, the mismatch samples at 3e-4 and typ at
+2e-3, where the gated figures moved by under 0.12 dB and 0.01 mV against
+1e-4 and 1e-3 (`doc/cpu.rst`, section 5), and the whole-amplifier benches
+at trtol 2. `make -j6 reltol` compares each gated figure with a run ten
+times tighter. A run that
 stops with 'timestep too small' goes on from its last accepted point, first
 for three periods with a ceiling four times lower, instead of starting
 again. Every run prints its periods and CPU seconds on stderr, which
 signoff keeps in the run's command.log.
 
-Two faults are planted as patches in tests/faults/, and signoff counted
-both as caught in the CI run. With every pseudo-resistor gate returned to
-vss, fhp_hz read 10.96 Hz at tt and 309 Hz at ff_0v55_70c. At ss_0v45_0c the
-patched run gave 0.127 Hz, which meets the row, because Rf there falls only
-about 380 times. With the extractor's inverters left out, osc_start_us read
-12,800 us (no start) at all three corners. A third fault, one Cin+ unit
-wired to Cin-, against LVS of the drawn core, is not written yet.
+Three faults are planted as patches in tests/faults/. With every
+pseudo-resistor gate returned to vss, in the schematic and the drawing,
+signoff counted the fault caught against fhp_hz in the CI run of commit
+60190a8 (fhp_hz 10.9 Hz at tt and 310 Hz at ff_0v55_70c). At ss_0v45_0c
+the patched run gives 0.140 Hz and meets the row, because Rf there falls
+only about 390 times
+(`signoff/pending`, rf_gates_to_vss_ss). With one Cin+ unit of the array
+drawn as a Cin- unit, LVS of the drawn core fails, and signoff counted that
+fault caught in the lerbio_core sign-off. With the extractor's inverters
+left out, osc_start_us read 12,800 us (no start) at all three corners on
+the schematic (CI run of commit 79f64f6). On the drawing signoff can judge
+no catch for that fault, since osc_start_us already misses at ss_0v45_0c
+without it, so it is listed in `signoff/pending`.
+
+The core bench of `signoff/lerbio_core.toml` (benches/core.sp) ramps the
+supply of the flat extraction of the drawn core from 0 V and prints the
+start of the common-mode oscillation, as the startup bench does for the
+amplifier built from the block extractions.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints. The review of the plan and the
