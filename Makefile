@@ -46,7 +46,7 @@ RELTOL_RUNS := step step_tight mismatch mismatch_tight typ typ_tight
 RELTOL_ARGS_step           := step --corner tt
 RELTOL_ARGS_step_tight     := step --corner tt -D reltol=1e-5
 RELTOL_ARGS_mismatch       := mismatch --samples 2
-RELTOL_ARGS_mismatch_tight := mismatch --samples 2 -D mismatch_reltol=3e-5
+RELTOL_ARGS_mismatch_tight := mismatch --samples 2 -D mismatch_reltol=1e-5
 RELTOL_ARGS_typ            := typ --corner tt
 RELTOL_ARGS_typ_tight      := typ --corner tt -D typ_reltol=2e-4
 

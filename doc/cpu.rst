@@ -203,7 +203,14 @@ each checked against the figures of that run:
   typ_gain_db, against 25.8076 dB at 1e-3, and took 536 CPU s. At 3e-3 its
   first piece stopped with 'timestep too small' seven times and took
   150 CPU s against 128 s at 2e-3, so that run was stopped there.
-- The mismatch samples run at reltol 3e-4 (``mismatch_reltol``). Samples 1
-  and 2, in one ``signoff sim`` run of two samples, gave offset_mv -5.055 and 11.900 mV against -5.063 and
-  11.905 mV at 1e-4, and cmrr_db 8.63 and 38.10 dB against 8.52 and
-  38.14 dB, and took 108 and 112 CPU s each.
+- The mismatch samples ran at reltol 3e-4 (``mismatch_reltol``) for one
+  CI run. Samples 1 and 2, in one ``signoff sim`` run of two samples, had
+  given offset_mv -5.055 and 11.900 mV against -5.063 and 11.905 mV at
+  1e-4, and cmrr_db 8.63 and 38.10 dB against 8.52 and 38.14 dB, in 108 and
+  112 CPU s each. In the whole CI run of commit 704e109, however, samples
+  11, 12 and 18 did not settle after the differential step at 3e-4 (the
+  output of sample 11 still moved by 2.2 to 3.6 mV in each run on, against
+  a 0.5 mV band), so offset_mv and cmrr_db had no figure there and CI
+  failed. These are the samples whose idle duty sits nearest the edge of
+  the C-elements' window (28 % in sample 11). The mismatch samples are
+  back at 1e-4.

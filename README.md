@@ -181,9 +181,9 @@ control takes more points and Newton iterations in each period.
 | startup with the fault cmx_no_inverters | 12 s | 328 s | 33 s |
 
 typ passed the 10 CPU minutes of one run there. Since that run typ goes at
-reltol 2e-3 and the mismatch samples at 3e-4, which moved the gated
-figures by under 0.001 dB and 0.12 dB and took 536 CPU s and 108 to 112 CPU s
-a sample alone (`doc/cpu.rst`, section 5).
+reltol 2e-3, which moved typ_gain_db by 0.0005 dB, and took 536 CPU s in a
+`signoff sim` run and 566 s in the whole CI run of commit 704e109
+(`doc/cpu.rst`, section 5).
 
 ## 3 Use
 
@@ -232,10 +232,9 @@ step bench, in sump - sumn, and the final value is read seven closed-loop
 time constants after it. A negative open-loop gain voids the run. The
 start-up bench ramps the supply from 0 V with no initial conditions.
 
-The benches run at reltol 1e-4, the mismatch samples at 3e-4 and typ at
-2e-3, where the gated figures moved by under 0.12 dB and 0.01 mV against
-1e-4 and 1e-3 (`doc/cpu.rst`, section 5), and the whole-amplifier benches
-at trtol 2. `make -j6 reltol` compares each gated figure with a run ten
+The benches run at reltol 1e-4, and typ at 2e-3, where its gain moved by
+0.0005 dB against 1e-3 (`doc/cpu.rst`, section 5). The whole-amplifier
+benches run at trtol 2. `make -j6 reltol` compares each gated figure with a run ten
 times tighter. A run that
 stops with 'timestep too small' goes on from its last accepted point, first
 for three periods with a ceiling four times lower, instead of starting
