@@ -8,6 +8,9 @@ CORNERS := tt ss_0v45_0c ff_0v55_70c
 CROSSINGS := ff_0v45_70c sf_0v45_27c sf_0v55_27c fs_0v45_27c fs_0v55_27c \
              ss_0v45_0c_bcs ff_0v55_70c_wcs
 export PDK_ROOT ?= /opt/pdk
+empty :=
+space := $(empty) $(empty)
+comma := ,
 
 .PHONY: setup tables typ corners mc crossings reltol layout model datasheet test clean
 
@@ -70,8 +73,15 @@ layout: setup build/tables/narrow.csv
 build/tables/narrow.csv:
 	$(MAKE) tables
 
-# Parts listed as not built in signoff/pending
-model datasheet:
+# The model bench at the three corners side by side, then the model's figures
+model: setup tables layout
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 \
+	    --out build/model
+	$(PYTHON) model/lerbio.py $(foreach corner,$(CORNERS), \
+	    build/model/spec/model/$(corner)/command.log)
+
+# Listed as not built in signoff/pending
+datasheet:
 	@echo "$@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

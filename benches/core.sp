@@ -36,9 +36,9 @@ ren   inn 0 51k
 rsn   inn cnn 1k
 cen   cnn 0 47n
 
-* trtol 1 as in the powerup bench, which also runs the power-up path from 0 V.
+* trtol 2 as in the whole-amplifier benches.
 
-.option reltol=1e-4 abstol=1e-14 method=gear trtol=1
+.option reltol=1e-4 abstol=1e-14 method=gear trtol=2
 .tran {tstep} {tspan} uic
 
 .control

@@ -15,9 +15,9 @@ if [ -n "$missing" ]; then
 fi
 
 # Python packages
-if ! python3 -c "import numpy, scipy, pytest, gdstk" >/dev/null 2>&1; then
-    python3 -m pip install --no-cache-dir --quiet numpy scipy pytest gdstk \
-        || python3 -m pip install --no-cache-dir --quiet --break-system-packages numpy scipy pytest gdstk
+if ! python3 -c "import numpy, scipy, pytest, gdstk, matplotlib" >/dev/null 2>&1; then
+    python3 -m pip install --no-cache-dir --quiet numpy scipy pytest gdstk matplotlib \
+        || python3 -m pip install --no-cache-dir --quiet --break-system-packages numpy scipy pytest gdstk matplotlib
 fi
 
 # The sign-off command is installed with the machine, never from a registry.

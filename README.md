@@ -211,7 +211,7 @@ The project needs these tools on the machine.
 | ngspice 45 | every bench |
 | KLayout with its Python module, Magic and Netgen | the drawn core and its checks |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and PCells |
-| Python 3 with numpy, scipy, pytest and gdstk | benches, layout, tests (installed by `make setup`) |
+| Python 3 with numpy, scipy, pytest, gdstk and matplotlib | benches, model, layout, datasheet plots, tests (installed by `make setup`) |
 
 ## 4 Verification
 
