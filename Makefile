@@ -80,10 +80,12 @@ model: setup tables layout
 	$(PYTHON) model/lerbio.py $(foreach corner,$(CORNERS), \
 	    build/model/spec/model/$(corner)/command.log)
 
-# Listed as not built in signoff/pending
-datasheet:
-	@echo "$@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# signoff on every configuration, then the datasheet; FROM_LAST=1 reads the
+# last runs under build/signoff instead
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+datasheet: setup tables layout
+	if [ -z "$(FROM_LAST)" ]; then sh tools/signoff_all.sh; fi
+	$(PYTHON) tools/datasheet.py --build build/signoff --run "$(RUN)"
 
 test: setup tables layout
 	sh tools/signoff_all.sh

@@ -214,3 +214,10 @@ each checked against the figures of that run:
   failed. These are the samples whose idle duty sits nearest the edge of
   the C-elements' window (28 % in sample 11). The mismatch samples are
   back at 1e-4.
+
+The whole CI run of commit f2cbd65, the first with the model bench, took
+35 minutes 28 seconds of wall time and 9,768 CPU s, 162.8 CPU minutes
+against the 150 that CI is given. Its command benches printed 7,605 CPU s.
+The model bench took 170, 266 and 227 CPU s at tt, ss_0v45_0c and
+ff_0v55_70c, and 134 s at tt under the planted Rf fault. typ at 558 s was
+the longest run. The overrun is listed in ``signoff/pending`` (ci_cpu).

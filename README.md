@@ -83,15 +83,17 @@ The table gives each locked row at the three corners, with its view.
 | power_nw, step bench (at most 400 nW, tt) | 65.9 nW | 1.03 nW | 2436 nW | step, extracted | met |
 | power_schematic_nw, idle (at most 400 nW, tt) | 66.4 nW (extracted), 57.1 nW (schematic) | | | idle | met |
 | osc_start_us (at most 1000 us) | 49.0 us | 1261 us | 17.1 us | startup, extracted | pending at ss_0v45_0c |
-| osc_start_us, drawn core (at most 1000 us) | 48.9 us | 1263 us | 17.1 us | core, flat extraction | pending at ss_0v45_0c |
+| osc_start_us, drawn core (at most 1000 us) | 48.9 us | 1259 us | 17.1 us | core, flat extraction, CI run of commit f2cbd65 (trtol 2) | pending at ss_0v45_0c |
 | fhp_hz (at most 1 Hz) | 0.0047 Hz | 0.0005 Hz | 0.393 Hz | hpf, extracted | met |
 | offset_mv, 24 samples (within 80 mV) | -49.6 to +23.5 mV | | | mismatch, extracted | met |
 | cmrr_db, 24 samples (at least 60 dB) | 2.9 to 45.3 dB | | | mismatch, extracted | pending |
-| model_gain_error_db (at most 0.3 dB) | not built | | | | pending |
+| model_gain_error_db (at most 0.3 dB) | 0.006 dB | 0.003 dB | 0.009 dB | model, model against extracted | met |
 | noise_uvrms, stretch (at most 8 uVrms) | 353 uVrms | no figure | 369 uVrms | noise, extracted | stretch, missed |
-| thd_pct, stretch (at most 0.5 %) | not built | | | | pending |
+| thd_pct, stretch (at most 0.5 %) | 0.093 % | 0.149 % | 0.064 % | model | stretch, met |
 
-The schematic figure of power_schematic_nw comes from `signoff run
+The model rows come from the CI run of commit f2cbd65, the first with the
+model bench, whose step, startup and hpf figures equal those of commit
+60190a8. The schematic figure of power_schematic_nw comes from `signoff run
 signoff/lerbio_schematic.toml` on the sources of commit 60190a8 with that
 configuration added (SIGNOFF PASS), which CI runs from the next commit on.
 
@@ -109,6 +111,7 @@ one.
 | leak_offset_mv, running gate current (within 20 mV) | 3.9 mV | -6.2 mV | 3.2 mV | hpf, extracted | met |
 | powerup_settle_fast_us, 10 us ramp (at most 200 us) | 45.5 us | 993 us | 14.4 us | powerup, extracted | pending at ss_0v45_0c |
 | powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 592 us | 0 us | powerup, extracted | pending at ss_0v45_0c |
+| model_fhp_hz, tt only (at most 1 Hz) | 0.0044 Hz | | | model | met |
 
 The step bench prints the figures below (extracted view), which no row
 judges. The oscillation and the closed-loop bandwidth move together, 88
@@ -153,6 +156,36 @@ The differential gain falls to 21.6 dB in sample 11, whose idle duty is
 mismatch sample, and the centring of the duty is listed in
 `signoff/pending`.
 
+The model (`model/lerbio.py`) computes the amplifier from its equations
+with parameters that the model bench takes from block runs at the same
+corner: Cin, Cf and the rest of the sumn node from ramps on fbnet, Rf of
+each stack from +/-10 mV plateaus, the running gate current with the OTA
+in a loop, the input noise of cpair from .noise with vcm held, and the
+open-loop gain from a transistor step of the whole amplifier, which also
+gives the gain that the model is compared with. Its harmonics come from a
+cubic fit of the summing-node error against out over a slow ramp of the
+input. The table gives the model bench at each corner (CI run of commit
+f2cbd65; parameters from the extracted blocks, figures from the model).
+
+| Figure | tt | ss_0v45_0c | ff_0v55_70c |
+|---|---|---|---|
+| Cin, Cf, Cp (sumn side) | 20.13, 1.013, 0.361 pF | 22.13, 1.113, 0.361 pF | 18.13, 0.914, 0.361 pF |
+| open-loop gain from the step | 61.9 dB | 65.5 dB | 50.4 dB |
+| midband gain, model against transistors | 25.815 against 25.809 dB | 25.871 against 25.868 dB | 25.412 against 25.403 dB |
+| high-pass corner | 0.0044 Hz | 0.00036 Hz | 0.389 Hz |
+| low-pass corner | 8.34 kHz | 115 Hz | 84.5 kHz |
+| output offset, no mismatch | -1.5 mV | -31.4 mV | 4.8 mV |
+| input noise, 1 to 150 Hz | 359 uVrms | 401 uVrms | 388 uVrms |
+| THD, 4 mVpp at 40 Hz | 0.093 % | 0.149 % | 0.064 % |
+| recovery from a 300 mV electrode step, to 10 mV | 235 s | 5,355 s | 2.6 s |
+
+Only the midband gain is compared with the transistors. The model's offset
+takes the gate current at vmid and Rf at its return level, where the hpf
+bench solves the DC point with the gate current's slope (-6.2 mV at
+ss_0v45_0c against the model's -31.4 mV), and its THD rests on a fit whose
+terms moved several times with the ramp's span in runs of the working tree
+(`signoff/pending`, model_agreement).
+
 The crossings of the signed-off corners are tabulated in
 `doc/crossings.rst`.
 
@@ -185,6 +218,13 @@ reltol 2e-3, which moved typ_gain_db by 0.0005 dB, and took 536 CPU s in a
 `signoff sim` run and 566 s in the whole CI run of commit 704e109
 (`doc/cpu.rst`, section 5).
 
+The CI run of commit f2cbd65, the first with the model bench, took 35
+minutes 28 seconds of wall time and 9,768 CPU s (162.8 CPU minutes), over
+the 150 CPU minutes that CI is given (`signoff/pending`, ci_cpu). Its
+command benches printed 7,605 CPU s: the model bench took 170, 266 and
+227 s at the three corners and 134 s under the planted Rf fault, the 24
+mismatch samples 3,655 s, and typ 558 s, the longest run.
+
 ## 3 Use
 
 Two commands do all the set-up on a fresh machine and then run:
@@ -200,8 +240,14 @@ extraction), `make corners` and `make mc` (the process, supply and temperature
 corners, and the 24-sample mismatch run), `make crossings` (each block's bench
 at the corner crossings, outside CI) and `make -j6 reltol` (every gated
 figure of step, mismatch and typ at the bench's reltol and ten times
-tighter, outside CI). `make model` and `make datasheet` are not built yet
-and fail with a message.
+tighter, outside CI), `make model` (the model bench at the three corners
+side by side under build/model, then the model's parameters and figures at
+each) and `make datasheet` (signoff on every configuration, then
+`doc/datasheet.md` and its plots under doc/plots from those runs and the
+model; `make datasheet FROM_LAST=1` reads the last runs under
+build/signoff instead). The datasheet in the repository was written by
+`python3 tools/datasheet.py --run "whole CI run of commit f2cbd65"` from
+the build of that CI run.
 
 The project needs these tools on the machine.
 
