@@ -819,10 +819,10 @@ def bench_startup(amp):
         if record is None:
             table = amp.simulate(f"startup{attempt}", ("0", "0"), {}, span, columns=columns,
                                  least=0, ramp=START_RAMP)
+            record = join(None, table, amp.vdd)
         else:
-            table = amp.simulate(f"startup{attempt}", ("0", "0"), amp.resume(),
-                                 span - record["time"][-1], columns=columns, least=0, ramp=None)
-        record = join(record, table, amp.vdd)
+            record = amp.go_on(record, f"startup{attempt}", ("0", "0"),
+                               span - record["time"][-1], columns)
         try:
             start, period, settle = judge_startup(record)
         except measure.MeasureError as error:

@@ -46,14 +46,13 @@ def summing_capacitors(network):
     """
     starts = {"inn": CAP_SETTLE, "out": 3 * CAP_SETTLE, "sumn": 5 * CAP_SETTLE}
     stop = 7 * CAP_SETTLE
-    ramp = "pwl(0 0 {t0:.9g} 0 {t1:.9g} {r:.9g})"
-    sources = {node: ramp.format(t0=start, t1=start + CAP_RAMP_TIME, r=CAP_RAMP)
-               for node, start in starts.items()}
 
     # inn is held about the shift, as vss is
     shift = network.vmid
-    sources["inn"] = (f"pwl(0 {-shift:.9g} {starts['inn']:.9g} {-shift:.9g} "
-                      f"{starts['inn'] + CAP_RAMP_TIME:.9g} {CAP_RAMP - shift:.9g})")
+    levels = {"inn": -shift, "out": 0.0, "sumn": 0.0}
+    sources = {node: (f"pwl(0 {levels[node]:.9g} {start:.9g} {levels[node]:.9g} "
+                      f"{start + CAP_RAMP_TIME:.9g} {levels[node] + CAP_RAMP:.9g})")
+               for node, start in starts.items()}
     table = network.simulate("cap", sources, network.initial("sump", 0.0, shift), ["i(vsumn)"],
                              ["isumn"], stop, CAP_RAMP_TIME / 50, shift)
     charges = {node: hpf.ramp_charge(table["time"], table["isumn"], start, CAP_RAMP_TIME)
