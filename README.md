@@ -189,41 +189,39 @@ terms moved several times with the ramp's span in runs of the working tree
 The crossings of the signed-off corners are tabulated in
 `doc/crossings.rst`.
 
-The CI run of commit 60190a8 took 36 minutes 16 seconds of wall time and
-8,856 CPU s (147.6 CPU minutes, user and system, from `/usr/bin/time`
-around `.ci/run`), which counts every bench, both faults, the tables, the
-layout, its extraction and checks, the drawn-core configuration and pytest.
-The table gives the CPU of each command bench run, as printed in its `cpu_s`
+The whole CI run of commit 6195e21 (`bash .ci/run` in a clean clone, empty
+HOME, on this 8-core machine) took 35 minutes 25 seconds of wall time and
+9,880 CPU s (164.7 CPU minutes, user and system, from `/usr/bin/time`
+around `.ci/run`), which counts every bench, the three faults of lerbio and
+the one of lerbio_core, the tables, the layout, its extraction and checks,
+and pytest. That is over the 150 CPU minutes that CI is given and over the
+30-minute aim, and is listed in `signoff/pending` (ci_cpu). The table gives
+the CPU of each command bench run in that CI run, as printed in its `cpu_s`
 (`python3 tools/cpu_table.py build/signoff/lerbio`). These runs add up to
-6,857 CPU s. The plain decks (powerup, noise, core) print no CPU figure and
-are counted in the total only; the core deck at ss_0v45_0c took 357 CPU s
-alone (`/usr/bin/time` around its ngspice run). On the extraction a time
-point of the whole amplifier costs about 4 to 5 CPU ms and a period 0.4 to
-0.6 CPU s, against 3.0 ms and 0.3 s on the schematic, because the error
-control takes more points and Newton iterations in each period.
+7,646 CPU s. No run passed 10 CPU minutes; typ at 556 s is the longest. The
+plain decks (powerup, noise, core) print no CPU figure and are counted in
+the total only; the core deck at ss_0v45_0c took 357 CPU s alone at trtol 1
+(`/usr/bin/time` around its ngspice run). On the extraction a time point of
+the whole amplifier costs about 4 to 5 CPU ms and a period 0.4 to 0.6 CPU s,
+against 3.0 ms and 0.3 s on the schematic, because the error control takes
+more points and Newton iterations in each period.
 
 | Bench | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| step | 131 s | 159 s | 154 s |
-| typ | 622 s | | |
-| startup | 18 s | 351 s | 76 s |
-| hpf | 304 s | 399 s | 166 s |
-| idle | 55 s | | |
-| mismatch, each of 24 samples | 127 to 196 s, 3,557 s in all | | |
-| hpf with the fault rf_gates_to_vss | 164 s | 183 s | 143 s |
-| startup with the fault cmx_no_inverters | 12 s | 328 s | 33 s |
+| step | 116 s | 152 s | 153 s |
+| typ | 556 s | | |
+| startup | 19 s | 375 s | 75 s |
+| hpf | 288 s | 403 s | 163 s |
+| idle | 57 s | | |
+| model | 152 s | 259 s | 226 s |
+| mismatch, each of 24 samples | 121 to 190 s, 3,541 s in all | | |
+| hpf with the fault rf_gates_to_vss | 183 s | 211 s | 143 s |
+| startup with the fault cmx_no_inverters | 16 s | 357 s | 43 s |
+| model with the fault rf_gates_to_vss_model | 159 s | | |
 
-typ passed the 10 CPU minutes of one run there. Since that run typ goes at
-reltol 2e-3, which moved typ_gain_db by 0.0005 dB, and took 536 CPU s in a
-`signoff sim` run and 566 s in the whole CI run of commit 704e109
-(`doc/cpu.rst`, section 5).
-
-The CI run of commit f2cbd65, the first with the model bench, took 35
-minutes 28 seconds of wall time and 9,768 CPU s (162.8 CPU minutes), over
-the 150 CPU minutes that CI is given (`signoff/pending`, ci_cpu). Its
-command benches printed 7,605 CPU s: the model bench took 170, 266 and
-227 s at the three corners and 134 s under the planted Rf fault, the 24
-mismatch samples 3,655 s, and typ 558 s, the longest run.
+typ passed the 10 CPU minutes of one run in the CI run of commit 60190a8
+(622 s). Since then typ goes at reltol 2e-3, which moved typ_gain_db by
+0.0005 dB (`doc/cpu.rst`, section 5).
 
 ## 3 Use
 
