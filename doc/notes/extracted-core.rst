@@ -53,10 +53,14 @@ Five separate effects, found one after the other:
 3 Fix
 -----
 
+The couplings below were read from Magic's flat extraction of lerbio, and
+the run figures come from ``signoff sim`` runs, both on the working drawing
+before commit 60190a8 (extracted view).
+
 - ``layout/routes.py`` writes units of one size on the same nets back as
   one device with m and their mean diffusion area, as LVS merges them
   (tests/test_routes.py). A period costs 0.37 to 0.46 CPU s at the three
-  corners (step bench, cpu_per_period_ms).
+  corners (step bench, cpu_per_period_ms, C_M 9.0 fF, trtol 1).
 - C_M is 18.9 fF (3.5 by 3.5 um), and the wiring adds about 33 fF to
   each of o1p and o1n. C_M trades the open-loop gain at ff_0v55_70c against
   the overshoot at ss_0v45_0c (table below); at 2.3 um the PCell's
@@ -70,7 +74,7 @@ Five separate effects, found one after the other:
   them, clear of the channel that takes the lerbio routes down to digota,
   and the ring and logic rows have tracks twice as far apart: fly1a to fly1b
   12 fF, clock to clockb 13 fF. The flat core starts at 48 us at tt (core
-  bench) and the startup bench reads 48.5 us.
+  bench) and the startup bench reads 48.5 us, both at C_M 9.0 fF.
 - sumn lies between the out track and vdd, and sump beside vss: sumn to out
   8.9 fF and sump to vmid 6.9 fF.
 
