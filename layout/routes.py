@@ -167,7 +167,7 @@ def si(token):
 
 def merge_units(text):
     """Devices of one size on the same nets, written as one device with m."""
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in text.splitlines():
         tokens = line.split()
         if not tokens or not tokens[0].startswith("X") or len(tokens) < 6 or tokens[5] not in MOS:
@@ -181,7 +181,6 @@ def merge_units(text):
         key = (frozenset((drain, source)), gate, body, model, size)
         if key not in groups:
             groups[key] = (name, drain, gate, source, body, model, size, [])
-            order.append(key)
             kept.append(key)
         first_drain = groups[key][1]
         diffusion = {key_: si(params[key_]) for key_ in DIFFUSION}
@@ -202,8 +201,7 @@ def merge_units(text):
     return "\n".join(lines) + "\n"
 
 
-def write_leaf(leaf, extra):
-    text = merge_units((EXTRACTED / f"{leaf}.spice").read_text())
+def write_leaf(leaf, text, extra):
     end = text.rindex(".ends")
     lines = [f"* route capacitance between cells, added by layout/routes.py"]
     lines += [f"Cr{index} {first} {second} {value:.6g}" for index, (first, second, value)
@@ -221,11 +219,12 @@ def main():
     flat_names("lerbio", "", {port: port for port in ports(LEVELS["lerbio"], "lerbio")},
                leaf_nets, found)
     added, shielded = route_shares(top, leaves, found)
+    merged = {cell: merge_units((EXTRACTED / f"{cell}.spice").read_text()) for cell in CELLS}
     for leaf in LEAVES:
-        write_leaf(leaf, added.get(leaf, []))
+        write_leaf(leaf, merged[leaf], added.get(leaf, []))
     MERGED.mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
-        (MERGED / f"{cell}.spice").write_text(merge_units((EXTRACTED / f"{cell}.spice").read_text()))
+        (MERGED / f"{cell}.spice").write_text(merged[cell])
 
     core, parts = totals(top), collections.Counter()
     for leaf, pairs in leaves.items():
