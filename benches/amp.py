@@ -35,18 +35,20 @@ FIRST_PASS_US     = 10.0
 FIRST_PASS_TRIES  = 10
 FIRST_CEILING     = 500         # timestep ceiling, share of a run before the period is known
 LEAST_PERIODS     = 20
-FEEDBACK_CAP      = 1e-12       # Cf, for the search resistor only
+FEEDBACK_CAP      = 0.97e-12    # Cf, for the search resistor only
 SERVO_PERIODS     = 10          # R Cf of the search resistor
 SEARCH_PERIODS    = 40          # one search run
 SEARCH_PASSES     = 6
 SEARCH_WINDOW     = 8           # periods, each of the last two windows
 SEARCH_TOLERANCE  = 1e-3        # out minus sumn, end of the search and idle window
-INPUT_RATIO       = 20.0        # Cin / Cf
+INPUT_RATIO       = 20.7        # Cin / Cf, 20 units over a Cf of 0.966 of a unit
 CENTRE_TRIES      = 3
 TAU_PERIODS       = 8.0         # first guess of the closed-loop time constant
 STEP_DIFF         = 2e-3
 STEP_COMMON       = 20e-3
 STEP_RANGE        = 50e-3       # common-mode level of the range check
+OVERLOAD          = 16e-3       # differential electrode overload, out to a rail
+OVERLOAD_PERIODS  = 60          # overload held, then its return, each this many periods
 EXPECTED_GAIN     = 20.0
 QUIET_SHARE       = 0.02        # of the expected output step
 QUIET_SUMMING     = 1e-6        # sump - sumn, 0.8 % of its step at the 50 dB limit
@@ -100,10 +102,12 @@ STEP_COLUMNS   = ("out", "sump", "sumn", "vcm", "idd", "o2p", "o2n", "x")
 # ---------------------------------------------------------------------------
 
 class Amplifier:
-    def __init__(self, folder, reltol):
+    def __init__(self, folder, reltol, share=CEILING_SHARE, method="gear"):
         self.vdd, self.header, self.netlist = spice.corner()
         self.folder = Path(folder)
         self.reltol = reltol
+        self.share = share
+        self.method = method
         self.plates = spice.cap_plates(self.netlist, "fbnet")
         self.runs = 0
         self.period = None
@@ -157,7 +161,7 @@ rservo out xdut.sumn {servo:.6g}"""
 {self.netlist}
 .include {ROOT}/ip/digota.sp
 .include {ROOT}/ip/lerbio.sp
-.options method=gear reltol={self.reltol} abstol={ABSTOL:g} trtol={TRTOL:g}
+.options method={self.method} reltol={self.reltol} abstol={ABSTOL:g} trtol={TRTOL:g}
 
 {body}
 
@@ -184,7 +188,7 @@ wrdata {name}.dat {" ".join(probes)}
         the kick rings in out for some 20 periods.
         """
         columns = tuple(dict.fromkeys(("vcm",) + tuple(columns)))
-        ceiling = self.period / CEILING_SHARE if self.period else stop / FIRST_CEILING
+        ceiling = self.period / self.share if self.period else stop / FIRST_CEILING
         probes = [PROBES[column] for column in columns]
         self.runs += 1
         before = spice.cpu_seconds()
@@ -379,14 +383,16 @@ wrdata {name}.dat {" ".join(probes)}
                               ramp=None)
         return join(record, table, self.vdd)
 
-    def sequence(self, state, name, levels, columns, later, tail_periods=0, summing=False):
+    def sequence(self, state, name, levels, columns, later, tail_periods=0, summing=False,
+                 tail_taus=0.0):
         """Idle, then steps to each (p, n) of levels, each run on from the state before.
 
         The idle record grows until it is quiet, in out and, with summing, in
         sump - sumn too. Each step then runs until its final window, FINAL_TAUS
         time constants on, keeps its band. The first step sets the time
         constant. Each later step has its (input step, band) in later, or
-        None where it runs tail_periods only.
+        None where it runs tail_periods only, or tail_taus time constants
+        where that is longer.
         """
         period = self.period
         tau = state["tau"]
@@ -451,8 +457,9 @@ wrdata {name}.dat {" ".join(probes)}
             sources = lead_sources([STEP_DELAY * period], [level], before)
             before = level
             if index and later[index - 1] is None:
+                tail = max(tail_periods * period, tail_taus * tau)
                 record = self.go_on(record, f"{name}{runs}", sources,
-                                    (STEP_DELAY + tail_periods) * period, columns)
+                                    STEP_DELAY * period + tail, columns)
                 runs += 1
                 settle_taus.append(None)
                 continue
@@ -738,6 +745,40 @@ def bench_mismatch(amp):
     }
 
 
+def bench_overload(amp):
+    """A 2 mV step, an electrode overload held and returned, and the 2 mV
+    step again, judged on its own: a limit cycle that the overload leaves
+    reads as a wrong gain and overshoot."""
+    state = amp.search()
+    small = (STEP_DIFF / 2, -STEP_DIFF / 2)
+    levels = [small, (OVERLOAD / 2, -OVERLOAD / 2), (0.0, 0.0), small]
+    # The idle window must be quiet in sump - sumn too, as in the step bench:
+    # at ff_0v55_70c a window quiet in out alone read the first step 0.4 dB low.
+    run = amp.sequence(state, "overload", levels, ("out", "sump", "sumn"),
+                       [None, None, (STEP_DIFF, np.inf)], OVERLOAD_PERIODS, summing=True,
+                       tail_taus=FINAL_TAUS + QUIET_TAUS + 2)
+    tau = run["tau"]
+    first, after = run["response"], follow(amp, run, "out", 3, STEP_DIFF, tau, np.inf)
+    if min(first["gain"], after["gain"]) <= 0:
+        raise measure.MeasureError("out moved against the input")
+    returned = run["times"][2]
+    centres, means = amp.means(run["table"], "out")
+    rest = (centres >= returned + FINAL_TAUS * tau) & (centres <= run["times"][3] - amp.period)
+    if np.count_nonzero(rest) < 3:
+        raise measure.MeasureError("fewer than three periods between the return and the step")
+    return {
+        "gain_db": 20 * math.log10(first["gain"]),
+        "overshoot_pct": first["overshoot_pct"],
+        "after_gain_db": 20 * math.log10(after["gain"]),
+        "after_overshoot_pct": after["overshoot_pct"],
+        "rest_swing_mv": float(np.ptp(means[rest])) * 1e3,
+        "rest_taus": (run["times"][3] - returned) / tau,
+        "tau_us": tau * 1e6,
+        "fosc_khz": 1e-3 / amp.period,
+        "cpu_per_period_ms": amp.cost(),
+    }
+
+
 def bench_typ(amp):
     state = amp.search()
     lead = max(SINE_LEAD_TAUS * state["tau"], LEAD_PERIODS * amp.period)
@@ -854,6 +895,7 @@ def bench_startup(amp):
 
 
 BENCHES = {"step": bench_step, "mismatch": bench_mismatch, "typ": bench_typ,
+           "overload": bench_overload,
            "idle": bench_idle, "startup": bench_startup}
 
 
@@ -861,13 +903,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--reltol", type=float, default=1e-4)
+    parser.add_argument("--share", type=float, default=CEILING_SHARE,
+                        help="timestep ceiling as a share of the oscillation period")
+    parser.add_argument("--method", choices=("gear", "trap"), default="gear")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("amp.py runs under signoff, which sets SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        amp = Amplifier(folder, arguments.reltol)
+        amp = Amplifier(folder, arguments.reltol, arguments.share, arguments.method)
         figures = BENCHES[arguments.bench](amp)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)

@@ -68,3 +68,37 @@ The other four crossings were not rerun with it.
 
 The D2S gain at ss_0v45_0c_bcs is the same as at ss_0v45_0c (11.3 dB),
 where the amplifier still reads 64.9 dB of open-loop gain in closed loop.
+
+
+4 Closed loop on the drawing
+============================
+
+After the D2S width was halved and Cf set to 0.966 of a Cin unit
+(``doc/notes/closed-loop-damping.rst``, ``doc/notes/fast-corner-gain.rst``),
+the step bench was run once at each crossing below on the drawn blocks
+(exploration runs of ``benches/amp.py step --method trap --share 60`` under
+``signoff sim``, on the working tree that became the commit after 5ac894a).
+Each met the gain, overshoot and open-loop gain limits. The skewed corners
+at 0.55 V and 0 C and the 0 C and 70 C ends at both supplies were not in
+the crossings before.
+
+=================  ==========  ==========  ========  ==========  =========  ======
+Corner             Gain        Overshoot   OL gain   fosc        Bandwidth  CPU
+=================  ==========  ==========  ========  ==========  =========  ======
+ss_0v55_0c         26.191 dB   8.20 %      68.4 dB   12.2 kHz    417 Hz     144 s
+ss_0v55_70c        26.145 dB   0.001 %     64.6 dB   163 kHz     3.30 kHz   115 s
+ss_0v45_70c        26.095 dB   0.004 %     61.4 dB   45.4 kHz    594 Hz     155 s
+sf_0v55_0c         26.150 dB   3.36 %      65.7 dB   192 kHz     6.31 kHz   152 s
+fs_0v55_0c         26.113 dB   0.35 %      62.8 dB   157 kHz     4.22 kHz   126 s
+sf_0v55_27c        26.123 dB   0.19 %      63.5 dB   443 kHz     11.2 kHz   129 s
+fs_0v55_27c        26.072 dB   0.001 %     60.5 dB   369 kHz     7.30 kHz   126 s
+tt_0v55_0c         26.152 dB   2.08 %      65.7 dB   187 kHz     5.62 kHz   111 s
+ff_0v55_0c         26.071 dB   0.001 %     60.9 dB   1.61 MHz    32.4 kHz   92 s
+ff_0v45_0c         26.049 dB   0.002 %     59.8 dB   412 kHz     7.81 kHz   112 s
+ff_0v45_70c        25.759 dB   0.010 %     51.8 dB   2.45 MHz    18.9 kHz   151 s
+=================  ==========  ==========  ========  ==========  =========  ======
+
+The overload bench (16 mV differential step held 60 oscillation periods or
+ten time constants, returned, and the 2 mV step again) recovered at
+ss_0v55_0c, tt at 0.55 V and ff_0v55_70c; the figures after the overload
+are in ``doc/notes/closed-loop-damping.rst``.

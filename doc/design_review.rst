@@ -266,3 +266,30 @@ are listed in ``signoff/pending``.
      - o2 ripple printed by step, Rf over +/-100 mV of out printed by hpf.
      - step bench, hpf bench (rf_100mv_ratio). The ratio is over its budget
        and listed as rf_swing.
+
+4 Faults found on the drawing
+=============================
+
+Cases found by running the drawn core beyond the signed-off corners. Each
+has a failure note in ``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - F1
+     - Slow devices at 0.55 V and 0 C: 36 % step overshoot, and a limit
+       cycle after an overload.
+     - serious
+     - D2S half as wide.
+     - step and overload rows at ss_0v55_0c
+   * - F2
+     - gain_db at ff_0v55_70c 25.391 dB at a converged timestep.
+     - serious
+     - Cf 0.966 of a unit.
+     - gain_fine_db at a converged ceiling

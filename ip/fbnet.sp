@@ -53,9 +53,14 @@ xcinn20 sumn inn  cap_cmim w=25.82u l=25.82u
 * ---------------------------------------------------------------------------
 * Feedback capacitors
 * ---------------------------------------------------------------------------
+* The loop gain at ff_0v55_70c (about 52 dB open loop) holds the gain some
+* 0.35 dB under the ratio there, and the slow corners sit near the ratio.
+* A Cf of 0.966 of a Cin unit (970 fF) sets the ideal gain 0.3 dB above
+* Cin/Cf = 20, which centres the corners in 26.0 +/- 0.6 dB. Each is drawn
+* centred in a unit slot of the common-centroid array.
 
-xcfp     sump vmid cap_cmim w=25.82u l=25.82u   $ one unit, Cin/Cf = 20
-xcfn     sumn out  cap_cmim w=25.82u l=25.82u   $ one unit, Cin/Cf = 20
+xcfp     sump vmid cap_cmim w=25.38u l=25.38u   $ 0.966 of a Cin unit, see above
+xcfn     sumn out  cap_cmim w=25.38u l=25.38u   $ equal to xcfp
 
 * ---------------------------------------------------------------------------
 * Pseudo-resistors

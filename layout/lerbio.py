@@ -644,15 +644,26 @@ BOTTOM_LINE = 0.6       # Metal4 bottom-plate lines
 
 
 def array_unit(devices):
-    """Side of the array's unit, the one size of every Cin and Cf capacitor."""
-    names = [name for name in devices if name.startswith("xcin") or name in ("xcfp", "xcfn")]
-    sizes = {(devices[name].width, devices[name].length) for name in names}
-    if len(names) != 42 or len(sizes) != 1:
-        raise LayoutError(f"array: {len(names)} units of sizes {sorted(sizes)}")
-    width, length = sizes.pop()
-    if width != length:
-        raise LayoutError(f"array: unit {width} by {length} um is not square")
-    return width
+    """Sides of the array's units: every Cin unit, and the two Cf units.
+
+    The Cf units may be smaller than the Cin units, which sets the gain
+    ratio between whole units; each is drawn centred in a slot of the Cin
+    pitch, so the array and its tabs stay as they are."""
+    inputs = [name for name in devices if name.startswith("xcin")]
+    feedback = ["xcfp", "xcfn"]
+    sides = []
+    for names in (inputs, feedback):
+        sizes = {(devices[name].width, devices[name].length) for name in names if name in devices}
+        if len(sizes) != 1:
+            raise LayoutError(f"array: units {names[:2]}... of sizes {sorted(sizes)}")
+        width, length = sizes.pop()
+        if width != length:
+            raise LayoutError(f"array: unit {width} by {length} um is not square")
+        sides.append(width)
+    if len(inputs) != 40 or sides[1] > sides[0] or sides[0] - sides[1] > 1.0:
+        raise LayoutError(f"array: {len(inputs)} Cin units of {sides[0]} um and Cf units of "
+                          f"{sides[1]} um")
+    return tuple(sides)
 
 
 def array_plan():
@@ -679,8 +690,12 @@ def half_turn(plan):
                for (row, column), value in plan.items())
 
 
-def capacitor_array(block, ax, ay, size):
-    """Draw the 8 by 9 array with its MIM corner (ax, ay); returns its top right corner."""
+def capacitor_array(block, ax, ay, sizes):
+    """Draw the 8 by 9 array with its MIM corner (ax, ay); returns its top right corner.
+
+    The tabs reach 0.4 um or more into the plates of a Cf unit drawn up to
+    1 um smaller than the slot, so they serve both sizes."""
+    size, feedback_size = sizes
     plan = array_plan()
     centre = ((ARRAY_ROWS - 1) / 2, (ARRAY_COLUMNS - 1) / 2)
     for kind in "AB":
@@ -692,6 +707,9 @@ def capacitor_array(block, ax, ay, size):
     nets = {"A": ("sump", "inp"), "B": ("sumn", "inn"), "C": ("sump", "vmid"),
             "D": ("sumn", "out")}
     unit = block.kit.cell("cmim", w=f"{size:g}u", l=f"{size:g}u")
+    feedback_unit = block.kit.cell("cmim", w=f"{feedback_size:g}u", l=f"{feedback_size:g}u")
+    inset = round((size - feedback_size) / 2, 3)
+    feedback_slots = {(column + 1, row + 1) for (row, column), kind in plan.items() if kind in "CD"}
     pitch = size + UNIT_GAP
     columns, rows = ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
 
@@ -700,7 +718,11 @@ def capacitor_array(block, ax, ay, size):
 
     for i in range(columns):
         for j in range(rows):
-            block.cell.add(gdstk.Reference(unit, corner(i, j)))
+            if (i, j) in feedback_slots:
+                x, y = corner(i, j)
+                block.cell.add(gdstk.Reference(feedback_unit, (x + inset, y + inset)))
+            else:
+                block.cell.add(gdstk.Reference(unit, corner(i, j)))
 
     # dummy ring: plates bridged on Metal5 and TopMetal1, both to vss
     ring = [(i, 0) for i in range(columns)] + [(columns - 1, j) for j in range(1, rows)] + \
@@ -778,9 +800,9 @@ def capacitor_array(block, ax, ay, size):
         y = centre_y + line_y[net]
         tab_x = ux + size / 2
         if kind in "AC":
-            block.rect("metal5", tab_x - 0.5, y - 0.3, tab_x + 0.5, uy)
+            block.rect("metal5", tab_x - 0.5, y - 0.3, tab_x + 0.5, uy + 0.5)
         else:
-            block.rect("metal5", tab_x - 0.5, uy + size, tab_x + 0.5, y + 0.3)
+            block.rect("metal5", tab_x - 0.5, uy + size - 0.5, tab_x + 0.5, y + 0.3)
         for dx in (-0.22, 0.22):
             block.square("via4", tab_x + dx, y, VIA)
         used.setdefault((net, channel), []).append(tab_x)
@@ -1082,7 +1104,8 @@ def draw_fbnet(kit, devices):
     matching exits of the array, with the shared vmid copy in between."""
     block = Block(kit, "fbnet", ["inp", "inn", "sump", "sumn", "out", "vdd", "vss"], devices)
     count = multipliers("fbnet")
-    size = array_unit(devices)
+    sizes = array_unit(devices)
+    size = sizes[0]
     array_width = (ARRAY_COLUMNS + 2) * (size + UNIT_GAP) - UNIT_GAP
     block.array_centre = 2.0 + array_width / 2
     plus, height = pseudo_resistor_cell(block, "p", ("sump", "vmid"))
@@ -1137,7 +1160,7 @@ def draw_fbnet(kit, devices):
     # tracks of sumn and out added 17 fF to Cf-, 0.15 dB of gain
     block.bottom_order = ["sump", "vss", "vmid", "midn", "midp", "strong", "out", "vdd", "sumn"]
     block.upper_base = height + 4.0
-    block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0, size)
+    block.upper = lambda drawn, base: capacitor_array(drawn, 2.0, base + 12.0, sizes)
     block.wire()
     join_rows(block, power_rows(kit, devices))
     return block

@@ -59,8 +59,8 @@ def um(value):
 # ---------------------------------------------------------------------------
 
 D2S_STACK = 4           # series devices in each d2s pull-up and pull-down
-D2S_NMOS_W = 1.3
-D2S_PMOS_W = 0.45
+D2S_NMOS_W = 0.65       # sets Gm3: the loop crossover against the oscillation at ss, 0.55 V, 0 C
+D2S_PMOS_W = 0.23        # 0.225 draws off the kit grid
 LOAD_STACK = 7          # series devices in each first-stage load
 
 
@@ -70,7 +70,7 @@ def d2s_sizes(table):
     estimate = unit * D2S_NMOS_W / NARROW_W / D2S_STACK
     reasons = {
         "n": f"stack of {D2S_STACK}, about {estimate * 1e9:.1f} nA at vdd/2 (narrow table), sets Gm3",
-        "p": "trip at the o2 level, found in the whole-amplifier step runs",
+        "p": "trip at the o2 level, the NMOS width over 2.8",
     }
     rows = []
     for inverter in ("1b", "2b", "3b", "1a"):

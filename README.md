@@ -3,7 +3,7 @@
 lerbio is a capacitively coupled ECG front-end amplifier for a wearable patch
 chip on IHP SG13G2. It runs from a single 0.45 V to 0.55 V supply with no bias
 current and no reference pin, and gives 26 dB of midband gain from a 20 pF
-input capacitor over a 1 pF feedback capacitor. Its core is a three-stage
+input capacitor over a 0.97 pF feedback capacitor. Its core is a three-stage
 digital-based OTA (DigOTA): a pair of Muller C-elements, a second stage of
 inverters, a NOR/NAND common-mode extractor that oscillates by itself and
 holds the inputs near their balance point, and an inverter-only differential
@@ -16,9 +16,11 @@ nodes to vmid until a supply-slope detector releases them.
 
 Every device of the DigOTA is a 0.13 um sg13_lv device biased in weak
 inversion near its trip point, so the currents of all stages move together
-over process, supply and temperature. The oscillation and the closed-loop
-bandwidth therefore keep their ratio at every corner
-(`doc/notes/stage-tracking.rst`).
+over process, supply and temperature (`doc/notes/stage-tracking.rst`). The
+oscillation and the closed-loop bandwidth move together with them, but not
+in a fixed ratio: slow devices at 0.55 V and 0 C put the fewest oscillation
+periods in one closed-loop time constant, and that crossing sets the width
+of the D2S stage (`doc/notes/closed-loop-damping.rst`).
 
 ## 1 Block diagram
 
