@@ -12,7 +12,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: setup tables typ corners mc crossings reltol layout model datasheet test clean
+.PHONY: setup tables typ corners mc release crossings reltol layout model datasheet test clean
 
 setup:
 	sh tools/setup.sh
@@ -33,6 +33,11 @@ corners: setup
 
 mc: setup
 	signoff sim $(CONFIG) mismatch --samples 24
+
+# The mismatch run through the power-up path's own release, outside CI
+# (over two CPU hours); needs make layout
+release: setup
+	signoff sim tools/release.toml release --samples 24 --out build/release
 
 # Each block's bench once at the corner crossings, outside CI
 crossings: setup

@@ -74,6 +74,11 @@ START_TRIES       = 6
 START_GIVE_UP     = 4e-3        # four times the start-up limit
 START_CONFIRM     = 20          # periods inside the band after settling
 IDLE_WINDOW       = 0.4         # last share of the idle run that is averaged
+RELEASE_CHUNK     = 200         # periods of each run on towards the release
+RELEASE_TRIES     = 12          # runs on before a path that never releases fails
+RELEASE_WAIT      = 100         # periods from the release to the offset window: 13 closed-
+                                # loop time constants at tt, 4.7 at ff_0v55_70c
+RELEASE_WINDOW    = 20          # periods of the offset window
 STATE_CHUNK       = 8           # vectors on one print line of the state
 
 # A vcm edge that starts inside a step at the ceiling can stop a run with
@@ -89,7 +94,8 @@ PROBES = {"out":  "v(out)",            "sump": "v(xdut.sump)",
           "vcm":  "v(xdut.xota.vcm)",  "idd":  "i(vdd)",
           "srcp": "v(srcp)",           "srcn": "v(srcn)",
           "vdd":  "v(vdd)",            "o2p":  "v(xdut.xota.o2p)",
-          "o2n":  "v(xdut.xota.o2n)",  "x":    "v(xdut.xota.xd2s.x)"}
+          "o2n":  "v(xdut.xota.o2n)",  "x":    "v(xdut.xota.xd2s.x)",
+          "reset": "v(xdut.xfb.reset)"}
 NODES = {"sump": "xdut.sump", "sumn": "xdut.sumn", "out": "out", "vmid": "xdut.xfb.vmid",
          "inn": "inn"}
 DRIVEN = ("vdd", "srcp", "srcn")
@@ -894,8 +900,53 @@ def bench_startup(amp):
     return figures
 
 
+def bench_release(amp):
+    """Supply ramp from 0 V with every node at 0 V, through the power-up
+    path and its own release, then out against vdd/2: the offset that the
+    amplifier starts with after a power-up.
+
+    The record grows by RELEASE_CHUNK periods, each run going on from the
+    end of the one before, until reset has fallen and RELEASE_WAIT plus
+    RELEASE_WINDOW periods follow it."""
+    columns = ("out", "sump", "sumn", "vmid", "reset")
+    record = join(None, amp.simulate("release0", ("0", "0"), {}, START_SPAN, columns=columns,
+                                     least=0, ramp=START_RAMP), amp.vdd)
+    for attempt in range(1, RELEASE_TRIES + 1):
+        edges = record["edges"]
+        if edges.size >= 3:
+            amp.period = float(np.median(np.diff(edges[-20:])))
+        released = measure.release_time(record["time"], record["reset"], amp.vdd / 2.0,
+                                        START_RAMP)
+        if released is not None:
+            after = edges[edges > released]
+            if after.size >= RELEASE_WAIT + RELEASE_WINDOW + 1:
+                break
+            need = (RELEASE_WAIT + RELEASE_WINDOW + 2 - after.size) * amp.period
+        else:
+            need = RELEASE_CHUNK * (amp.period or START_SPAN / 10)
+        record = amp.go_on(record, f"release{attempt}", ("0", "0"), need, columns)
+    else:
+        raise measure.MeasureError(f"release: reset still high, or too few periods after it, "
+                                   f"at {record['time'][-1] * 1e3:.3g} ms")
+    after = record["edges"][record["edges"] > released]
+    start, stop = after[RELEASE_WAIT], after[RELEASE_WAIT + RELEASE_WINDOW]
+    before = (released - (RELEASE_WINDOW + 1) * amp.period, released - amp.period)
+    return {
+        "offset_mv": (amp.window(record, "out", start, stop) - amp.vdd / 2.0) * 1e3,
+        "sumn_offset_mv": (amp.window(record, "sumn", start, stop) - amp.vdd / 2.0) * 1e3,
+        "cf_charge_mv": (amp.window(record, "out", start, stop)
+                         - amp.window(record, "sumn", start, stop)) * 1e3,
+        "sump_vmid_mv": (amp.window(record, "sump", *before)
+                         - amp.window(record, "vmid", *before)) * 1e3,
+        "release_ms": (released - START_RAMP) * 1e3,
+        "release_periods": float(np.count_nonzero(record["edges"] <= released)),
+        "fosc_khz": 1e-3 / amp.period,
+        "cpu_per_period_ms": amp.cost(),
+    }
+
+
 BENCHES = {"step": bench_step, "mismatch": bench_mismatch, "typ": bench_typ,
-           "overload": bench_overload,
+           "overload": bench_overload, "release": bench_release,
            "idle": bench_idle, "startup": bench_startup}
 
 

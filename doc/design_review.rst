@@ -293,3 +293,8 @@ has a failure note in ``doc/notes``.
      - serious
      - Cf 0.966 of a unit.
      - gain_fine_db at a converged ceiling
+   * - F3
+     - Power-up stores 21 times the OTA offset on Cf-.
+     - serious
+     - Not mended.
+     - make release (outside CI); open, listed as release_offset

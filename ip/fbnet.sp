@@ -118,8 +118,10 @@ xmidn1  midn  vmid  vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=10   $ MN1 of c
 * sumn sees vmid through the m=2 switch and out through one switch ten
 * times as long, 20 times the resistance. The divider returns 1/21 of out
 * to sumn, as Cf and Cin do, so the amplifier settles in its own closed loop
-* while the path is on, and releases with Cf- holding the charge of its DC
-* point. A unity-gain connection of sumn to out rings at ss_0v45_0c.
+* while the path is on. It settles with out 21 times the OTA's input offset
+* from vmid, not at its DC point, where out equals sumn, and Cf- keeps that
+* charge at release; only Rf- then removes it (listed as release_offset).
+* A unity-gain connection of sumn to out rings at ss_0v45_0c.
 *
 * After release every device here is static but still costs each time
 * point of every bench, so the path is kept to few instances. Long series

@@ -329,3 +329,47 @@ def test_step_gain_under_drift():
     drifting = out + 5.0 * time             # 10 mV over the record, a quarter of the step
     result = step_of(drifting, time, vcm, band=np.inf)
     assert result["gain"] == pytest.approx(20.0, rel=3e-3)
+
+
+# ---------------------------------------------------------------------------
+# Power-up release
+# ---------------------------------------------------------------------------
+
+def reset_wave(time, rise_at, fall_at, vdd=0.5):
+    """reset that rises with a 10 us ramp at rise_at and falls linearly over 10 us at fall_at."""
+    up = np.clip((time - rise_at) / 10e-6, 0.0, 1.0)
+    down = np.clip((time - fall_at) / 10e-6, 0.0, 1.0)
+    return vdd * up * (1.0 - down)
+
+
+def test_release_time_of_a_known_fall():
+    time = np.linspace(0.0, 4e-3, 40001)
+    reset = reset_wave(time, 0.0, 2.9e-3)
+    # half of the 10 us fall, at 2.905 ms
+    assert measure.release_time(time, reset, 0.25, 10e-6) == pytest.approx(2.905e-3, abs=2e-8)
+
+
+def test_release_time_before_the_fall_is_none():
+    time = np.linspace(0.0, 2e-3, 20001)
+    assert measure.release_time(time, reset_wave(time, 0.0, 2.9e-3), 0.25, 10e-6) is None
+
+
+def test_release_time_takes_the_first_fall_in_either_order():
+    time = np.linspace(0.0, 6e-3, 60001)
+    early = reset_wave(time, 0.0, 1.0e-3) + reset_wave(time, 2.0e-3, 4.0e-3)
+    late = reset_wave(time, 0.0, 3.0e-3) + reset_wave(time, 4.0e-3, 5.0e-3)
+    assert measure.release_time(time, early, 0.25, 10e-6) == pytest.approx(1.005e-3, abs=2e-8)
+    assert measure.release_time(time, late, 0.25, 10e-6) == pytest.approx(3.005e-3, abs=2e-8)
+
+
+def test_release_time_of_a_reset_that_never_rose_fails():
+    time = np.linspace(0.0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(time, np.zeros_like(time), 0.25, 10e-6)
+
+
+def test_release_time_of_a_garbled_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(np.arange(5.0), np.arange(4.0), 0.25)
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(np.array([0.0]), np.array([0.5]), 0.25)
