@@ -221,3 +221,23 @@ against the 150 that CI is given. Its command benches printed 7,605 CPU s.
 The model bench took 170, 266 and 227 CPU s at tt, ss_0v45_0c and
 ff_0v55_70c, and 134 s at tt under the planted Rf fault. typ at 558 s was
 the longest run. The overrun is listed in ``signoff/pending`` (ci_cpu).
+
+The step benches moved to the trapezoidal rule at 1/60 of the period with
+the closed-loop fixes (``doc/notes/closed-loop-damping.rst``). In
+exploration runs on the drawing of commit 5ac894a the step bench took 85,
+111 and 106 CPU s at tt, ss_0v45_0c and ff_0v55_70c with it, against 116,
+152 and 153 s with gear at 1/50 in the CI run of commit 6195e21, with the same figures within 0.01
+dB and 0.3 points of overshoot (gear read the ss overshoot lower). On the
+drawing of the fixed design, two mismatch samples took 136 and 138 CPU s
+with the trapezoidal rule against 159 and 163 s with gear, with figures
+within 0.1 dB, but of 24 samples sample 11 (CMRR 3.3 dB) never settled its
+differential step with it: its period means wandered by 0.4 mV, against a
+0.5 mV band, where gear damps them. The mismatch bench stays with gear.
+typ took 555 CPU s with the trapezoidal rule against 535 s with gear, so it
+stays with gear too.
+
+The whole CI run of commit 8601073 took 33 minutes 32 seconds of wall time
+and 9,787 CPU s, 163.1 CPU minutes. Its command benches printed 7,853 CPU
+s; the three rows added with the closed-loop fixes cost 492 CPU s (step at
+ss_0v55_0c 123 s, overload 171 s, step_fine 198 s). typ at 478 s was the
+longest run. The overrun is listed in ``signoff/pending`` (ci_cpu).

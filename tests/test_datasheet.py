@@ -175,3 +175,15 @@ def test_run_without_time_constant_gives_no_curve(tmp_path):
     write_step_run(folder)
     (folder / "command.log").write_text("step0: 5 periods, 1.0 CPU s\n")
     assert datasheet.step_curve(folder, VDD) is None
+
+
+def test_place_of_a_row_with_at():
+    row = {"name": "gain_ss055_db", "at": {"vdd": 0.55}}
+    assert datasheet.at_place(row, "ss_0v45_0c") == ("ss_0v45_0c vdd=0.55",
+                                                     "ss_0v45_0c_vdd_0.55")
+    assert datasheet.at_place({"name": "gain_db"}, "tt") == ("tt", "tt")
+
+
+def test_place_of_a_row_with_two_at_values_fails():
+    with pytest.raises(datasheet.InputError):
+        datasheet.at_place({"name": "x", "at": {"vdd": [0.45, 0.55]}}, "tt")

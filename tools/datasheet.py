@@ -330,11 +330,24 @@ def row_values(build, row, corners, values):
         return None, found
     places = row.get("corners") or corners
     for place in places:
-        if (row["name"], place) in values:
-            found[place] = (values[(row["name"], place)], False)
-        elif figure(build, row["config"], bench, place, name) is not None:
-            found[place] = (figure(build, row["config"], bench, place, name), True)
+        where, folder = at_place(row, place)
+        if (row["name"], where) in values:
+            found[place] = (values[(row["name"], where)], False)
+        elif figure(build, row["config"], bench, folder, name) is not None:
+            found[place] = (figure(build, row["config"], bench, folder, name), True)
     return places, found
+
+
+def at_place(row, corner):
+    """The place of a row at a corner as signoff's values name it, and its run
+    folder: a row with at = {vdd = 0.55} runs at 'CORNER vdd=0.55', in the
+    folder CORNER_vdd_0.55. Only single values of at are read."""
+    settings = row.get("at") or {}
+    for key, value in settings.items():
+        if isinstance(value, (list, tuple)):
+            raise InputError(f"row {row['name']}: at.{key} lists several values")
+    where = corner + "".join(f" {key}={value:g}" for key, value in sorted(settings.items()))
+    return where, where.replace(" ", "_").replace("=", "_")
 
 
 def row_state(build, row, places, found, key):
@@ -375,6 +388,8 @@ def limit_text(row):
         text = f"at most {high:g} {unit}"
     if row.get("corners"):
         text += f", {', '.join(row['corners'])}"
+    for key, value in sorted((row.get("at") or {}).items()):
+        text += f" at {key} = {value:g}"
     return text
 
 
@@ -402,7 +417,7 @@ def result_rows(build, rows, configs, values, pending, corners):
                 elif corner in found:
                     value, log = found[corner]
                     cells.append(number(value) + (" †" if log else ""))
-                elif (build / row["config"] / "spec" / bench / corner).is_dir():
+                elif (build / row["config"] / "spec" / bench / at_place(row, corner)[1]).is_dir():
                     cells.append("no figure")
                 else:
                     cells.append("not run")
@@ -644,7 +659,7 @@ def section_description(data):
     return ["## 1 Description", "",
             "lerbio is a capacitively coupled ECG front-end amplifier on IHP SG13G2. It runs from "
             "a single 0.45 to 0.55 V supply with no bias current and no reference pin, and gives "
-            "26 dB of midband gain from a 20 pF input capacitor over a 1 pF feedback capacitor. "
+            "26 dB of midband gain from a 20 pF input capacitor over a 0.97 pF feedback capacitor. "
             "The core is a digital-based OTA (DigOTA) with a pair of Muller C-elements at its "
             "input, a second stage of inverters, a NOR/NAND common-mode extractor that oscillates "
             "by itself and an inverter-only differential to single-ended stage. PMOS "
@@ -1008,8 +1023,10 @@ def section_startup(data):
     if unsettled:
         lines += ["", f"At {', '.join(unsettled)} the summing nodes had not settled by the end of "
                       "the start-up record."]
-    return lines + ["", "No bench prints the release time of the power-up path yet, so it is not "
-                        "given."]
+    return lines + ["", "No CI bench prints the release time of the power-up path, so this run "
+                        "gives none. The release bench (make release, outside CI) runs the whole "
+                        "amplifier through it; its figures and the offset that the path leaves "
+                        "are in signoff/pending (powerup_release, release_offset)."]
 
 
 def section_recovery(data):
