@@ -70,5 +70,34 @@ times. An R long enough for the fast corner makes the lag 2.6 ms at tt and
 over 400 ms at ss_0v45_0c, and puts the release at tt near 5 ms, about
 1,100 oscillation periods, whose check through 24 samples would cost over
 three CPU hours. The path's phases would also need a separate gate for
-xswn, whose pumped gate it now shares with the other switches. This is not
-built; offset_release_mv stays open and listed as release_offset.
+xswn, whose pumped gate it now shares with the other switches.
+
+A second reading leaves the fast corner to its own phase margin: the
+overshoot there is 0.007 %, so a lag of under two time constants may hold,
+and the lag need not track the closed loop if the wait tracks the lag.
+Operating points of the devices such a path would use (exploration decks
+under ``signoff sim`` at each corner, outside CI) give:
+
+=================  ==================  ===============  ==========  ===========
+Corner             R of four NMOS on   R Cf over tau    Timer I     I times R
+=================  ==================  ===============  ==========  ===========
+tt                 308 Mohm            8.5              121 pA      0.037 V
+ss_0v45_0c         52.0 Gohm           18.9             0.65 pA     0.034 V
+ss at 0.55 V       12.1 Gohm           30.7             3.42 pA     0.041 V
+ff_0v55_70c        5.49 Mohm           1.7              7.17 nA     0.039 V
+sf_0v55_0c         2.15 Gohm                            19.1 pA     0.041 V
+fs_0v55_27c        49.1 Mohm                            816 pA      0.040 V
+=================  ==================  ===============  ==========  ===========
+
+The lag is four sg13_lv_nmos of 0.15 by 0.13 um in series, gates at vdd,
+both ends at vdd/2; the timer is twelve such devices in series with their
+gates at vdd/2 and the source at vss. Their product stays within 10 % of
+0.038 V over the corners, so a timer capacitor discharged by that stack
+would wait the same number of lag time constants at every corner. Two
+things stop it as it stands. The same four NMOS with their gates at 0 V
+leak as 186 Gohm at ff_0v55_70c, under half of Rf there (448 Gohm), so the
+lag needs a thick-oxide blocker in series whose pumped gate stays up
+through the lag while the other switches open, and so a second pumped gate
+node held by its own capacitor; and the wait would put the release at tt
+near 4.5 ms, some 450 CPU s a sample. This is not built; offset_release_mv
+stays open and listed as release_offset.
