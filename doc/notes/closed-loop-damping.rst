@@ -5,8 +5,9 @@ Too little damping with slow devices at the high supply
 ---------
 
 With slow MOS at 0.55 V and 0 C (ss_0v55_0c: resistors, capacitors and HBT
-at wcs), a run of the whole extracted core read 35.4 to 35.6 % overshoot
-on the 2 mV differential step, against the 20 % limit, and a 16 mV
+at wcs), runs of the whole extracted core, recorded when the fault was
+found and not repeated here, read 35.4 to 35.6 % overshoot on the 2 mV
+differential step, against the 20 % limit, and a 16 mV
 differential overload held for 3 ms and returned left out in a rail-to-rail
 oscillation of about five oscillation periods that had not decayed 14 ms
 later. The step bench on the drawn blocks of commit 5ac894a
@@ -23,7 +24,7 @@ overload and its return.
 The loop needs several oscillation periods in one closed-loop time
 constant. The stages track, but not exactly: the ratio of the oscillation
 frequency to the closed-loop bandwidth was 26 at tt, 22 at ss_0v45_0c and
-about 17 at ss_0v55_0c, where the four-high D2S stacks gain the most from
+about 20 at ss_0v55_0c (3.2 periods in a time constant in those runs), where the four-high D2S stacks gain the most from
 the higher supply. The overshoot rises steeply as that ratio falls (8.8 %
 at 26, 20 % at 22), and a large output swing moves the D2S off its
 operating point and sustains a limit cycle.

@@ -6,11 +6,14 @@ No gain margin at the fast corner
 
 At ff_0v55_70c the README gave gain_db 25.403 dB against the 25.4 dB
 floor (step bench, gear with trtol 2 at 1/50 of the oscillation period,
-CI run of commit 60190a8). Runs of the whole extracted core at finer steps
-read 25.391 dB: trapezoidal at 1/60 and 1/120 of the period gave 25.3910
-and 25.3914 dB, and gear 25.3988, 25.3923 and 25.3913 dB at 1/60, 1/120
-and 1/240. The bench passed only because gear at its ceiling read the
-gain about 0.008 dB high.
+CI run of commit 60190a8). Runs of the whole extracted core at finer
+steps, recorded when the fault was found and not repeated here, read
+25.391 dB: trapezoidal at 1/60 and 1/120 of the period gave 25.3910 and
+25.3914 dB, and gear 25.3988, 25.3923 and 25.3913 dB at 1/60, 1/120 and
+1/240. The bench passed only because gear at its ceiling read the gain
+about 0.008 dB high. On the drawn blocks the step bench with the
+trapezoidal rule read 25.400 dB at 1/60 and 25.409 dB at 1/120
+(exploration runs on commit 5ac894a).
 
 2 Cause
 -------
