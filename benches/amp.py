@@ -931,11 +931,11 @@ def bench_release(amp):
     after = record["edges"][record["edges"] > released]
     start, stop = after[RELEASE_WAIT], after[RELEASE_WAIT + RELEASE_WINDOW]
     before = (released - (RELEASE_WINDOW + 1) * amp.period, released - amp.period)
+    out, sumn = (amp.window(record, column, start, stop) for column in ("out", "sumn"))
     return {
-        "offset_mv": (amp.window(record, "out", start, stop) - amp.vdd / 2.0) * 1e3,
-        "sumn_offset_mv": (amp.window(record, "sumn", start, stop) - amp.vdd / 2.0) * 1e3,
-        "cf_charge_mv": (amp.window(record, "out", start, stop)
-                         - amp.window(record, "sumn", start, stop)) * 1e3,
+        "offset_mv": (out - amp.vdd / 2.0) * 1e3,
+        "sumn_offset_mv": (sumn - amp.vdd / 2.0) * 1e3,
+        "cf_charge_mv": (out - sumn) * 1e3,
         "sump_vmid_mv": (amp.window(record, "sump", *before)
                          - amp.window(record, "vmid", *before)) * 1e3,
         "release_ms": (released - START_RAMP) * 1e3,

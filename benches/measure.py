@@ -340,17 +340,10 @@ def release_time(time, reset, level, after=0.0):
     """First time after `after` at which reset, high before it, falls
     through level; None while reset has not fallen. A reset that never rose
     above level after `after` is an error, not a release."""
-    time = np.asarray(time, dtype=float)
-    reset = np.asarray(reset, dtype=float)
-    if time.size != reset.size or time.size < 2:
-        raise MeasureError("reset record is empty or ragged")
-    later = time >= after
-    if not np.any(reset[later] > level):
+    time, (reset,) = _waveform(time, reset)
+    high = (time >= after) & (reset > level)
+    if not np.any(high):
         raise MeasureError("reset never rose above its level after the ramp")
-    first_high = np.argmax(later & (reset > level))
-    falls = np.nonzero((reset[first_high:-1] > level) & (reset[first_high + 1:] <= level))[0]
-    if falls.size == 0:
-        return None
-    index = first_high + falls[0]
-    share = (reset[index] - level) / (reset[index] - reset[index + 1])
-    return float(time[index] + share * (time[index + 1] - time[index]))
+    falls = crossings(time, reset, level, edge="fall")
+    falls = falls[falls >= time[np.argmax(high)]]
+    return float(falls[0]) if falls.size else None

@@ -283,18 +283,20 @@ has a failure note in ``doc/notes``.
      - Fix
      - Cover and state
    * - F1
-     - Slow devices at 0.55 V and 0 C: 36 % step overshoot, and a limit
-       cycle after an overload.
+     - Slow devices at 0.55 V and 0 C: 36 % step overshoot and a limit
+       cycle after an overload (extracted core, the runs that found it).
      - serious
      - D2S half as wide.
      - step and overload rows at ss_0v55_0c
    * - F2
-     - gain_db at ff_0v55_70c 25.391 dB at a converged timestep.
+     - gain_db at ff_0v55_70c 25.391 dB at a converged timestep
+       (extracted core, the runs that found it).
      - serious
      - Cf 0.966 of a unit.
      - gain_fine_db at a converged ceiling
    * - F3
-     - Power-up stores 21 times the OTA offset on Cf-.
+     - Power-up stores 21 times the OTA offset on Cf-: -220 to +249 mV
+       (make release, extracted blocks, commit f2b4638).
      - serious
      - Not mended.
      - make release (outside CI); open, listed as release_offset

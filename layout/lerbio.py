@@ -652,8 +652,11 @@ def array_unit(devices):
     inputs = [name for name in devices if name.startswith("xcin")]
     feedback = ["xcfp", "xcfn"]
     sides = []
+    missing = [name for name in feedback if name not in devices]
+    if missing:
+        raise LayoutError(f"array: no Cf unit {', '.join(missing)}")
     for names in (inputs, feedback):
-        sizes = {(devices[name].width, devices[name].length) for name in names if name in devices}
+        sizes = {(devices[name].width, devices[name].length) for name in names}
         if len(sizes) != 1:
             raise LayoutError(f"array: units {names[:2]}... of sizes {sorted(sizes)}")
         width, length = sizes.pop()

@@ -333,8 +333,10 @@ def row_values(build, row, corners, values):
         where, folder = at_place(row, place)
         if (row["name"], where) in values:
             found[place] = (values[(row["name"], where)], False)
-        elif figure(build, row["config"], bench, folder, name) is not None:
-            found[place] = (figure(build, row["config"], bench, folder, name), True)
+            continue
+        logged = figure(build, row["config"], bench, folder, name)
+        if logged is not None:
+            found[place] = (logged, True)
     return places, found
 
 

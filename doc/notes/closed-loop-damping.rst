@@ -84,3 +84,20 @@ The step bench and the overload bench now integrate with the trapezoidal
 rule. signoff/lerbio.toml judges the step and the overload at ss_0v55_0c
 as rows of their own (gain_ss055_db, overshoot_ss055_pct,
 overload_gain_db, overload_overshoot_pct).
+
+5 Bench faults met on the way
+-----------------------------
+
+The overload bench first read its opening 2 mV step at ff_0v55_70c as
+25.377 dB with 1.9 % overshoot, where the step bench read 25.769 dB
+(exploration run on the drawing of this design). Cause: its idle window had
+to be quiet in out alone, and the search there left sump - sumn still
+drifting. Fix: the idle window must be quiet in sump - sumn too, as in the
+step bench; the same run then read 25.770 dB.
+
+The datasheet tool read a row with at = {vdd = 0.55} at its bare corner, so
+it gave the ss_0v45_0c gain as gain_ss055_db and the overload rows as not
+run (first datasheet from the build of the CI run of commit 8601073).
+Cause: it looked a row up by corner name alone. Fix: it reads such a row
+at its own place and run folder (``tools/datasheet.py``, ``at_place``,
+with tests).
