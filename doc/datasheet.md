@@ -262,3 +262,4 @@ The table lists every line of `signoff/pending`, each an item that is not met or
 | `startup_settle` | the summing nodes settle within 10 mV of vmid 1577 us after the 10 us supply ramp at ss_0v45_0c against the 300 us of the start-up budget (startup bench, settle_us, extracted view, whole CI run of commit 8601073; 611 us on the schematic of commit 60190a8); 59.3 us at tt and 24.9 us at ff_0v55_70c; no row gates it yet |
 | `rf_gates_to_vss_ss` | the planted fault rf_gates_to_vss is caught at tt (11.3 Hz) and ff_0v55_70c (321 Hz), but at ss_0v45_0c the patched hpf run gives 0.145 Hz, which meets fhp_hz, because Rf falls only about 390 times there with its gates at vss (hpf bench, extracted view, whole CI run of commit 8601073) |
 | `release_offset` | out lies -219.9 to +249.3 mV from vdd/2 after the power-up path's own release at tt, 17 of 24 mismatch samples outside the 80 mV of offset_mv and eight at the upper rail (offset_release_mv in tools/release.toml, make release, one run on the drawing of commit f2b4638, outside CI: 9,606 CPU s). The path settles with out 21 times the OTA's input offset from vmid and Cf- keeps that charge; the mismatch bench starts each sample at its DC point, where out equals sumn. A mend needs a gain of one at DC before the release: a lag across Cf- whose wait tracks it (a stack of short NMOS does, within 10 % over the corners), behind a thick-oxide blocker on a second pumped gate, because the lag devices off leak as 186 Gohm at ff_0v55_70c; not built (doc/notes/powerup-offset.rst) |
+| `gain_convergence` | gain_fine_db runs the step at ff_0v55_70c at 1/120 of the period, but no ceiling was found where halving it moves the gain by under 0.001 dB: 25.7686, 25.7768, 25.7751 and 25.7766 dB at 1/60, 1/120, 1/240 and 1/480 (exploration runs of the step bench, trapezoidal, extracted view, working tree of commit f2b4638), a run-to-run scatter of up to 0.0017 dB from 1/120 on; the margin over 25.4 dB is 0.38 dB (doc/notes/fast-corner-gain.rst) |
