@@ -109,20 +109,26 @@ xmidn1  midn  vmid  vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u  m=10   $ MN1 of c
 * ---------------------------------------------------------------------------
 * Power-up path
 * ---------------------------------------------------------------------------
-* While reset is high, thick-oxide NMOS switches tie sump and sumn to vmid
-* and sumn to out, with their gates on boost, which a charge pump holds near
-* 1 V. A thin-oxide switch off at ff_0v55_70c leaked twice as much as the
-* whole stack, and a thick-oxide gate at the supply does not pass
-* mid-supply at ss_0v45_0c, so the gates are pumped above the supply.
+* Thick-oxide NMOS switches with gates pumped near 1 V. A thin-oxide
+* switch off at ff_0v55_70c leaked twice as much as the whole stack, and a
+* thick-oxide gate at the supply does not pass mid-supply at ss_0v45_0c.
+* The path runs in two phases after the supply ramp:
 *
-* sumn sees vmid through the m=2 switch and out through one switch ten
-* times as long, 20 times the resistance. The divider returns 1/21 of out
-* to sumn, as Cf and Cin do, so the amplifier settles in its own closed loop
-* while the path is on. It settles with out 21 times the OTA's input offset
-* from vmid, not at its DC point, where out equals sumn, and Cf- keeps that
-* charge at release; only Rf- then removes it (listed as release_offset).
-* A unity-gain connection of sumn to out rings at ss_0v45_0c.
+* - settle: sump and sumn see vmid through m=2 switches, and sumn sees out
+*   through one ten times as long, 20 times their resistance. The divider
+*   returns 1/21 of out to sumn, as Cf and Cin do, so the amplifier settles
+*   in its own closed loop, with out 21 times the OTA's input offset from
+*   vmid, or at a rail.
+* - lag: once the supply has stopped rising, those three open. sump keeps
+*   vmid on its own charge, and sumn sees out only through the lag
+*   resistance, so the loop runs at a gain of one at DC, where out equals
+*   sumn, and at Cf/Cin above 1/(R Cf). Cf- loses the charge of the settle
+*   phase, and the path releases after a wait that tracks R Cf, with Cf- at
+*   the charge of the DC point.
 *
+* A unity-gain connection of sumn to out with no lag rang at ss_0v45_0c:
+* R Cf must stay above the closed-loop time constant.
+
 * After release every device here is static but still costs each time
 * point of every bench, so the path is kept to few instances. Long series
 * chains are single long devices and repeated stacks carry m.
@@ -147,25 +153,62 @@ xpd4  drop3  vdd    vss    vss  sg13_lv_nmos  w=0.15u  l=200u
 * ---------------------------------------------------------------------------
 * Release lag and phase signals
 * ---------------------------------------------------------------------------
-* hold charges only while rise is low, so the path releases a few ms after
-* the supply has stopped rising, whatever the ramp. Benches that start from
-* initial conditions set hold to vdd and reset to 0, and nothing here pulls
-* hold down, so a supply ramp in those runs leaves the path off. reset
+* hold charges only while rise is low, so the settle phase ends a few ms
+* after the supply has stopped rising, whatever the ramp; tie is high
+* through it. The lag phase runs until timer has fallen; pumpoff and reset
+* follow it. pumpoff waits for tie too, so the path stays on while timer
+* charges during the supply ramp. Benches that start from initial conditions set hold to vdd and
+* reset to 0, and timer starts at 0 V, so the path stays off; nothing here
+* pulls hold down, so a supply ramp in those runs leaves it off too. reset
 * follows pumpoff through a slow inverter, so the switches open before the
 * strong vmid copy turns off. boost must first discharge the pump through
 * its PMOS wells, which takes about 10 us at ss_0v45_0c, so xlaten is
 * 100 um long. At 4 um reset fell first, and a wider pull-down on boost
 * stopped the 10 ms ramp at ff_0v55_70c with timestep too small.
 
-xlag    hold     rise     vdd   vdd  sg13_lv_pmos  w=0.15u  l=40u  $ lag current, 2 to 7.5 ms release over the corners
-xch1    hold     vss      cap_cmim  w=25.82u l=25.82u              $ 1 pF, release lag with xlag
-xsensep pumpon   hold     vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ 1 um, small gate current on hold
-xsensen pumpon   hold     vss   vss  sg13_lv_nmos  w=0.15u  l=1u
-xoffp   pumpoff  pumpon   vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ light loads, narrow
-xoffn   pumpoff  pumpon   vss   vss  sg13_lv_nmos  w=0.15u  l=1u
+xlag    hold     rise     vdd   vdd  sg13_lv_pmos  w=0.15u  l=40u  $ hold current, settle phase of 2 to 7.5 ms over the corners
+xch1    hold     vss      cap_cmim  w=25.82u l=25.82u              $ 1 pF, settle phase length with xlag
+xsensep tie      hold     vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ 1 um, small gate current on hold
+xsensen tie      hold     vss   vss  sg13_lv_nmos  w=0.15u  l=1u
+xntiep  ntie     tie      vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ light loads, narrow
+xntien  ntie     tie      vss   vss  sg13_lv_nmos  w=0.15u  l=1u
+xoffp1  offm     timer    vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ NOR of timer and tie: off only once
+xoffp2  pumpoff  tie      offm  vdd  sg13_lv_pmos  w=0.15u  l=1u   $ both are low, whatever timer does
+xoffn1  pumpoff  timer    vss   vss  sg13_lv_nmos  w=0.15u  l=1u   $ while the supply ramps
+xoffn2  pumpoff  tie      vss   vss  sg13_lv_nmos  w=0.15u  l=1u
+xonp    pumpon   pumpoff  vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u
+xonn    pumpon   pumpoff  vss   vss  sg13_lv_nmos  w=0.15u  l=1u
 xlatep  reset    pumpoff  vdd   vdd  sg13_lv_pmos  w=0.15u  l=4u   $ long, delays the strong copy
 xlaten  reset    pumpoff  vss   vss  sg13_lv_nmos  w=0.15u  l=100u $ slow fall, after boost
 xclate  reset    vss      cap_cmim  w=8.17u  l=8.17u               $ 100 fF of delay
+
+* ---------------------------------------------------------------------------
+* Lag timer
+* ---------------------------------------------------------------------------
+* timer is charged to vdd through the settle phase, then twelve short
+* NMOS in series with their gates on vmid discharge it. Their current times
+* the resistance of the lag stack stays within 0.029 to 0.035 V over six
+* corners (operating points of the devices alone), so 1 pF over the swing
+* down to the trip of xoff waits the same number of R Cf at every corner:
+* about 2 ms at tt, and from the stack's current about 0.5 s at
+* ss_0v45_0c. At ff_0v55_70c the wait, about 55 us, is set by the D2S,
+* whose slew into the 10 pF load brings out back from a rail in about
+* 30 us there; at tt out settles within about 1 ms.
+
+xpre    timer    ntie     vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ leaks under 2 % of the stack's current at every corner
+xct     timer    vss      cap_cmim  w=25.82u l=25.82u              $ 1 pF, the lag phase with the stack
+xtm1    timer    vmid     tm1   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ as the lag stack, so the wait tracks it
+xtm2    tm1      vmid     tm2   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm3    tm2      vmid     tm3   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm4    tm3      vmid     tm4   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm5    tm4      vmid     tm5   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm6    tm5      vmid     tm6   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm7    tm6      vmid     tm7   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm8    tm7      vmid     tm8   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm9    tm8      vmid     tm9   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm10   tm9      vmid     tm10  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm11   tm10     vmid     tm11  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xtm12   tm11     vmid     vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u
 
 * ---------------------------------------------------------------------------
 * Pump clock
@@ -199,17 +242,19 @@ xclockbn clockb  clock   vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
 * ---------------------------------------------------------------------------
 * Two cross-coupled doubler stages lift boost to three times the supply at
 * no load. L = 1 um devices conduct 24 times more than minimum-length ones
-* at ss_0v45_0c. One stage reached only 0.71 V at tt.
+* at ss_0v45_0c. One stage reached only 0.71 V at tt. The level shifter and
+* its gates load boost, and with 100 fF flying capacitors boost rose half
+* as fast at power-up, so they are 135 fF.
 
-xcfly1a fly1a  clock   cap_cmim  w=8.17u  l=8.17u               $ 100 fF, a few cycles to full swing
-xcfly1b fly1b  clockb  cap_cmim  w=8.17u  l=8.17u
+xcfly1a fly1a  clock   cap_cmim  w=9.5u   l=9.5u                $ 135 fF, a few cycles to full swing
+xcfly1b fly1b  clockb  cap_cmim  w=9.5u   l=9.5u
 xpump1a fly1a  fly1b  vdd    vss    sg13_lv_nmos  w=1u  l=1u    $ 1 um long, conducts at ss_0v45_0c
 xpump1b fly1b  fly1a  vdd    vss    sg13_lv_nmos  w=1u  l=1u
 xpump1c fly1a  fly1b  pump1  pump1  sg13_lv_pmos  w=1u  l=1u
 xpump1d fly1b  fly1a  pump1  pump1  sg13_lv_pmos  w=1u  l=1u
 xcpump1 pump1  vss     cap_cmim  w=5.77u  l=5.77u               $ 50 fF reservoir for the second stage
-xcfly2a fly2a  clock   cap_cmim  w=8.17u  l=8.17u
-xcfly2b fly2b  clockb  cap_cmim  w=8.17u  l=8.17u
+xcfly2a fly2a  clock   cap_cmim  w=9.5u   l=9.5u
+xcfly2b fly2b  clockb  cap_cmim  w=9.5u   l=9.5u
 xpump2a fly2a  fly2b  pump1  vss    sg13_lv_nmos  w=1u  l=1u
 xpump2b fly2b  fly2a  pump1  vss    sg13_lv_nmos  w=1u  l=1u
 xpump2c fly2a  fly2b  boost  boost  sg13_lv_pmos  w=1u  l=1u
@@ -220,11 +265,16 @@ xpump2d fly2b  fly2a  boost  boost  sg13_lv_pmos  w=1u  l=1u
 * ---------------------------------------------------------------------------
 * The follower is a device like the switches with its source near mid-supply,
 * so the clock stops once boost gives the switches a fixed conduction at every
-* corner, and runs again only as leakage lowers boost. Off, the pull-down
-* holds boost at 0 V.
+* corner, and runs again only as leakage lowers boost. In the lag phase its
+* load is a short NMOS with its gate on vmid, so boost then only has to keep
+* the blocker far below the lag resistance, and the pump, which never
+* reaches the settle phase's level at ss_0v45_0c, stops there instead of
+* running through the lag phase: running, it set the time step of every
+* bench at that corner. Off, the pull-down holds boost at 0 V.
 
 xfollow  vdd     boost    follow  vss  sg13_hv_nmos  w=0.3u   l=0.5u   $ same device as the switches
-xfollowd follow  vdd      vss     vss  sg13_lv_nmos  w=0.15u  l=10u    $ 100 to 400 nA the follower must carry
+xfollowd follow  tie      vss     vss  sg13_lv_nmos  w=0.15u  l=10u    $ 100 to 400 nA the follower must carry, settle phase
+xfollowb follow  vmid     vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ lag phase: 9.4 pA at ss_0v45_0c, 1.8 nA at tt, 105 nA at ff
 xrefillp refill  follow   vdd     vdd  sg13_lv_pmos  w=0.6u   l=1u     $ trips above vdd/2, near vmid
 xrefilln refill  follow   vss     vss  sg13_lv_nmos  w=0.15u  l=1u
 xdown1   boost   vdd      down    vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ cascode, splits the pumped level
@@ -234,9 +284,35 @@ xdown2   down    pumpoff  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
 * Power-up switches
 * ---------------------------------------------------------------------------
 
-xswp  sump  boost  vmid  vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ thick oxide, leaks far less than Rf
-xswn  sumn  boost  vmid  vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ equal to xswp
-xdiv  sumn  boost  out   vss  sg13_hv_nmos  w=0.3u  l=5u          $ ten times as long, 20 times the m=2 switch to vmid
+xswp  sump  settle vmid  vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ thick oxide, leaks far less than Rf, settle phase only
+xswn  sumn  settle vmid  vss  sg13_hv_nmos  w=0.3u  l=0.5u  m=2   $ equal to xswp, settle phase only
+xdiv  sumn  settle out   vss  sg13_hv_nmos  w=0.3u  l=5u          $ ten times as long, 20 times the m=2 switch to vmid
+
+* The lag resistance: four short NMOS in series with their gates on vdd,
+* whose weak-inversion conductance follows the OTA's speed, behind a
+* thick-oxide blocker that cuts their leakage once the path releases. R Cf
+* is about 7 closed-loop time constants at tt, 16 at ss_0v45_0c and 1.5 at
+* ff_0v55_70c, where the loop has the most phase margin. The stack carries
+* at most about 120 pA at tt, so a diode pair across it takes the large
+* steps of the first part of the lag phase.
+
+xlagb sumn  boost  lagb  vss  sg13_hv_nmos  w=0.3u  l=0.5u        $ blocker, as the switches
+xlr1  lagb  vdd    lr1   vss  sg13_lv_nmos  w=0.15u l=0.13u       $ 267 Mohm in four at tt, 45 Gohm at ss, 4.9 Mohm at ff
+xlr2  lr1   vdd    lr2   vss  sg13_lv_nmos  w=0.15u l=0.13u
+xlr3  lr2   vdd    lr3   vss  sg13_lv_nmos  w=0.15u l=0.13u
+xlr4  lr3   vdd    out   vss  sg13_lv_nmos  w=0.15u l=0.13u
+xld1  lagb  lagb   out   vss  sg13_lv_nmos  w=2u    l=0.13u       $ 6 times the stack's current at 0.2 V at tt,
+xld2  out   out    lagb  vss  sg13_lv_nmos  w=2u    l=0.13u       $ under a twentieth of its conductance at 0 V
+
+* settle is boost through the settle phase and 0 V after it: a level
+* shifter on boost, drawn beside the switches (a route to the power rows put
+* 190 fF on settle), whose thin-oxide devices see at most the pumped level,
+* about 1.1 V.
+
+xlsp1 settle  nsettle boost  boost  sg13_lv_pmos  w=0.15u  l=10u  $ long, the NMOS must win at ss_0v45_0c
+xlsp2 nsettle settle  boost  boost  sg13_lv_pmos  w=0.15u  l=10u
+xlsn1 settle  ntie    vss    vss    sg13_lv_nmos  w=4u     l=0.13u $ four times the PMOS current at ss_0v45_0c
+xlsn2 nsettle tie     vss    vss    sg13_lv_nmos  w=4u     l=0.13u
 
 * ---------------------------------------------------------------------------
 * Strong vmid copy
@@ -246,8 +322,9 @@ xdiv  sumn  boost  out   vss  sg13_hv_nmos  w=0.3u  l=5u          $ ten times as
 * 150 us at ss_0v45_0c, where the vmid copy draws 0.15 nA. Near vmid a
 * diode stack only carries its idle current, so the settling time follows
 * the number of copies. The copy drives vmid through its own switch, which
-* opens with the others, before reset turns the copy off. Off, the copy
-* draws no current because xstrongn2 alone breaks the stack.
+* opens with the lag blocker at the release, before reset turns the copy
+* off. Off, the copy draws no current because xstrongn2 alone breaks the
+* stack.
 
 xstrongp1 strongp strong  vdd     vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=1000 $ MP1 of cpair, 1000 copies
 xstrongp2 strong  vss     strongp vdd  sg13_lv_pmos  w=0.22u  l=0.13u  m=1000 $ MP2, held on

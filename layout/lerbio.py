@@ -981,6 +981,8 @@ def power_rows(kit, devices):
     block.chain(["xring1n", "xring2n"])
     block.gap(1.5)
     block.chain(["xfollowd"])
+    block.gap(1.0)
+    block.chain(["xfollowb"])
     block.gap(1.5)
     block.tap("ntap1", "vdd")
     block.gap(0.6)
@@ -991,7 +993,7 @@ def power_rows(kit, devices):
     block.well()
 
     block = row("fbnet_logicn")
-    for chain in (["xsensen"], ["xoffn"], ["xlaten"], ["xnandn1", "xnandn2"],
+    for chain in (["xsensen"], ["xlaten"], ["xnandn1", "xnandn2"],
                   ["xclockn"], ["xclockbn"], ["xrefilln"], ["xdown1", "xdown2"],
                   ["xpump1a", "xpump1b"], ["xpump2a", "xpump2b"]):
         block.chain(chain)
@@ -1003,7 +1005,7 @@ def power_rows(kit, devices):
     block.tap("ntap1", "vdd")
     block.gap(0.6)
     block.chain(["xsd"])
-    for chain in (["xsensep"], ["xoffp"], ["xlatep"], ["xnandp1", "xnandp2", "xnandp3"],
+    for chain in (["xsensep"], ["xlatep"], ["xnandp1", "xnandp2", "xnandp3"],
                   ["xring1p", "xring2p"], ["xclockp", "xclockbp"], ["xrefillp"]):
         block.gap()
         block.chain(chain)
@@ -1020,17 +1022,45 @@ def power_rows(kit, devices):
         block.gap(0.6)
         block.chain(chain)
         block.well()
+
     # the delay and pump capacitors above this row, next to the devices they
     # serve; drawn right of the array they put 300 um of parallel joins
     # between the clock phases (65 fF from fly1a to fly1b)
     step = devices["xcfly1a"].width + MIM_SPACE + 2.0
     for index, name in enumerate(["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]):
         block.cap(name, 2.0 + step * index, 0.0)
+    # the timer capacitor beside them, near the timer row: drawn right of the
+    # array, its route added 220 fF to the 1 pF
+    block.cap("xct", 2.0 + step * 6 + 2.0, 0.0)
+
+    # the lag timer and its phase inverters in a row of their own: added to
+    # the logic rows, or as a row between them, they lengthened the pump's
+    # nets by a sixth and slowed the rise of boost at power-up
+    block = row("fbnet_timer")
+    block.tap("ptap1", "vss")
+    block.gap(1.0)
+    block.chain([f"xtm{index}" for index in range(1, 13)])
+    block.gap(1.0)
+    block.tap("ptap1", "vss")
+    for chain in (["xntien"], ["xoffn1", "xoffn2"], ["xonn"]):
+        block.gap(1.0)
+        block.chain(chain)
+    block.gap(1.0)
+    block.tap("ptap1", "vss")
+    block.gap(2.0)
+    block.tap("ntap1", "vdd")
+    for chain in (["xntiep"], ["xoffp1", "xoffp2"], ["xonp"], ["xpre"]):
+        block.gap(0.6)
+        block.chain(chain)
+    block.gap(0.6)
+    block.tap("ntap1", "vdd")
+    block.well()
 
     # the ring and the two logic rows hold the clocked nets: their tracks and
     # joins twice as far apart, which halved the coupling between ring stages
-    for block in rows[-3:]:
-        block.pitch = 2 * PITCH
+    for block in rows:
+        if block.name in ("fbnet_ring", "fbnet_logicn", "fbnet_logicp"):
+            block.pitch = 2 * PITCH
 
     for block in rows:
         block.wire()
@@ -1139,7 +1169,29 @@ def draw_fbnet(kit, devices):
     block.gap(1.5)
     block.chain(["xdiv"])
     block.gap(1.5)
+    block.chain(["xlagb"])
+    block.gap(1.0)
+    block.chain(["xlr1", "xlr2", "xlr3", "xlr4"])
+    block.gap(1.0)
+    block.chain(["xld1", "xld2"])
+    block.gap(1.5)
     block.tap("ptap1", "vss")
+    # the level shifter beside the switches it drives: settle stays short,
+    # where a route down to the power rows put 190 fF on it and halved the
+    # rise of boost at power-up
+    block.gap(1.5)
+    block.chain(["xlsn1"])
+    block.gap(1.0)
+    block.chain(["xlsn2"])
+    block.gap(1.5)
+    block.tap("ptap1", "vss")
+    block.gap(2.0)
+    block.tap("ntap1", "boost")
+    block.gap(0.6)
+    block.chain(["xlsp1", "xlsp2"])
+    block.gap(0.6)
+    block.tap("ntap1", "boost")
+    block.well()
     # the sumn switch and column end under the right edge of the array, as the
     # sump ones start under its left edge
     switch = bounds(boxes(kit.device(devices["xswn"]), "activ"))

@@ -143,8 +143,19 @@ CHOSEN = [
     ("fbnet", "xlag", 0.15, 40, "lag current of hold, ms release over the corners"),
     ("fbnet", "xsensep", 0.15, 1, "inverter on hold"),
     ("fbnet", "xsensen", 0.15, 1, "inverter on hold"),
-    ("fbnet", "xoffp", 0.15, 1, "phase inverter"),
-    ("fbnet", "xoffn", 0.15, 1, "phase inverter"),
+    ("fbnet", "xntiep", 0.15, 1, "phase inverter"),
+    ("fbnet", "xntien", 0.15, 1, "phase inverter"),
+    ("fbnet", "xoffp1", 0.15, 1, "NOR of timer and tie"),
+    ("fbnet", "xoffp2", 0.15, 1, "NOR of timer and tie"),
+    ("fbnet", "xoffn1", 0.15, 1, "NOR of timer and tie"),
+    ("fbnet", "xoffn2", 0.15, 1, "NOR of timer and tie"),
+    ("fbnet", "xonp", 0.15, 1, "phase inverter"),
+    ("fbnet", "xonn", 0.15, 1, "phase inverter"),
+    ("fbnet", "xpre", 0.15, 1, "charges timer, leaks under 2 % of the stack's current"),
+] + [
+    ("fbnet", f"xtm{index}", 0.15, 0.13, "timer stack, as the lag stack so the wait tracks it")
+    for index in range(1, 13)
+] + [
     ("fbnet", "xlatep", 0.15, 4, "long, delays reset behind the pump"),
     ("fbnet", "xlaten", 0.15, 100, "long, reset falls after boost"),
     ("fbnet", "xnandp1", 1.2, 1, "ring pull-up, eight times the long NMOS"),
@@ -168,7 +179,8 @@ CHOSEN = [
     for stage in (1, 2) for side in "abcd"
 ] + [
     ("fbnet", "xfollow", 0.3, 0.5, "same device as the switches, sets the pumped level"),
-    ("fbnet", "xfollowd", 0.15, 10, "load of the follower"),
+    ("fbnet", "xfollowd", 0.15, 10, "load of the follower, settle phase"),
+    ("fbnet", "xfollowb", 0.15, 0.13, "load of the follower in the lag phase, a weak-inversion current"),
     ("fbnet", "xrefillp", 0.6, 1, "trips above vdd/2"),
     ("fbnet", "xrefilln", 0.15, 1, "trips above vdd/2"),
     ("fbnet", "xdown1", 0.15, 0.13, "cascode of the gate pull-down"),
@@ -176,6 +188,17 @@ CHOSEN = [
     ("fbnet", "xswp", 0.3, 0.5, "thick oxide, leaks far less than Rf"),
     ("fbnet", "xswn", 0.3, 0.5, "as xswp"),
     ("fbnet", "xdiv", 0.3, 5, "ten times xswn's length, returns 1/21 of out to sumn"),
+    ("fbnet", "xlagb", 0.3, 0.5, "thick-oxide blocker of the lag, a twentieth of it at ff"),
+] + [
+    ("fbnet", f"xlr{index}", 0.15, 0.13, "lag stack, conductance follows the OTA's speed")
+    for index in range(1, 5)
+] + [
+    ("fbnet", "xld1", 2, 0.13, "diode pair, fast large steps, little conductance at 0 V"),
+    ("fbnet", "xld2", 2, 0.13, "diode pair"),
+    ("fbnet", "xlsp1", 0.15, 10, "level shifter, long so the NMOS win at ss_0v45_0c"),
+    ("fbnet", "xlsp2", 0.15, 10, "level shifter"),
+    ("fbnet", "xlsn1", 4, 0.13, "level shifter, four times the PMOS current at ss_0v45_0c"),
+    ("fbnet", "xlsn2", 4, 0.13, "level shifter"),
     ("fbnet", "xstrongp1", 0.22, 0.13, "strong vmid copy of MP1"),
     ("fbnet", "xstrongp2", 0.22, 0.13, "strong vmid copy of MP2, held on"),
     ("fbnet", "xstrongn2", 0.3, 0.13, "strong vmid copy of MN2, gated"),
