@@ -480,10 +480,14 @@ wrdata {name}.dat {saved}
                 "vmid": self.vmid - shift + (start("vss") if moving is None else 0.0)}
         # slope and rise start at their released levels too. A free operating
         # point left the slope diode on at ss_0v45_0c, and the detector then
-        # pulled hold down during the probe runs.
-        initial = {"xfb.hold": self.vdd - shift + start("vdd"),
-                   "xfb.slope": self.vdd - shift + start("vdd"),
-                   "xfb.rise": -shift + start("vss")}
+        # pulled hold down during the probe runs. The phase nodes of the lag
+        # and its timer start released as well: left free, the clamped
+        # operating point did not converge at tt and ss_0v45_0c.
+        high, low = self.vdd - shift + start("vdd"), -shift + start("vss")
+        initial = {"xfb.hold": high, "xfb.slope": high, "xfb.rise": low,
+                   "xfb.tie": low, "xfb.ntie": high, "xfb.timer": low,
+                   "xfb.pumpoff": high, "xfb.pumpon": low, "xfb.boost": low,
+                   "xfb.settle": low, "xfb.nsettle": low}
         for node, (return_node, inner) in self.stacks.items():
             for index, inner_node in enumerate(inner, 1):
                 share = index / (len(inner) + 1)

@@ -1049,8 +1049,10 @@ def power_rows(kit, devices):
     block.tap("ptap1", "vss")
     block.gap(2.0)
     block.tap("ntap1", "vdd")
-    for chain in (["xntiep"], ["xoffp1", "xoffp2"], ["xonp"], ["xpre"]):
-        block.gap(0.6)
+    block.gap(0.6)
+    for index, chain in enumerate((["xntiep"], ["xoffp1", "xoffp2"], ["xonp"], ["xpre"])):
+        if index:
+            block.gap()     # at 0.6 um their pSD came 0.31 um apart or closer (pSD.b)
         block.chain(chain)
     block.gap(0.6)
     block.tap("ntap1", "vdd")

@@ -1027,8 +1027,9 @@ def section_startup(data):
                       "the start-up record."]
     return lines + ["", "No CI bench prints the release time of the power-up path, so this run "
                         "gives none. The release bench (make release, outside CI) runs the whole "
-                        "amplifier through it; its figures and the offset that the path leaves "
-                        "are in signoff/pending (powerup_release, release_offset)."]
+                        "amplifier through its settle and lag phases and its release; its release "
+                        "times are in signoff/pending (powerup_release), and the offsets that it "
+                        "leaves in doc/notes/powerup-offset.rst."]
 
 
 def section_recovery(data):

@@ -12,7 +12,9 @@ set the high-pass corner, and a diode-connected copy of the C-element input
 stack gives vmid, the mid-supply return of the non-inverting side. A PMOS
 on each summing node draws back the gate current of the C-element inputs,
 and at power-up thick-oxide switches with pumped gates bring the summing
-nodes to vmid until a supply-slope detector releases them.
+nodes to vmid. Once a supply-slope detector finds the supply settled, sumn
+returns to out through a lag alone, so that Cf- takes the charge of its DC
+point, and a timer that tracks the lag releases the path.
 
 Every device of the DigOTA is a 0.13 um sg13_lv device biased in weak
 inversion near its trip point, so the currents of all stages move together
