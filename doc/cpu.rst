@@ -241,3 +241,16 @@ and 9,787 CPU s, 163.1 CPU minutes. Its command benches printed 7,853 CPU
 s; the three rows added with the closed-loop fixes cost 492 CPU s (step at
 ss_0v55_0c 123 s, overload 171 s, step_fine 198 s). typ at 478 s was the
 longest run. The overrun is listed in ``signoff/pending`` (ci_cpu).
+
+The lag phase of the power-up path (``doc/notes/powerup-offset.rst``) added
+31 MOS devices to fbnet, 192 against 161 MOS a time point. Its whole CI run,
+of commit e9020cd, took 13,640 CPU s (227.3 CPU minutes) and 1 hour 12
+minutes of wall time while the 24 samples of ``make release`` ran on the same
+cores; its runs took 2.0 to 5.8 CPU ms a time point against 1.9 to 4.6 in the
+CI run of commit 31db424, which ran alone (10,339 CPU s), so the figures of
+this run are high by an amount that no run separated. typ took 706 CPU s in
+it, over the 10 CPU minutes of one run. With the pump running through the
+lag phase, the startup bench at ss_0v45_0c took 676 CPU s in an exploration
+run: the pump clock put 18 edges in 100 us against at most one of vcm and
+set the time step. In the lag phase the pump regulates to a lower level and
+stops, and the bench took 464 CPU s.

@@ -48,8 +48,9 @@ that covers it. Rows marked open are listed in ``signoff/pending``.
      - A power-up path in fbnet brings both summing nodes to vmid.
      - startup bench from 0 V with no initial conditions (osc_start_us,
        settle_us) and the fbnet powerup bench. The path returns sumn to
-       vmid and out as a 1/21 divider, through thick-oxide switches with
-       pumped gates (``doc/notes/powerup-release.rst``).
+       vmid and out as a 1/21 divider, then to out through a lag alone,
+       through thick-oxide switches with pumped gates
+       (``doc/notes/powerup-release.rst``, ``doc/notes/powerup-offset.rst``).
    * - R4
      - Swapping the NOR and NAND outputs cannot fail start-up, because both
        gates agree whenever the extractor acts.
@@ -295,8 +296,9 @@ has a failure note in ``doc/notes``.
      - Cf 0.966 of a unit.
      - gain_fine_db at a converged ceiling
    * - F3
-     - Power-up stores 21 times the OTA offset on Cf-: -220 to +249 mV
-       (make release, extracted blocks, commit f2b4638).
+     - Power-up stored 21 times the OTA offset on Cf-: -220 to +249 mV
+       (make release, commit f2b4638).
      - serious
-     - Not mended.
-     - make release (outside CI); open, listed as release_offset
+     - A lag phase: sumn returns to out alone through a tracking
+       resistance.
+     - make release: -54.3 to +48.0 mV, commit e9020cd.

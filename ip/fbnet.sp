@@ -189,13 +189,13 @@ xclate  reset    vss      cap_cmim  w=8.17u  l=8.17u               $ 100 fF of d
 * NMOS in series with their gates on vmid discharge it. Their current times
 * the resistance of the lag stack stays within 0.029 to 0.035 V over six
 * corners (operating points of the devices alone), so 1 pF over the swing
-* down to the trip of xoff waits the same number of R Cf at every corner:
-* about 2 ms at tt, and from the stack's current about 0.5 s at
-* ss_0v45_0c. At ff_0v55_70c the wait, about 55 us, is set by the D2S,
-* whose slew into the 10 pF load brings out back from a rail in about
-* 30 us there; at tt out settles within about 1 ms.
+* down to the trip of the NOR waits about the same number of R Cf at every
+* corner: some 2 to 6 ms at tt over the mismatch samples, about 47 us at
+* ff_0v55_70c, and from the stack's current about 0.5 s at ss_0v45_0c.
+* Mismatch between the two stacks sets how much of the settle phase's
+* charge is left at the release (doc/notes/powerup-offset.rst).
 
-xpre    timer    ntie     vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ leaks under 2 % of the stack's current at every corner
+xpre    timer    ntie     vdd   vdd  sg13_lv_pmos  w=0.15u  l=1u   $ leaks under 2 % of the stack's current at six corners
 xct     timer    vss      cap_cmim  w=25.82u l=25.82u              $ 1 pF, the lag phase with the stack
 xtm1    timer    vmid     tm1   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ as the lag stack, so the wait tracks it
 xtm2    tm1      vmid     tm2   vss  sg13_lv_nmos  w=0.15u  l=0.13u
@@ -232,7 +232,7 @@ xring1p  ring1   ring0   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u     $ as the NA
 xring1n  ring1   ring0   vss    vss  sg13_lv_nmos  w=0.15u  l=52u
 xring2p  ring2   ring1   vdd    vdd  sg13_lv_pmos  w=1.2u   l=1u
 xring2n  ring2   ring1   vss    vss  sg13_lv_nmos  w=0.15u  l=52u
-xclockp  clock   ring1   vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  $ drives 100 fF in well under a half period
+xclockp  clock   ring1   vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u  $ drives 135 fF in well under a half period
 xclockn  clock   ring1   vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
 xclockbp clockb  clock   vdd    vdd  sg13_lv_pmos  w=1u     l=0.13u
 xclockbn clockb  clock   vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
@@ -243,8 +243,8 @@ xclockbn clockb  clock   vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u
 * Two cross-coupled doubler stages lift boost to three times the supply at
 * no load. L = 1 um devices conduct 24 times more than minimum-length ones
 * at ss_0v45_0c. One stage reached only 0.71 V at tt. The level shifter and
-* its gates load boost, and with 100 fF flying capacitors boost rose half
-* as fast at power-up, so they are 135 fF.
+* its gates load boost: with 100 fF flying capacitors vcm started at 67 us
+* at tt, with 135 fF at 48 us (startup bench, exploration runs).
 
 xcfly1a fly1a  clock   cap_cmim  w=9.5u   l=9.5u                $ 135 fF, a few cycles to full swing
 xcfly1b fly1b  clockb  cap_cmim  w=9.5u   l=9.5u

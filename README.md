@@ -55,9 +55,9 @@ them with their ports.
 
 The core is drawn by `layout/lerbio.py` (`make layout`) and its picture is
 `doc/lerbio_layout.png`. Every block passes the kit's DRC and matches its
-schematic in LVS. The drawn core measures 195,942 um2 (329.8 by 594.2 um,
+schematic in LVS. The drawn core measures 207,915 um2 (332.2 by 625.9 um,
 layout figure lerbio.area_um2 of the lerbio_core sign-off in the CI run of
-commit 8601073). The capacitor array and the power-up path of fbnet, with
+commit e9020cd). The capacitor array and the power-up path of fbnet, with
 its 1000-copy strong vmid stack and its 52 um and 200 um long devices, take
 most of it.
 
@@ -70,37 +70,40 @@ simulates the flat extraction of the whole drawn core. signoff runs every row
 of a configuration that has a layout on the extraction, so the power row on
 the schematic blocks is judged again on ip/ alone by
 `signoff/lerbio_schematic.toml`. Unless a row says otherwise, the figures
-come from one whole CI run of commit 8601073 (`bash .ci/run` in a clean
+come from one whole CI run of commit e9020cd (`bash .ci/run` in a clean
 clone, empty HOME, on the 8-core AMD EPYC machine of the project), which
 ended SIGNOFF OPEN on lerbio and lerbio_core and SIGNOFF PASS on
-lerbio_schematic, with 172 tests passed. A row that is missed, or has no
+lerbio_schematic, with 174 tests passed. A row that is missed, or has no
 figure, is listed with its reason in `signoff/pending`.
 
 The table gives each locked row at the three corners, with its view.
 
 | Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run, view | State |
 |---|---|---|---|---|---|
-| gain_db, 2 mV step (25.4 to 26.6 dB) | 26.108 dB | 26.163 dB | 25.770 dB | step, extracted | met |
-| overshoot_pct (at most 20 %) | 0.004 % | 0.067 % | 0.007 % | step, extracted | met |
-| ol_gain_db (at least 50 dB) | 62.5 dB | 65.8 dB | 51.96 dB | step, extracted | met |
-| typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 26.11 dB | | | typ, extracted | met |
-| power_nw, step bench (at most 400 nW, tt) | 57.3 nW | 0.92 nW | 2174 nW | step, extracted | met |
-| power_schematic_nw, idle (at most 400 nW, tt) | 57.6 nW (extracted), 53.6 nW (schematic) | | | idle | met |
-| osc_start_us (at most 1000 us) | 49.5 us | 1327 us | 17.1 us | startup, extracted | pending at ss_0v45_0c |
-| osc_start_us, drawn core (at most 1000 us) | 49.3 us | 1324 us | 17.1 us | core, flat extraction | pending at ss_0v45_0c |
-| fhp_hz (at most 1 Hz) | 0.0046 Hz | 0.0005 Hz | 0.407 Hz | hpf, extracted | met |
-| offset_mv, 24 samples (within 80 mV) | -50.0 to +23.7 mV | | | mismatch, extracted | met |
-| cmrr_db, 24 samples (at least 60 dB) | 3.3 to 37.5 dB | | | mismatch, extracted | pending |
-| model_gain_error_db (at most 0.3 dB) | 0.006 dB | 0.032 dB | 0.008 dB | model, model against extracted | met |
+| gain_db, 2 mV step (25.4 to 26.6 dB) | 26.089 dB | 26.150 dB | 25.748 dB | step, extracted | met |
+| overshoot_pct (at most 20 %) | 0.004 % | 0.085 % | 0.009 % | step, extracted | met |
+| ol_gain_db (at least 50 dB) | 62.5 dB | 65.7 dB | 51.94 dB | step, extracted | met |
+| typ_gain_db, 100 Hz sine (25.4 to 26.6 dB) | 26.09 dB | | | typ, extracted | met |
+| power_nw, step bench (at most 400 nW, tt) | 57.3 nW | 0.92 nW | 2177 nW | step, extracted | met |
+| power_schematic_nw, idle (at most 400 nW, tt) | 57.6 nW (extracted), 53.7 nW (schematic) | | | idle | met |
+| osc_start_us (at most 1000 us) | 46.1 us | 1158 us | 17.8 us | startup, extracted | pending at ss_0v45_0c |
+| osc_start_us, drawn core (at most 1000 us) | 45.9 us | 1162 us | 17.8 us | core, flat extraction | pending at ss_0v45_0c |
+| fhp_hz (at most 1 Hz) | 0.0048 Hz | 0.0005 Hz | 0.407 Hz | hpf, extracted | met |
+| offset_mv, 24 samples (within 80 mV) | -41.5 to +26.3 mV | | | mismatch, extracted | met |
+| cmrr_db, 24 samples (at least 60 dB) | 3.5 to 46.5 dB | | | mismatch, extracted | pending |
+| model_gain_error_db (at most 0.3 dB) | 0.004 dB | 0.009 dB | 0.007 dB | model, model against extracted | met |
 | noise_uvrms, stretch (at most 8 uVrms) | 352 uVrms | no figure | 369 uVrms | noise, extracted | stretch, missed |
-| thd_pct, stretch (at most 0.5 %) | 0.123 % | 0.084 % | 0.082 % | model | stretch, met |
+| thd_pct, stretch (at most 0.5 %) | 0.121 % | 0.157 % | 0.055 % | model | stretch, met |
 
 On the schematic the slow corner started at 502 us and its power-up path
 settled in 89 us (`signoff sim ... --schematic` runs of the startup and
 powerup benches on the sources of commit 60190a8, trtol 1, not run since).
 On the drawing the wiring of the gate pump slows the power-up path at
 ss_0v45_0c, so the start and both power-up rows miss there
-(`doc/notes/extracted-core.rst`, section 4).
+(`doc/notes/extracted-core.rst`, section 4). The flying capacitors of the
+pump grew from 100 to 135 fF with the lag phase, which brought those figures
+down from 1327, 993 and 591 us (CI run of commit 8601073) but not under
+the limits.
 
 The project's own rows follow. They are not locked and never ease a locked
 one. The step and overload rows at ss_0v55_0c (the ss corner at 0.55 V)
@@ -110,33 +113,36 @@ gain_fine_db holds the gain at ff_0v55_70c at a finer timestep
 
 | Row (limit) | tt | ss_0v45_0c | ff_0v55_70c | Run, view | State |
 |---|---|---|---|---|---|
-| leak_offset_mv, running gate current (within 20 mV) | 3.9 mV | -9.3 mV | 3.1 mV | hpf, extracted | met |
-| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 45.5 us | 993 us | 14.3 us | powerup, extracted | pending at ss_0v45_0c |
-| powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 591 us | 0 us | powerup, extracted | pending at ss_0v45_0c |
+| leak_offset_mv, running gate current (within 20 mV) | 3.9 mV | -11.4 mV | 3.0 mV | hpf, extracted | met |
+| powerup_settle_fast_us, 10 us ramp (at most 200 us) | 38.7 us | 663 us | 11.7 us | powerup, extracted | pending at ss_0v45_0c |
+| powerup_settle_slow_us, 10 ms ramp (at most 200 us) | 0 us | 280 us | 0 us | powerup, extracted | pending at ss_0v45_0c |
 | model_fhp_hz, tt only (at most 1 Hz) | 0.0046 Hz | | | model | met |
-| gain_ss055_db, ss at 0.55 V (25.4 to 26.6 dB) | | 26.198 dB | | step, extracted | met |
-| overshoot_ss055_pct, ss at 0.55 V (at most 20 %) | | 8.18 % | | step, extracted | met |
-| overload_gain_db, 2 mV step after a 16 mV overload, ss at 0.55 V (25.4 to 26.6 dB) | | 26.342 dB | | overload, extracted | met |
+| gain_ss055_db, ss at 0.55 V (25.4 to 26.6 dB) | | 26.177 dB | | step, extracted | met |
+| overshoot_ss055_pct, ss at 0.55 V (at most 20 %) | | 8.15 % | | step, extracted | met |
+| overload_gain_db, 2 mV step after a 16 mV overload, ss at 0.55 V (25.4 to 26.6 dB) | | 26.326 dB | | overload, extracted | met |
 | overload_overshoot_pct, the same step (at most 20 %) | | 6.99 % | | overload, extracted | met |
-| gain_fine_db, 1/120 of the period (25.4 to 26.6 dB) | | | 25.777 dB | step_fine, extracted | met |
+| gain_fine_db, 1/120 of the period (25.4 to 26.6 dB) | | | 25.760 dB | step_fine, extracted | met |
 
 One more row lies outside CI, in `tools/release.toml`: offset_release_mv
 holds the offset limit after the power-up path's own release, in all 24
-mismatch samples. Its one run (`make release`, on the drawing of commit
-f2b4638) read -219.9 to +249.3 mV, 17 samples outside; the path stores 21
-times the OTA's offset on Cf- (`doc/notes/powerup-offset.rst`; listed as
-release_offset).
+mismatch samples, each run from 0 V through the settle and lag phases and
+the release. On the drawing of commit e9020cd (nine samples under `make
+release`, fifteen by the same bench command by hand beside a CI run) it
+read -54.3 to +48.0 mV, every sample within 80 mV; before the lag phase the
+path stored 21 times the OTA's offset on Cf- and read -219.9 to +249.3 mV
+(`doc/notes/powerup-offset.rst`). A sample costs 594 to 1,195 CPU s, mostly more than the
+10 CPU minutes of a run, which keeps it outside CI.
 
 The step bench prints the figures below (extracted view), which no row
-judges. The oscillation and the closed-loop bandwidth move 88 and 76 times
+judges. The oscillation and the closed-loop bandwidth move 88 and 75 times
 down to ss_0v45_0c and 31 and 11 times up to ff_0v55_70c; the ss corner at
 0.55 V holds the fewest periods in one time constant.
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c | ss at 0.55 V |
 |---|---|---|---|---|
 | oscillation frequency | 222 kHz | 2.53 kHz | 6.89 MHz | 12.2 kHz |
-| closed-loop bandwidth (from the step's time constant) | 4.51 kHz | 59.7 Hz | 51.3 kHz | 417 Hz |
-| oscillation periods in one time constant | 7.8 | 6.7 | 21.4 | 4.7 |
+| closed-loop bandwidth (from the step's time constant) | 4.50 kHz | 59.7 Hz | 51.3 kHz | 417 Hz |
+| oscillation periods in one time constant | 7.8 | 6.8 | 21.4 | 4.7 |
 | vcm duty at idle | 56.4 % | 60.3 % | 53.1 % | 59.1 % |
 | vcm duty after a 20 mV common-mode step | 34.4 % | 34.2 % | 36.9 % | 32.7 % |
 | o2p ripple, peak to peak | 242 mV | 197 mV | 324 mV | 224 mV |
@@ -150,24 +156,27 @@ periods (extracted view).
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| Rf, worse side | 35,453 Gohm | 392,949 Gohm | 448 Gohm |
-| Cf, worse side | 0.970 pF | 0.787 pF | 0.873 pF |
-| change of Rf- over +/-100 mV of out | 1.02 times | 1.15 times | 1.01 times |
+| Rf, worse side | 33,832 Gohm | 373,772 Gohm | 448 Gohm |
+| Cf, worse side | 0.970 pF | 0.864 pF | 0.873 pF |
+| change of Rf- over +/-100 mV of out | 1.02 times | 1.05 times | 1.01 times |
 
 The mismatch run (24 fixed-seed samples at tt, MOS and cap_cmim mismatch,
 extracted view) gave a value in every sample. The table gives the spread.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| offset_mv | -50.0 mV | +23.7 mV |
-| cmrr_db | 3.3 dB | 37.5 dB |
-| differential gain | 21.99 dB | 26.52 dB |
-| vcm duty at idle | 27.4 % | 81.9 % |
-| vcm duty after the 20 mV common-mode step | 18.5 % | 64.0 % |
-| output shift after a 50 mV common-mode step (range) | -267 mV | +35 mV |
+| offset_mv | -41.5 mV | +26.3 mV |
+| cmrr_db | 3.5 dB | 46.5 dB |
+| differential gain | 22.20 dB | 26.50 dB |
+| vcm duty at idle | 28.0 % | 78.9 % |
+| vcm duty after the 20 mV common-mode step | 19.0 % | 58.7 % |
+| output shift after a 50 mV common-mode step (range) | -263 mV | +36 mV |
 
-The differential gain falls to 22.0 dB in sample 11, whose idle duty is
-27 %, near the edge of the C-elements' window. No row judges the gain of a
+The differential gain falls to 22.2 dB in sample 11, whose idle duty is
+28 %, near the edge of the C-elements' window. The samples draw the
+mismatch of every device in turn, so the 31 devices that the lag phase
+added to fbnet changed the draws of the fbnet devices after them: a
+sample here is not the sample of the same number in earlier runs. No row judges the gain of a
 mismatch sample, and the centring of the duty is listed in
 `signoff/pending`.
 
@@ -184,54 +193,58 @@ extracted blocks, figures from the model).
 
 | Figure | tt | ss_0v45_0c | ff_0v55_70c |
 |---|---|---|---|
-| Cin, Cf, Cp (sumn side) | 20.13, 0.980, 0.361 pF | 22.13, 1.076, 0.361 pF | 18.13, 0.883, 0.361 pF |
-| open-loop gain from the step | 62.5 dB | 66.5 dB | 52.1 dB |
-| midband gain, model against transistors | 26.114 against 26.108 dB | 26.172 against 26.140 dB | 25.783 against 25.775 dB |
-| high-pass corner | 0.0046 Hz | 0.00038 Hz | 0.403 Hz |
-| low-pass corner | 4.49 kHz | 59.7 Hz | 51.3 kHz |
-| output offset, no mismatch | -1.3 mV | -13.1 mV | 5.0 mV |
+| Cin, Cf, Cp (sumn side) | 20.13, 0.982, 0.365 pF | 22.13, 1.078, 0.366 pF | 18.13, 0.886, 0.366 pF |
+| open-loop gain from the step | 62.6 dB | 65.9 dB | 52.1 dB |
+| midband gain, model against transistors | 26.094 against 26.089 dB | 26.154 against 26.162 dB | 25.763 against 25.756 dB |
+| high-pass corner | 0.0046 Hz | 0.00040 Hz | 0.401 Hz |
+| low-pass corner | 4.48 kHz | 59.3 Hz | 51.2 kHz |
+| output offset, no mismatch | 0.1 mV | 1.0 mV | 5.0 mV |
 | input noise, 1 to 150 Hz | 358 uVrms | 400 uVrms | 387 uVrms |
-| THD, 4 mVpp at 40 Hz | 0.123 % | 0.084 % | 0.082 % |
-| recovery from a 300 mV electrode step, to 10 mV | 228 s | 3,908 s | 2.5 s |
+| THD, 4 mVpp at 40 Hz | 0.121 % | 0.157 % | 0.055 % |
+| recovery from a 300 mV electrode step, to 10 mV | 224 s | 2,589 s | 2.5 s |
 
 Only the midband gain is compared with the transistors. The model's offset
 takes the gate current at vmid and Rf at its return level, where the hpf
-bench solves the DC point with the gate current's slope (-9.3 mV at
-ss_0v45_0c against the model's -13.1 mV), and its THD rests on a fit whose
+bench solves the DC point with the gate current's slope (-11.4 mV at
+ss_0v45_0c against the model's 1.0 mV), and its THD rests on a fit whose
 terms moved several times with the ramp's span in runs of the working tree
 (`signoff/pending`, model_agreement).
 
 The crossings of the signed-off corners are tabulated in
 `doc/crossings.rst`.
 
-The whole CI run of commit 8601073 (`bash .ci/run` in a clean clone, empty
-HOME, on this 8-core machine) took 33 minutes 32 seconds of wall time and
-9,787 CPU s (163.1 CPU minutes, user and system, from `/usr/bin/time`
+The whole CI run of commit e9020cd (`bash .ci/run` in a clean clone, empty
+HOME, on this 8-core machine) took 1 hour 12 minutes of wall time and
+13,640 CPU s (227.3 CPU minutes, user and system, from `/usr/bin/time`
 around `.ci/run`), which counts every bench, the three faults of lerbio and
 the one of lerbio_core, the tables, the layout, its extraction and checks,
-and pytest. That is over the 150 CPU minutes that CI is given and over the
-30-minute aim, and is listed in `signoff/pending` (ci_cpu). The table gives
-the CPU of each command bench run in that CI run, as printed in its `cpu_s`
-(`python3 tools/cpu_table.py build/signoff/lerbio`). These runs add up to
-7,853 CPU s. No run passed 10 CPU minutes; typ at 478 s is the longest. The
-plain decks (powerup, noise, core) print no CPU figure and are counted in
-the total only. On the extraction a time point of the whole amplifier
-costs about 3 to 4 CPU ms and a period 0.3 to 0.6 CPU s.
+and pytest. The 24 samples of `make release` ran on the same cores beside
+it, and its runs took 2.0 to 5.8 CPU ms a time point against 1.9 to 4.6 in
+the CI run of commit 31db424, which ran alone (10,339 CPU s, 34 minutes 56
+seconds); no CI run of this design ran alone. That is over the 150 CPU
+minutes that CI is given and over the 30-minute aim, and is listed in
+`signoff/pending` (ci_cpu). The table gives the CPU of each command bench
+run in that CI run, as printed in its `cpu_s` (`python3 tools/cpu_table.py
+build/signoff/lerbio`). These runs add up to 10,792 CPU s. typ at 706 s
+passed the 10 CPU minutes of one run (496 s in the CI run of commit
+31db424). The plain decks (powerup, noise, core) print no CPU figure and
+are counted in the total only. The lag phase added 31 MOS devices to
+fbnet, 192 against 161 a time point.
 
 | Bench | tt | ss_0v45_0c | ff_0v55_70c | ss at 0.55 V |
 |---|---|---|---|---|
-| step | 114 s | 127 s | 164 s | 123 s |
-| step_fine | | | 198 s | |
-| overload | | | | 171 s |
-| typ | 478 s | | | |
-| startup | 19 s | 322 s | 75 s | |
-| hpf | 244 s | 261 s | 147 s | |
-| idle | 55 s | | | |
-| model | 175 s | 199 s | 292 s | |
-| mismatch, each of 24 samples | 131 to 216 s, 3,701 s in all | | | |
-| hpf with the fault rf_gates_to_vss | 153 s | 158 s | 135 s | |
-| startup with the fault cmx_no_inverters | 13 s | 315 s | 32 s | |
-| model with the fault rf_gates_to_vss_model | 182 s | | | |
+| step | 130 s | 151 s | 207 s | 195 s |
+| step_fine | | | 295 s | |
+| overload | | | | 258 s |
+| typ | 706 s | | | |
+| startup | 23 s | 488 s | 101 s | |
+| hpf | 287 s | 363 s | 150 s | |
+| idle | 76 s | | | |
+| model | 248 s | 299 s | 431 s | |
+| mismatch, each of 24 samples | 157 to 300 s, 4,986 s in all | | | |
+| hpf with the fault rf_gates_to_vss | 160 s | 167 s | 168 s | |
+| startup with the fault cmx_no_inverters | 43 s | 439 s | 189 s | |
+| model with the fault rf_gates_to_vss_model | 231 s | | | |
 
 ## 3 Use
 
@@ -247,7 +260,7 @@ build/tables), `make layout` (the drawn core, its own rule figures and its
 extraction), `make corners` and `make mc` (the process, supply and temperature
 corners, and the 24-sample mismatch run), `make release` (the 24 mismatch
 samples through the power-up path's own release, offset_release_mv of
-`tools/release.toml`, over two CPU hours, outside CI), `make crossings`
+`tools/release.toml`, about six CPU hours, outside CI), `make crossings`
 (each block's bench at the corner crossings, outside CI) and `make -j6 reltol` (every gated
 figure of step, mismatch and typ at the bench's reltol and ten times
 tighter, outside CI), `make model` (the model bench at the three corners
@@ -256,9 +269,8 @@ each) and `make datasheet` (signoff on every configuration, then
 `doc/datasheet.md` and its plots under doc/plots from those runs and the
 model; `make datasheet FROM_LAST=1` reads the last runs under
 build/signoff instead). The datasheet in the repository was written by
-`python3 tools/datasheet.py --run "whole CI run of commit 8601073"` from
-the build of that CI run, with the datasheet script of the commit after it
-(its wording of Cf and of the release time).
+`python3 tools/datasheet.py --run "whole CI run of commit e9020cd"` from
+the build of that CI run.
 
 The project needs these tools on the machine.
 
