@@ -1027,11 +1027,12 @@ def power_rows(kit, devices):
     # serve; drawn right of the array they put 300 um of parallel joins
     # between the clock phases (65 fF from fly1a to fly1b)
     step = devices["xcfly1a"].width + MIM_SPACE + 2.0
-    for index, name in enumerate(["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]):
+    small = ["xclate", "xcfly1a", "xcfly1b", "xcfly2a", "xcfly2b", "xcpump1"]
+    for index, name in enumerate(small):
         block.cap(name, 2.0 + step * index, 0.0)
     # the timer capacitor beside them, near the timer row: drawn right of the
     # array, its route added 220 fF to the 1 pF
-    block.cap("xct", 2.0 + step * 6 + 2.0, 0.0)
+    block.cap("xct", 2.0 + step * len(small) + 2.0, 0.0)
 
     # the lag timer and its phase inverters in a row of their own: added to
     # the logic rows, or as a row between them, they lengthened the pump's

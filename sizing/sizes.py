@@ -188,7 +188,7 @@ CHOSEN = [
     ("fbnet", "xswp", 0.3, 0.5, "thick oxide, leaks far less than Rf"),
     ("fbnet", "xswn", 0.3, 0.5, "as xswp"),
     ("fbnet", "xdiv", 0.3, 5, "ten times xswn's length, returns 1/21 of out to sumn"),
-    ("fbnet", "xlagb", 0.3, 0.5, "thick-oxide blocker of the lag, a twentieth of it at ff"),
+    ("fbnet", "xlagb", 0.3, 0.5, "thick-oxide blocker of the lag, as the switches"),
 ] + [
     ("fbnet", f"xlr{index}", 0.15, 0.13, "lag stack, conductance follows the OTA's speed")
     for index in range(1, 5)

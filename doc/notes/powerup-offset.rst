@@ -119,7 +119,8 @@ commit ed24b4d, outside CI.
   phase starts, and a later move of vmid reaches out only through Cf+, at
   a gain of about one.
 - A thin-oxide switch in series with xswn, its gate at vdd, measured
-  1.18 Gohm at ss_0v45_0c for 1 um of width, against 0.6 Mohm for xswn:
+  1.18 Gohm at ss_0v45_0c for 1 um of width, against 0.6 Mohm for xswn
+  (operating points of the devices alone):
   sumn could not leave vmid through a thin-oxide device without a pumped
   gate, hence the level shifter.
 - Drawn in the power rows, the level shifter put 190 fF of route on
@@ -142,6 +143,13 @@ commit ed24b4d, outside CI.
   ss_0v45_0c (18 clock edges in 100 us against at most one of vcm) and the
   startup bench took 676 CPU s there against 386 s on the drawing before
   the lag phase. With the lag-phase load on the follower it took 464 CPU s.
+- The whole CI run of commit ed24b4d failed twice. The maximal DRC deck
+  found three pSD.b spaces under 0.31 um between the timer row's PMOS,
+  drawn 0.6 um apart; they are 1 um apart, as in the logic rows. And with
+  the new phase nodes left free, the clamped operating point of the hpf
+  bench did not converge at tt and ss_0v45_0c, nor that of the model bench
+  at ss_0v45_0c; the bench now starts them at their released levels, as it
+  did hold, slope and rise (commit e9020cd, whose CI run passed).
 
 7 Figures
 ---------
